@@ -1,0 +1,26 @@
+aaf transient, 100 kHz tone into the ADC sampler
+.include circuit/aaf.spice
+.include benches/lib/adc_sampler.spice
+
+* supply, 400 mVpp tone 1 kOhm from vcm
+Vdd vdd 0 {vdd}
+Vsig sp vcm dc 0 sin(0 0.2 100k)
+Rsrc sp in 1k
+
+* nominal trim code 13
+Et0 t0 0 vdd 0 1
+Et1 t1 0 vdd 0 0
+Et2 t2 0 vdd 0 1
+Et3 t3 0 vdd 0 1
+Et4 t4 0 vdd 0 0
+
+Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf
+Xadc out vcm hp hn vdd 0 adc_sampler
+
+.control
+save v(in) v(vcm) v(out) v(hp) v(hn)
+tran 1n 50.1u 0 2n
+set wr_singlescale
+wrdata tran.dat v(in) v(vcm) v(out) v(hp) v(hn)
+.endc
+.end

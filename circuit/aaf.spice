@@ -1,0 +1,30 @@
+* aaf filter top
+.subckt aaf in out vcm t0 t1 t2 t3 t4 vdd vss
+
+* bias and signal ground
+Xbias ib1 ib2 ib3 ibuf vls vdd vss bias
+Xbuf vmid vcm vcm ibuf vdd vss vcm_buf
+
+* first conveyor, R2 and C1
+Xc1 in x1 a ib1 vls vdd vss ccii
+XR2a x1 r2m vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR2b r2m out vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+Xca1 a vcm t0 t1 t2 t3 t4 vss cap_array
+
+* second conveyor, R1 and C2
+Xc2 a x2 b ib2 vls vdd vss ccii
+XR1 x2 out vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
+
+* output conveyor; its Z current is not used
+Xc3 b out vss ib3 vls vdd vss ccii
+
+* wire estimates until the blocks are drawn
+Cw_x1 x1 vss 30f
+Cw_x2 x2 vss 30f
+Cw_a a vss 50f
+Cw_b b vss 50f
+Cw_out out vss 150f
+Cw_vcm vcm vss 200f
+Cw_vls vls vss 100f
+.ends aaf

@@ -1,0 +1,79 @@
+* bias: beta multiplier, current sinks and level-shift servo
+.subckt bias ib1 ib2 ib3 ibuf vls vdd vss
+
+* beta multiplier, 2.5 uA per branch
+* long L: low CLM, unit for the sinks
+XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
+* K = 4 unit fingers
+XMN2 p n1 ns vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
+* sets 2.5 uA at tt
+XRS ns vss vss sky130_fd_pr__res_high_po w=0.35 l=34.7
+* wide pfets: VSG 1.2 V at ss keeps MN2 saturated
+XMP1 n1 p vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
+XMP2 p p vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
+
+* start-up, off once n1 is up
+* weak pull-up, 0.27 uA keep-alive
+XMS1 s vss sm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XMS1B sm vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20
+* pulls s low when running
+XMS2 s n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
+* injector, pA after start
+XMS3 p s vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
+
+* output sinks, unit = MN1, long L
+XMO1 ib1 n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
+XMO2 ib2 n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
+XMO3 ib3 n1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
+XMO4 ibuf n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
+
+* replica of the conveyor level shifter
+* same as conveyor
+XMPR d_r vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8
+XRLS1 d_r rm_r vss sky130_fd_pr__res_high_po w=0.35 l=44.3
+XRLS2 rm_r fb_r vss sky130_fd_pr__res_high_po w=0.35 l=44.3
+XMPS dp vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8
+XRSD1 dp rsd vss sky130_fd_pr__res_high_po w=0.35 l=44.3
+XRSD2 rsd ds vss sky130_fd_pr__res_high_po w=0.35 l=44.3
+XMNS ds ds vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
+XMNK fb_r ds vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
+* half of M10 at its current density
+XM10R fb_r fb_r vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
+* 12 uA feed, 4.8 x MP1
+XMPF fb_r p vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=2 nf=8
+
+* reference 10/13 of vdd, 1.4 uA
+XRD1 vdd r1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD3 r2 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD4 vref r4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD10 r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD11 r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD12 r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD13 r12 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* servo OTA, symmetric, split-tail degenerated
+* 1.1 uA per side
+XMT1 ta n1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4
+XMT2 tb n1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4
+* halves gm, no DC drop
+XRDG ta tb vss sky130_fd_pr__res_high_po w=0.35 l=150
+* long pair: high VGS, low gm/Id
+XM1 oa vref ta vss sky130_fd_pr__nfet_01v8 W=1 L=4
+XM2 ob d_r tb vss sky130_fd_pr__nfet_01v8 W=1 L=4
+* wide loads: low VSG, pair stays saturated
+XMLA oa oa vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2
+XMLB ob ob vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2
+* 1:2 output mirrors
+XMOP vls ob vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4
+XMCA oc oa vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2
+XMCN oc oc vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
+XMON vls oc vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
+* dominant pole, 2.4 pF to vdd
+XCV vls vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+.ends bias

@@ -1,0 +1,56 @@
+"""Small edits of SPICE subcircuits for loop probes."""
+import re
+
+
+def subckt(text, name):
+    """Lines of one subcircuit, from .subckt to .ends, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    lines = joined.splitlines()
+    start = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if start is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            start = i
+        elif start is not None and words and words[0].lower() == ".ends":
+            return lines[start:i + 1]
+    raise ValueError(f"no subcircuit {name}")
+
+
+def open_gates(lines, name, net, ports):
+    """Copy of a subcircuit named name whose MOS gates on net move to net_open.
+
+    The two probe nets are added to the ports, driving side first. Raises if
+    no gate sat on the net, so a renamed net cannot pass unprobed.
+    """
+    out = []
+    moved = 0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            out.append(" ".join([".subckt", name] + words[2:] + ports))
+            continue
+        if words[0][0] in "xX" and len(words) > 5 and "fet" in words[5] and words[2] == net:
+            words[2] = ports[1]
+            moved += 1
+        out.append(" ".join(words))
+    if moved == 0:
+        raise ValueError(f"no gate on net {net}")
+    return out
+
+
+def replace_instance(lines, instance, new_line):
+    """Lines with one instance line replaced; raises if it is not there."""
+    out = []
+    found = False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            out.append(new_line)
+            found = True
+        else:
+            out.append(line)
+    if not found:
+        raise ValueError(f"no instance {instance}")
+    return out

@@ -1,0 +1,25 @@
+"""Figures of the ac bench: trim at 27 C, response at the run temperature."""
+import os
+
+from measure import io, response, trim
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print("post_ac: reading code sweeps at 27 C and at the run temperature", flush=True)
+    code, f0_27 = trim.choose_code(trim.sweep(folder, "27"))
+    freq, h = trim.sweep(folder, "run")[code]
+    f0, q, _ = trim.pole_frequency(freq, h)
+    io.figure("code", code)
+    io.figure("f0_trim_error_pct", trim.error_pct(f0_27[code]))
+    io.figure("f0_untrimmed_error_pct", trim.error_pct(f0_27[trim.NOMINAL_CODE]))
+    io.figure("f0_error_pct", trim.error_pct(f0))
+    io.figure("gain_db", response.gain_db(freq, h, 1e4))
+    io.figure("peaking_db", response.peaking_db(freq, h))
+    io.figure("q", q)
+    io.figure("f3db_mhz", response.f3db(freq, h) / 1e6)
+    io.figure("f90_mhz", response.phase_crossing(freq, h, -90.0) / 1e6)
+
+
+if __name__ == "__main__":
+    main()

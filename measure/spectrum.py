@@ -1,0 +1,51 @@
+"""Tone and distortion from sampled records."""
+import numpy as np
+
+
+def _record(samples, minimum=16):
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1 or x.size < minimum:
+        raise ValueError(f"need a 1-D record of at least {minimum} samples, got shape {x.shape}")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("record holds a value that is not finite")
+    return x
+
+
+def tone(samples, fs, f_fund, harmonics=9):
+    """Fundamental amplitude and THD (dBc) of a coherently sampled record.
+
+    The record must hold a whole number of periods of f_fund, so no window is
+    used. Harmonics that alias onto DC or onto the fundamental are not counted.
+    """
+    x = _record(samples)
+    n = x.size
+    cycles = f_fund * n / fs
+    k = int(round(cycles))
+    if k < 1 or abs(cycles - k) > 1e-6 or 2 * k >= n:
+        raise ValueError(f"record of {n} samples at {fs} Hz is not coherent with {f_fund} Hz")
+    spectrum = np.abs(np.fft.rfft(x - x.mean())) * 2.0 / n
+    fundamental = spectrum[k]
+    if fundamental <= 0:
+        raise ValueError("no fundamental in the record")
+    power = 0.0
+    for h in range(2, harmonics + 1):
+        b = (h * k) % n
+        if b > n // 2:
+            b = n - b
+        if b in (0, k):
+            continue
+        power += spectrum[b] ** 2
+    thd_db = 10.0 * np.log10(max(power, 1e-30) / fundamental ** 2)
+    return fundamental, thd_db
+
+
+def sample_at(t, v, instants):
+    """Values of a waveform (t, v) at the given instants, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if t.size < 2 or t.shape != v.shape or np.any(np.diff(t) < 0):
+        raise ValueError("waveform time must rise and match its values")
+    if instants.min() < t[0] or instants.max() > t[-1]:
+        raise ValueError("an instant lies outside the waveform")
+    return np.interp(instants, t, v)

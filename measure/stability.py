@@ -1,0 +1,103 @@
+"""Phase margins of the filter's loops by double injection (command bench)."""
+import os
+import subprocess
+import sys
+
+from measure import io, loop, netlist
+
+LOOPS = {
+    "buffer": "vcm follower wire, at the buffer's inverting input",
+    "ccii1": "first conveyor's follower loop, at fb",
+    "ccii2": "second conveyor's follower loop, at fb",
+    "ccii3": "output conveyor's follower loop, at fb",
+    "servo": "level-shift servo, at the OTA input d_r",
+}
+CONDITIONS = [("track", 1, 0), ("track", 1, 31), ("hold", 0, 0), ("hold", 0, 31)]
+
+
+def probed_top(top, cells):
+    """The top cell with a probe pair on every loop, and the opened cell copies."""
+    ccii = netlist.subckt(cells, "ccii")
+    bias = netlist.subckt(cells, "bias")
+    extra = netlist.open_gates(ccii, "ccii_open", "fb", ["fb", "fb_open"])
+    extra += netlist.open_gates(bias, "bias_open", "d_r", ["d_r", "d_r_open"])
+    lines = netlist.subckt(top, "aaf")
+    ports = ["pb_buffer"]
+    for name in LOOPS:
+        if name != "buffer":
+            ports += [f"pa_{name}", f"pb_{name}"]
+    lines[0] = lines[0].replace(" aaf ", " aaf_open ", 1) + " " + " ".join(ports)
+    lines = netlist.replace_instance(lines, "Xbias", "Xbias ib1 ib2 ib3 ibuf vls vdd vss pa_servo pb_servo bias_open")
+    lines = netlist.replace_instance(lines, "Xbuf", "Xbuf vmid pb_buffer vcm ibuf vdd vss vcm_buf")
+    lines = netlist.replace_instance(lines, "Xc1", "Xc1 in x1 a ib1 vls vdd vss pa_ccii1 pb_ccii1 ccii_open")
+    lines = netlist.replace_instance(lines, "Xc2", "Xc2 a x2 b ib2 vls vdd vss pa_ccii2 pb_ccii2 ccii_open")
+    lines = netlist.replace_instance(lines, "Xc3", "Xc3 b out vss ib3 vls vdd vss pa_ccii3 pb_ccii3 ccii_open")
+    return "\n".join(extra + lines) + "\n", ports
+
+
+def deck(header, cells, top, sampler, track, code):
+    opened, ports = probed_top(top, cells)
+    bits = [(code >> n) & 1 for n in range(5)]
+    text = [f"stability probes, sampler track={track}, code {code}",
+            f".include {header}", cells, sampler, opened,
+            "Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0", "Rsrc sp in 1k"]
+    text += [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate(bits)]
+    text.append("Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 " + " ".join(ports) + " aaf_open")
+    text.append(f"Xadc out vcm hp hn vdd 0 adc_sampler track={track}")
+    for name in LOOPS:
+        driving = "vcm" if name == "buffer" else f"pa_{name}"
+        text.append(f"Vp_{name} pb_{name} {driving} dc 0 ac 0")
+        text.append(f"Ip_{name} 0 {driving} dc 0 ac 0")
+    text.append(".control")
+    for name in LOOPS:
+        text += [f"alter vp_{name} acmag=1", "ac dec 20 1k 2g",
+                 "set wr_singlescale",
+                 f"wrdata v_{name} v({'vcm' if name == 'buffer' else 'pa_' + name}) v(pb_{name})", "destroy",
+                 f"alter vp_{name} acmag=0", f"alter ip_{name} acmag=1", "ac dec 20 1k 2g",
+                 f"wrdata i_{name} -i(vp_{name})", "destroy", f"alter ip_{name} acmag=0"]
+    text += [".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def margins(folder):
+    out = {}
+    for name in LOOPS:
+        v = io.read_table(os.path.join(folder, f"v_{name}"), 5)
+        i = io.read_table(os.path.join(folder, f"i_{name}"), 3)
+        if v.shape[0] != i.shape[0]:
+            raise ValueError(f"{name}: the two probe runs differ in length")
+        gain = loop.return_ratio(v[:, 1] + 1j * v[:, 2], v[:, 3] + 1j * v[:, 4], i[:, 1] + 1j * i[:, 2], 1.0)
+        out[name] = loop.phase_margin(v[:, 0], gain)
+    return out
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+    top = open("circuit/aaf.spice").read()
+    sampler = open("benches/lib/adc_sampler.spice").read()
+    worst = {"buffer": [], "conveyor": [], "servo": []}
+    for phase, track, code in CONDITIONS:
+        tag = f"{phase}_c{code}"
+        work = os.path.join(folder, tag)
+        os.makedirs(work, exist_ok=True)
+        path = os.path.join(work, "probe.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(header, cells, top, sampler, track, code))
+        print(f"stability: {tag}: running ngspice", flush=True)
+        with open(os.path.join(work, "probe.log"), "w") as log:
+            run = subprocess.run(["ngspice", "-b", path], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        if run.returncode != 0:
+            sys.exit(f"stability: ngspice failed for {tag}, see {work}/probe.log")
+        for name, (pm, fc) in margins(work).items():
+            print(f"stability: {tag}: {name} phase margin {pm:.1f} deg at {fc / 1e6:.3g} MHz", flush=True)
+            group = "conveyor" if name.startswith("ccii") else name
+            worst[group].append(pm)
+    io.figure("pm_buffer_deg", min(worst["buffer"]))
+    io.figure("pm_conveyor_deg", min(worst["conveyor"]))
+    io.figure("pm_servo_deg", min(worst["servo"]))
+
+
+if __name__ == "__main__":
+    main()

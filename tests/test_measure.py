@@ -1,0 +1,161 @@
+"""Known-answer tests of the measurement code."""
+import json
+import os
+
+import numpy as np
+import pytest
+
+from measure import io, loop, response, settle, spectrum
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))
+
+
+def table(name, columns):
+    return io.read_table(os.path.join(CASES, name), columns)
+
+
+def complex_response(name):
+    t = table(name, 3)
+    return t[:, 0], t[:, 1] + 1j * t[:, 2]
+
+
+def test_tone_reads_amplitude_and_thd():
+    t = table("sine_harmonics.txt", 2)
+    amplitude, thd = spectrum.tone(t[:, 1], 10e6, 100e3)
+    assert amplitude == pytest.approx(ANSWERS["sine"]["amplitude"], rel=1e-3)
+    assert thd == pytest.approx(ANSWERS["sine"]["thd_db"], abs=0.05)
+
+
+def test_tone_refuses_incoherent_record():
+    t = table("sine_harmonics.txt", 2)
+    with pytest.raises(ValueError):
+        spectrum.tone(t[:-7, 1], 10e6, 100e3)
+
+
+def test_tone_refuses_nan():
+    x = table("sine_harmonics.txt", 2)[:, 1].copy()
+    x[5] = np.nan
+    with pytest.raises(ValueError):
+        spectrum.tone(x, 10e6, 100e3)
+
+
+def test_sample_at_interpolates_and_refuses_outside():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 2.0, 0.0])
+    assert spectrum.sample_at(t, v, [0.5, 1.5]) == pytest.approx([1.0, 1.0])
+    with pytest.raises(ValueError):
+        spectrum.sample_at(t, v, [2.5])
+
+
+def test_fit_finds_pole_frequency_despite_zeros():
+    f, h = complex_response("biquad_zeros.txt")
+    band = f <= 5e6
+    f0, q, dc = response.fit_biquad(f[band], h[band])
+    assert f0 == pytest.approx(ANSWERS["biquad_zeros"]["f0"], rel=1e-3)
+    assert q == pytest.approx(ANSWERS["biquad_zeros"]["q"], rel=1e-3)
+    assert dc == pytest.approx(1.0, rel=1e-3)
+
+
+def test_phase_crossing_is_not_pole_frequency_with_zeros():
+    f, h = complex_response("biquad_zeros.txt")
+    crossing = response.phase_crossing(f, h, -90.0)
+    assert crossing > 1.05 * ANSWERS["biquad_zeros"]["f0"]
+
+
+def test_phase_crossing_of_plain_biquad_is_f0():
+    f, h = complex_response("biquad_q141.txt")
+    assert response.phase_crossing(f, h, -90.0) == pytest.approx(2e6, rel=2e-3)
+
+
+def test_peaking_q_and_f3db_of_high_q_biquad():
+    f, h = complex_response("biquad_q141.txt")
+    answer = ANSWERS["biquad_q141"]
+    assert response.peaking_db(f, h) == pytest.approx(answer["peaking_db"], abs=0.05)
+    assert response.f3db(f, h) == pytest.approx(answer["f3db"], rel=5e-3)
+    f0, q, _ = response.fit_biquad(f[f <= 5e6], h[f <= 5e6])
+    assert q == pytest.approx(answer["q"], rel=1e-3)
+    assert f0 == pytest.approx(answer["f0"], rel=1e-3)
+
+
+def test_gain_at_low_frequency_and_outside_sweep():
+    f, h = complex_response("biquad_q141.txt")
+    assert response.gain_db(f, h, 1e4) == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(ValueError):
+        response.gain_db(f, h, 1e3)
+
+
+def test_response_refuses_falling_frequency():
+    f, h = complex_response("biquad_q141.txt")
+    with pytest.raises(ValueError):
+        response.fit_biquad(f[::-1], h[::-1])
+
+
+def test_loop_phase_margin_from_probe_runs():
+    t = table("loop_twopole.txt", 7)
+    f = t[:, 0]
+    va, vb, il = t[:, 1] + 1j * t[:, 2], t[:, 3] + 1j * t[:, 4], t[:, 5] + 1j * t[:, 6]
+    gain = loop.return_ratio(va, vb, il, 1.0)
+    pm, fc = loop.phase_margin(f, gain)
+    assert pm == pytest.approx(ANSWERS["loop"]["pm_deg"], abs=0.3)
+    assert fc == pytest.approx(ANSWERS["loop"]["fc"], rel=0.01)
+
+
+def test_loop_voltage_run_alone_is_wrong():
+    t = table("loop_twopole.txt", 7)
+    f = t[:, 0]
+    va, vb = t[:, 1] + 1j * t[:, 2], t[:, 3] + 1j * t[:, 4]
+    pm, _ = loop.phase_margin(f, -va / vb)
+    assert abs(pm - ANSWERS["loop"]["pm_deg"]) > 1.0
+
+
+def test_loop_refuses_gain_below_unity():
+    f = np.logspace(3, 6, 10)
+    with pytest.raises(ValueError):
+        loop.phase_margin(f, 0.5 / (1 + 1j * f / 1e4))
+
+
+def test_worst_picks_smallest_in_both_orders():
+    assert loop.worst({"ccii1": 62.0, "ccii3": 48.0}) == ("ccii3", 48.0)
+    assert loop.worst({"ccii3": 48.0, "ccii1": 62.0}) == ("ccii3", 48.0)
+    with pytest.raises(ValueError):
+        loop.worst({})
+
+
+def test_settle_time_of_exponential():
+    t = table("exp_settle.txt", 2)
+    answer = ANSWERS["settle"]
+    got = settle.settle_time(t[:, 0], t[:, 1], answer["target"], answer["tolerance"])
+    assert got == pytest.approx(answer["time"], rel=0.01)
+
+
+def test_settle_refuses_dead_waveform():
+    t = table("exp_settle.txt", 2)
+    with pytest.raises(ValueError):
+        settle.settle_time(t[:, 0], 0 * t[:, 1], 1.2, 0.012)
+
+
+def test_settle_from_above():
+    t = np.linspace(0, 1, 101)
+    v = 1 + np.exp(-t / 0.1)
+    assert settle.settle_time(t, v, 1.0, 0.01) == pytest.approx(0.1 * np.log(100), rel=0.02)
+
+
+def test_read_table_refuses_garbled_and_missing(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1 2\n3 x\n")
+    with pytest.raises(ValueError):
+        io.read_table(bad, 2)
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("1 2\n3\n")
+    with pytest.raises(ValueError):
+        io.read_table(ragged, 2)
+    with pytest.raises(OSError):
+        io.read_table(tmp_path / "none.txt", 2)
+
+
+def test_figure_refuses_nan(capsys):
+    with pytest.raises(ValueError):
+        io.figure("gain_db", float("nan"))
+    io.figure("gain_db", -0.125)
+    assert capsys.readouterr().out.strip() == "gain_db = -0.125"
