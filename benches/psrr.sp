@@ -19,8 +19,9 @@ Xadc out vcm hp hn vdd 0 adc_sampler
 
 .control
 ac dec 50 100k 20meg
-meas ac ripple_1m find vdb(hp, hn) at=1meg
-meas ac ripple_10m find vdb(hp, hn) at=9.9meg
+let ripple = db(v(hp) - v(hn))
+meas ac ripple_1m find ripple at=1meg
+meas ac ripple_10m find ripple at=9.9meg
 let psrr_db = -ripple_1m
 let psrr_10m_db = -ripple_10m
 echo "psrr_db = $&psrr_db"

@@ -29,12 +29,12 @@ wrdata start_ref.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(out)
 destroy
 
 * plain ramp, then a ramp from the zero state
-save v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(out)
+save v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(hp)
 tran 5n 8u 0 20n uic
-wrdata start_plain.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(out)
+wrdata start_plain.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(hp)
 destroy
 alter ehold gain=1
 tran 5n 8u 0 20n uic
-wrdata start_forced.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(out)
+wrdata start_forced.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(hp)
 .endc
 .end

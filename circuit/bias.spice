@@ -22,8 +22,8 @@ XMS2 s n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
 XMS3 p s vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 
 * output sinks, unit = MN1, long L
-XMO1 ib1 n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
-XMO2 ib2 n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
+XMO1 ib1 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
+XMO2 ib2 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 XMO3 ib3 n1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
 XMO4 ibuf n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 

@@ -39,4 +39,8 @@ XM7 out bn vss vss sky130_fd_pr__nfet_01v8 W=26 L=1 nf=13
 * 10.9k: LHP zero near p2
 XRZ x xz vss sky130_fd_pr__res_high_po w=0.35 l=10
 XCC xz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* output load, 4 pF: C1 and C2 float with A and B at high frequency,
+* so in hold the buffer would see little more than wiring
+XCL out vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 .ends vcm_buf
