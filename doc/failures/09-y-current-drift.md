@@ -1,0 +1,7 @@
+# Y current drifted with Y and with ib
+
+**Seen.** The Y-port current changed by several hundred nA over the swing, and its offset moved with ib.
+
+**Cause.** M7 left saturation as g rose, and mirrors of L=2 and L=8 ratio differently as the current changes.
+
+**Fix.** Every mirror fed from ib uses L=8 (except MI4). The change over the swing is still 44 to 46 nA at tt against the project's 25 nA row, which stays open.
