@@ -41,7 +41,7 @@ let g_top = (g12 + g3 + abs(g12 - g3)) / 2
 let g_margin_mv = 1000 * ($supply - 0.18 - g_top)
 let l1 = vecmin(v(xdut.xc1.d9) - v(xdut.x1))
 let l2 = vecmin(v(xdut.xc2.d9) - v(xdut.x2))
-let l3 = vecmin(v(xdut.xc3.d9) - v(out))
+let l3 = vecmin(v(xdut.xc3.d9) - v(xdut.x3))
 let l12 = (l1 + l2 - abs(l1 - l2)) / 2
 let room_low = (l12 + l3 - abs(l12 - l3)) / 2 - 0.1
 let h1 = vecmax(v(xdut.xc1.d9))

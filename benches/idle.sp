@@ -25,12 +25,13 @@ Xbuf_s vmids vcms vcms ibufs su 0 vcm_buf
 Rsrc_s vcms ins 1k
 Xc1_s ins x1s as ib1s vlss s1 0 ccii
 XR2a_s x1s r2ms 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
-XR2b_s r2ms outs 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR2b_s r2ms x3s 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
 Xca1_s as vcms t0 t1 t2 t3 t4 0 cap_array
 Xc2_s as x2s bs ib2s vlss s2 0 ccii
-XR1_s x2s outs 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR1_s x2s x3s 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
 Xca2_s bs vcms t0 t1 t2 t3 t4 0 cap_array
-Xc3_s bs outs 0 ib3s vlss s3 0 ccii
+Xc3_s bs x3s 0 ib3s vlss s3 0 ccii
+XRiso_s x3s outs 0 sky130_fd_pr__res_high_po w=0.69 l=9.1
 
 .control
 tran 2n 10u 0 5n

@@ -8,23 +8,28 @@ Xbuf vmid vcm vcm ibuf vdd vss vcm_buf
 * first conveyor, R2 and C1
 Xc1 in x1 a ib1 vls vdd vss ccii
 XR2a x1 r2m vss sky130_fd_pr__res_high_po w=0.69 l=41.35
-XR2b r2m out vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR2b r2m x3 vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 Xca1 a vcm t0 t1 t2 t3 t4 vss cap_array
 
 * second conveyor, R1 and C2
 Xc2 a x2 b ib2 vls vdd vss ccii
-XR1 x2 out vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
 
 * output conveyor; its Z current is not used
-Xc3 b out vss ib3 vls vdd vss ccii
+Xc3 b x3 vss ib3 vls vdd vss ccii
+
+* 4.8 kOhm to the ADC pin: the sampler's kick reaches X3 as a bounded
+* current instead of a step, so the loop nodes stay clean (tau 10 ns)
+XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=9.1
 
 * wire estimates until the blocks are drawn
 Cw_x1 x1 vss 30f
 Cw_x2 x2 vss 30f
 Cw_a a vss 50f
 Cw_b b vss 50f
-Cw_out out vss 150f
+Cw_x3 x3 vss 50f
+Cw_out out vss 100f
 Cw_vcm vcm vss 200f
 Cw_vls vls vss 100f
 .ends aaf

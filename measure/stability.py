@@ -15,6 +15,11 @@ LOOPS = {
 CONDITIONS = [("track", 1, 0), ("track", 1, 31), ("hold", 0, 0), ("hold", 0, 31)]
 
 
+def driving(name):
+    """Top-level net on the driving side of a loop's probe."""
+    return "vcm" if name == "buffer" else f"pa_{name}"
+
+
 def probed_top(top, cells):
     """The top cell with a probe pair on every loop, and the opened cell copies."""
     ccii = netlist.subckt(cells, "ccii")
@@ -31,7 +36,7 @@ def probed_top(top, cells):
     lines = netlist.replace_instance(lines, "Xbuf", "Xbuf vmid pb_buffer vcm ibuf vdd vss vcm_buf")
     lines = netlist.replace_instance(lines, "Xc1", "Xc1 in x1 a ib1 vls vdd vss pa_ccii1 pb_ccii1 ccii_open")
     lines = netlist.replace_instance(lines, "Xc2", "Xc2 a x2 b ib2 vls vdd vss pa_ccii2 pb_ccii2 ccii_open")
-    lines = netlist.replace_instance(lines, "Xc3", "Xc3 b out vss ib3 vls vdd vss pa_ccii3 pb_ccii3 ccii_open")
+    lines = netlist.replace_instance(lines, "Xc3", "Xc3 b x3 vss ib3 vls vdd vss pa_ccii3 pb_ccii3 ccii_open")
     return "\n".join(extra + lines) + "\n", ports
 
 
@@ -45,14 +50,13 @@ def deck(header, cells, top, sampler, track, code):
     text.append("Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 " + " ".join(ports) + " aaf_open")
     text.append(f"Xadc out vcm hp hn vdd 0 adc_sampler track={track}")
     for name in LOOPS:
-        driving = "vcm" if name == "buffer" else f"pa_{name}"
-        text.append(f"Vp_{name} pb_{name} {driving} dc 0 ac 0")
-        text.append(f"Ip_{name} 0 {driving} dc 0 ac 0")
+        text.append(f"Vp_{name} pb_{name} {driving(name)} dc 0 ac 0")
+        text.append(f"Ip_{name} 0 {driving(name)} dc 0 ac 0")
     text.append(".control")
     for name in LOOPS:
         text += [f"alter vp_{name} acmag=1", "ac dec 20 1k 2g",
                  "set wr_singlescale",
-                 f"wrdata v_{name} v({'vcm' if name == 'buffer' else 'pa_' + name}) v(pb_{name})", "destroy",
+                 f"wrdata v_{name} v({driving(name)}) v(pb_{name})", "destroy",
                  f"alter vp_{name} acmag=0", f"alter ip_{name} acmag=1", "ac dec 20 1k 2g",
                  f"wrdata i_{name} -i(vp_{name})", "destroy", f"alter ip_{name} acmag=0"]
     text += [".endc", ".end"]
