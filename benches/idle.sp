@@ -31,7 +31,7 @@ Xc2_s as x2s bs ib2s vlss s2 0 ccii
 XR1_s x2s x3s 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
 Xca2_s bs vcms t0 t1 t2 t3 t4 0 cap_array
 Xc3_s bs x3s 0 ib3s vlss s3 0 ccii
-XRiso_s x3s outs 0 sky130_fd_pr__res_high_po w=0.69 l=9.1
+XRiso_s x3s outs 0 sky130_fd_pr__res_high_po w=0.69 l=10.6
 
 .control
 tran 2n 10u 0 5n

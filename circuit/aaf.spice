@@ -19,9 +19,9 @@ Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
 * output conveyor; its Z current is not used
 Xc3 b x3 vss ib3 vls vdd vss ccii
 
-* 4.8 kOhm to the ADC pin: the sampler's kick reaches X3 as a bounded
-* current instead of a step, so the loop nodes stay clean (tau 10 ns)
-XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=9.1
+* 5.5 kOhm to the ADC pin: the sampler's kick reaches X3 as a bounded
+* current instead of a step, so the loop nodes stay clean (tau 11 ns)
+XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=10.6
 
 * wire estimates until the blocks are drawn
 Cw_x1 x1 vss 30f

@@ -35,10 +35,10 @@ XRLS2 rm_r fb_r vss sky130_fd_pr__res_high_po w=0.35 l=44.3
 XMPS dp vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8
 XRSD1 dp rsd vss sky130_fd_pr__res_high_po w=0.35 l=44.3
 XRSD2 rsd ds vss sky130_fd_pr__res_high_po w=0.35 l=44.3
-XMNS ds ds vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
-XMNK fb_r ds vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
+XMNS ds ds vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
+XMNK fb_r ds vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
 * half of M10 at its current density
-XM10R fb_r fb_r vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
+XM10R fb_r fb_r vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2
 * 12 uA feed, 4.8 x MP1
 XMPF fb_r p vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=2 nf=8
 

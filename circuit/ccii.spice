@@ -29,7 +29,7 @@ XM3 d9 ib vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=8 nf=16 ad=18.6 as=20.9 pd=133
 * follower, weak inversion, gm 0.47 mS
 XM9 d9 g x x sky130_fd_pr__nfet_01v8_lvt W=192 L=0.5 nf=16 ad=27.8 as=27.8 pd=206 ps=206
 * FVF shunt, 24 uA
-XM10 n10 fb vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+XM10 n10 fb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 * M10 cascode, Vds equal to M10Z
 XM10C x ncas n10 vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 
@@ -43,8 +43,8 @@ XRLS2 rm fb vss sky130_fd_pr__res_high_po w=0.35 l=44.3
 XMLSD nlr vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8
 XRLD1 nlr rd vss sky130_fd_pr__res_high_po w=0.35 l=44.3
 XRLD2 rd nls vss sky130_fd_pr__res_high_po w=0.35 l=44.3
-XMLSN nls nls vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
-XMLSM fb nls vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMLSN nls nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
+XMLSM fb nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * RLS bypass, 0.5 pF gate cap
 XCB fb d9 fb vss sky130_fd_pr__nfet_01v8 W=10 L=10
 * d9 compensation, 2.3 pF with Rz
@@ -52,16 +52,16 @@ XRZ d9 dz vss sky130_fd_pr__res_high_po w=0.35 l=2
 XCC vss dz vss vss sky130_fd_pr__nfet_01v8 W=20 L=15 nf=2
 
 * class-AB: I15 = I4 - I10/4
-XM12 h1 fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
+XM12 h1 fb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
 * I4 reference, sets M11 idle
 XMI4 h1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=8.5 L=2 nf=5
 * I15 diode, short L for speed
 XM15 h1 h1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * gain 2
 XM16 p17 h1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5
-XM17 p17 p17 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XM17 p17 p17 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1
 * gain 2, M11 = 4 I15
-XM11 n11 p17 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2
+XM11 n11 p17 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
 * M11 cascode, Vsd equal to M11Z
 XM11C x pcas n11 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
 
@@ -69,9 +69,9 @@ XM11C x pcas n11 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=9
 XM3Z n3z ib vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=8 nf=16 ad=18.6 as=20.9 pd=133 ps=150
 XM3ZC z pcas n3z vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 * Z: copy of M11
-XM11Z n11z p17 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2
+XM11Z n11z p17 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
 XM11ZC z pcas n11z vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
 * Z: copy of M10
-XM10Z n10z fb vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2
+XM10Z n10z fb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2
 XM10ZC z ncas n10z vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 .ends ccii
