@@ -1,13 +1,13 @@
-* Trimmed capacitor array, 2.11 pF fixed + 5-bit binary, LSB 61.6 fF
+* Trimmed capacitor array, 2.17 pF fixed + 5-bit binary, LSB 61.6 fF
 .subckt cap_array top bot t0 t1 t2 t3 t4 vss
 * trim pin at vdd = weight in
 
-* fixed part, 4 x 0.528 pF, centred so tt trims near code 13
-* (16.09+0.15)^2 um2 x 2 fF/um2 = 0.528 pF
-XCF0 top bot sky130_fd_pr__cap_mim_m3_1 w=16.09 l=16.09
-XCF1 top bot sky130_fd_pr__cap_mim_m3_1 w=16.09 l=16.09
-XCF2 top bot sky130_fd_pr__cap_mim_m3_1 w=16.09 l=16.09
-XCF3 top bot sky130_fd_pr__cap_mim_m3_1 w=16.09 l=16.09
+* fixed part, 4 x 0.543 pF, centred so tt trims near code 13
+* (16.32+0.15)^2 um2 x 2 fF/um2 = 0.543 pF
+XCF0 top bot sky130_fd_pr__cap_mim_m3_1 w=16.32 l=16.32
+XCF1 top bot sky130_fd_pr__cap_mim_m3_1 w=16.32 l=16.32
+XCF2 top bot sky130_fd_pr__cap_mim_m3_1 w=16.32 l=16.32
+XCF3 top bot sky130_fd_pr__cap_mim_m3_1 w=16.32 l=16.32
 
 * unit cap 61.6 fF, range for slow to fast with two codes spare
 * (5.40+0.15)^2 um2 x 2 fF/um2
