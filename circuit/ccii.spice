@@ -13,9 +13,9 @@ XMB4 ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=12
 XMB5 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=6
 XMB6 pcas nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2
 
-* I5 source, ib/2, L=8 for flat y current
+* I5 source, ib/4, L=8 for flat y current
 XM7 g ib vdd vdd sky130_fd_pr__pfet_01v8 W=16.6 L=8 nf=2 ad=2.4 as=4.8 pd=17.2 ps=34.4
-* level shifter, M9/4 at I9/4
+* level shifter, M9/8 at I9/8
 XM5 g g y y sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=2 ad=3.48 as=6.96 pd=26 ps=52
 * g to y bypass, 0.5 pF: sampler kicks that reach g through M9's Cgs
 * pass to y linearly instead of being rectified by the M5 diode
@@ -26,9 +26,9 @@ XM1 n1 nb vss vss sky130_fd_pr__nfet_01v8 W=4.13 L=2
 
 * I9 source, 2 ib
 XM3 d9 ib vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=8 nf=16 ad=18.6 as=20.9 pd=133 ps=150
-* follower, weak inversion, gm 0.47 mS
+* follower, weak inversion, 8 x M5
 XM9 d9 g x x sky130_fd_pr__nfet_01v8_lvt W=192 L=0.5 nf=16 ad=27.8 as=27.8 pd=206 ps=206
-* FVF shunt, 24 uA
+* FVF shunt, 27 uA at ib = 10 uA
 XM10 n10 fb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 * M10 cascode, Vds equal to M10Z
 XM10C x ncas n10 vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
