@@ -4,4 +4,4 @@
 
 **Cause.** The gain from `vls` to the replica node makes slew rate and crossover trade hard.
 
-**Fix.** A degeneration resistor between the OTA's split tails and 2.4 pF on `vls`. The stability bench reads 72.9 deg at tt, -20 C, with `vls` loaded by the three conveyors, and the start-up bench settles `vls` by 2.9 us.
+**Fix.** A degeneration resistor between the OTA's split tails and 2.4 pF on `vls`. The full sign-off run (`signoff run signoff/aaf.toml`) reads 71.1 deg at worst (fast, -20 C) with `vls` loaded by the three conveyors, and every start-up run, `vls` included, settles within 3.87 us.

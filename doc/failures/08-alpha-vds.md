@@ -1,6 +1,6 @@
 # Current gain alpha of 0.90
 
-**Seen.** alpha = iz/ix was 0.897 at ib = 2.5 uA.
+**Seen.** On the conveyor's development bench, alpha = iz/ix was 0.897 at ib = 2.5 uA.
 
 **Cause.** M10 and M11 had a different Vds from their Z copies, and drain-induced barrier lowering in weak inversion is strong.
 

@@ -4,4 +4,4 @@
 
 **Cause.** M7 left saturation as g rose, and mirrors of L=2 and L=8 ratio differently as the current changes.
 
-**Fix.** Every mirror fed from ib uses L=8 (except MI4). The change over the swing is still 44 to 46 nA at tt against the project's 25 nA row, which stays open.
+**Fix.** Every mirror fed from ib uses L=8 (except MI4). The full sign-off run reads 21.6 nA at tt, -20 C, and 33.0 nA at slow, -20 C, against the project's 25 nA row, which stays open.
