@@ -1,6 +1,6 @@
 # Gate of M9 close to vdd at the top of the swing
 
-**Seen.** In `signoff sim signoff/aaf.toml ccii_dc --corner tt` at -20 C, g of the output conveyor reached 1.578 V at the top of the swing, 8 mV inside the project's window (vdd - 0.18 V at Y = vcm + 0.23 V).
+**Seen.** In `signoff sim signoff/aaf.toml ccii_dc --corner tt` at -20 C, the worst conveyor left only 7.9 mV of the project's window (g at most vdd - 0.18 V with Y at vcm + 0.23 V).
 
 **Cause.** VGS5 of the level shifter (W=24 L=0.5 at 5 uA) plus the swing leaves M7 little Vsd.
 
