@@ -40,6 +40,23 @@ def open_gates(lines, name, net, ports):
     return out
 
 
+def reroute_instance(lines, instance, cell, extra=(), nodes=None):
+    """Lines with one instance moved to another cell, its nodes kept.
+
+    extra nets are appended to the instance's nodes, and nodes maps a node
+    position to a new net. Raises if the instance is not there.
+    """
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            connections = words[1:-1]
+            for position, net in (nodes or {}).items():
+                connections[position] = net
+            new_line = " ".join([words[0]] + connections + list(extra) + [cell])
+            return replace_instance(lines, instance, new_line)
+    raise ValueError(f"no instance {instance}")
+
+
 def replace_instance(lines, instance, new_line):
     """Lines with one instance line replaced; raises if it is not there."""
     out = []

@@ -32,11 +32,10 @@ def probed_top(top, cells):
         if name != "buffer":
             ports += [f"pa_{name}", f"pb_{name}"]
     lines[0] = lines[0].replace(" aaf ", " aaf_open ", 1) + " " + " ".join(ports)
-    lines = netlist.replace_instance(lines, "Xbias", "Xbias ib1 ib2 ib3 ibuf vls vdd vss pa_servo pb_servo bias_open")
-    lines = netlist.replace_instance(lines, "Xbuf", "Xbuf vmid pb_buffer vcm ibuf vdd vss vcm_buf")
-    lines = netlist.replace_instance(lines, "Xc1", "Xc1 in x1 a ib1 vls vdd vss pa_ccii1 pb_ccii1 ccii_open")
-    lines = netlist.replace_instance(lines, "Xc2", "Xc2 a x2 b ib2 vls vdd vss pa_ccii2 pb_ccii2 ccii_open")
-    lines = netlist.replace_instance(lines, "Xc3", "Xc3 b x3 vss ib3 vls vdd vss pa_ccii3 pb_ccii3 ccii_open")
+    lines = netlist.reroute_instance(lines, "Xbias", "bias_open", ["pa_servo", "pb_servo"])
+    lines = netlist.reroute_instance(lines, "Xbuf", "vcm_buf", nodes={1: "pb_buffer"})
+    for n in (1, 2, 3):
+        lines = netlist.reroute_instance(lines, f"Xc{n}", "ccii_open", [f"pa_ccii{n}", f"pb_ccii{n}"])
     return "\n".join(extra + lines) + "\n", ports
 
 

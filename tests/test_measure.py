@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from measure import io, loop, response, settle, spectrum
+from measure import io, loop, netlist, response, settle, spectrum
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))
@@ -159,3 +159,13 @@ def test_figure_refuses_nan(capsys):
         io.figure("gain_db", float("nan"))
     io.figure("gain_db", -0.125)
     assert capsys.readouterr().out.strip() == "gain_db = -0.125"
+
+
+def test_reroute_instance_keeps_nodes_and_refuses_missing():
+    lines = [".subckt top a b vss", "Xc3 b x3 vss ccii", "Xbuf m v v vcm_buf", ".ends top"]
+    out = netlist.reroute_instance(lines, "Xc3", "ccii_open", ["pa", "pb"])
+    assert out[1] == "Xc3 b x3 vss pa pb ccii_open"
+    out = netlist.reroute_instance(out, "Xbuf", "vcm_buf", nodes={1: "pb"})
+    assert out[2] == "Xbuf m pb v vcm_buf"
+    with pytest.raises(ValueError):
+        netlist.reroute_instance(lines, "Xc4", "ccii_open")
