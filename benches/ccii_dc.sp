@@ -39,14 +39,14 @@ let g3 = vecmax(v(xdut.xc3.g))
 let g12 = (g1 + g2 + abs(g1 - g2)) / 2
 let g_top = (g12 + g3 + abs(g12 - g3)) / 2
 let g_margin_mv = 1000 * ($supply - 0.18 - g_top)
-let l1 = vecmin(v(xdut.xc1.d9) - v(xdut.x1))
-let l2 = vecmin(v(xdut.xc2.d9) - v(xdut.x2))
-let l3 = vecmin(v(xdut.xc3.d9) - v(xdut.x3))
+let l1 = vecmin(v(xdut.d9_1) - v(xdut.x1))
+let l2 = vecmin(v(xdut.d9_2) - v(xdut.x2))
+let l3 = vecmin(v(xdut.d9_3) - v(xdut.x3))
 let l12 = (l1 + l2 - abs(l1 - l2)) / 2
 let room_low = (l12 + l3 - abs(l12 - l3)) / 2 - 0.1
-let h1 = vecmax(v(xdut.xc1.d9))
-let h2 = vecmax(v(xdut.xc2.d9))
-let h3 = vecmax(v(xdut.xc3.d9))
+let h1 = vecmax(v(xdut.d9_1))
+let h2 = vecmax(v(xdut.d9_2))
+let h3 = vecmax(v(xdut.d9_3))
 let h12 = (h1 + h2 + abs(h1 - h2)) / 2
 let room_high = $supply - 0.15 - (h12 + h3 + abs(h12 - h3)) / 2
 let d9_margin_mv = 1000 * (room_low + room_high - abs(room_low - room_high)) / 2

@@ -30,11 +30,15 @@ XMO4 ibuf n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 * replica of the conveyor level shifter
 * same as conveyor
 XMPR d_r vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8
-XRLS1 d_r rm_r vss sky130_fd_pr__res_high_po w=0.35 l=44.3
-XRLS2 rm_r fb_r vss sky130_fd_pr__res_high_po w=0.35 l=44.3
+XRLS1 d_r rm1_r vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLS2 rm1_r rm2_r vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLS3 rm2_r rm3_r vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLS4 rm3_r fb_r vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XMPS dp vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8
-XRSD1 dp rsd vss sky130_fd_pr__res_high_po w=0.35 l=44.3
-XRSD2 rsd ds vss sky130_fd_pr__res_high_po w=0.35 l=44.3
+XRSD1 dp rsd1 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRSD2 rsd1 rsd2 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRSD3 rsd2 rsd3 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRSD4 rsd3 ds vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XMNS ds ds vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
 XMNK fb_r ds vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
 * half of M10 at its current density

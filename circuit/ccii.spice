@@ -1,5 +1,5 @@
 * CCII+ current conveyor, class-AB flipped voltage follower
-.subckt ccii y x z ib vls vdd vss
+.subckt ccii y x z ib vls d9 vdd vss
 
 * ib reference, L=8 sets all pfet ratios
 XMB0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=8 nf=8
@@ -36,20 +36,21 @@ XM10C x ncas n10 vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=
 * level shift, as bias replica
 * wide pfets stay saturated at Vsd = 0.23 vdd, so source and sink match
 XMLSP d9 vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8 ad=11.6 as=14.5 pd=86 ps=108
-XRLS1 d9 rm vss sky130_fd_pr__res_high_po w=0.35 l=44.3
-XRLS2 rm fb vss sky130_fd_pr__res_high_po w=0.35 l=44.3
+XRLS1 d9 rm1 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLS2 rm1 rm2 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLS3 rm2 rm3 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLS4 rm3 fb vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 * sink reference: the same pfet, resistor and diode drop as d9,
 * so its Vsd, and so its current, equals MLSP's
 XMLSD nlr vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8
-XRLD1 nlr rd vss sky130_fd_pr__res_high_po w=0.35 l=44.3
-XRLD2 rd nls vss sky130_fd_pr__res_high_po w=0.35 l=44.3
+XRLD1 nlr rd1 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLD2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLD3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XRLD4 rd3 nls vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XMLSN nls nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
 XMLSM fb nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
-* RLS bypass, 0.5 pF gate cap
-XCB fb d9 fb vss sky130_fd_pr__nfet_01v8 W=10 L=10
-* d9 compensation, 2.3 pF with Rz
-XRZ d9 dz vss sky130_fd_pr__res_high_po w=0.35 l=2
-XCC vss dz vss vss sky130_fd_pr__nfet_01v8 W=20 L=15 nf=2
+* RLS bypass, 0.5 pF MIM: a gate cap is off at ss, -20 C
+XCB fb d9 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * class-AB: I15 = I4 - I10/4
 XM12 h1 fb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
