@@ -40,6 +40,15 @@ def open_gates(lines, name, net, ports):
     return out
 
 
+def instance_words(lines, instance):
+    """Words of one instance line; raises if it is not there."""
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            return words
+    raise ValueError(f"no instance {instance}")
+
+
 def reroute_instance(lines, instance, cell, extra=(), nodes=None):
     """Lines with one instance moved to another cell, its nodes kept.
 

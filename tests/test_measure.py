@@ -169,3 +169,32 @@ def test_reroute_instance_keeps_nodes_and_refuses_missing():
     assert out[2] == "Xbuf m pb v vcm_buf"
     with pytest.raises(ValueError):
         netlist.reroute_instance(lines, "Xc4", "ccii_open")
+
+
+def test_idle_split_gives_each_block_its_own_supply_pin():
+    from measure import idle
+    top = "\n".join([".subckt aaf in out vcm vdd vss",
+                     "Xbias ib1 ib2 ib3 ibuf vls vdd vss bias",
+                     "Xbuf vmid vcm vcm ibuf vdd vss vcm_buf",
+                     "Xc1 in x1 a ib1 vls d1 vdd vss ccii",
+                     "Xc2 a x2 b ib2 vls d2 vdd vss ccii",
+                     "Xc3 b x3 vss ib3 vls d3 vdd vss ccii",
+                     ".ends aaf"])
+    text, ports = idle.split_top(top)
+    lines = text.splitlines()
+    assert ports == ["vdd_bias", "vdd_vcm_buf", "vdd_ccii1", "vdd_ccii2", "vdd_ccii3"]
+    assert lines[0] == ".subckt aaf_split in out vcm vdd vss " + " ".join(ports)
+    assert lines[4] == "Xc2 a x2 b ib2 vls d2 vdd_ccii2 vss ccii"
+    with pytest.raises(ValueError):
+        idle.split_top(top.replace("Xc3 b x3 vss ib3 vls d3 vdd vss", "Xc3 b x3 vss ib3 vls d3 vss vss"))
+    with pytest.raises(ValueError):
+        idle.split_top(top.replace("Xc2 ", "Xc9 "))
+
+
+def test_idle_figures_refuse_a_missing_value(tmp_path):
+    from measure import idle
+    log = tmp_path / "idle.log"
+    log.write_text("figure idd = -3.1e-04\nfigure vdd_bias = 2.7e-05\n")
+    assert idle.read_figures(log, ["idd", "vdd_bias"])["idd"] == pytest.approx(-3.1e-4)
+    with pytest.raises(ValueError):
+        idle.read_figures(log, ["idd", "vdd_ccii1"])
