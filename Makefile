@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aaf.toml
 
-.PHONY: tt test pytest signoff cases corners plots clean
+.PHONY: tt test pytest signoff cases corners plots clean layout layout-png
 
 # main job: the filter at the typical corner
 tt:
@@ -30,6 +30,20 @@ cases:
 
 plots:
 	$(PYTHON) doc/make_plots.py
+
+# conveyor layout: Magic with the kit's generators, then its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep "^ccii:" build/layout/magic.log
+	@test -s build/layout/ccii.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/ccii.gds doc/ccii_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,590 @@
+# CCII+ conveyor layout
+#
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ccii.tcl
+# writes build/layout/ccii.gds. Devices come from the kit's generators; every
+# wire is painted here: stripes and gate pads rise or fall in metal1 to their
+# net's metal2 track in the channel above or below the row, and metal3 trunks
+# at the left join a net's tracks across channels.
+
+# device table: schematic sizes
+# name  type  drain gate source  W  L  nf   (nf: layout fingers; W is the total)
+set devices {
+    MB0   pfet    ib    ib    vdd   64    8    8
+    MB1   pfet    nb    ib    vdd   16    8    2
+    MB3   pfet    ncas  ib    vdd   8     8    1
+    MB5   pfet    pcas  pcas  vdd   0.42  6    1
+    M7    pfet    g     ib    vdd   16.6  8    2
+    M3    pfet    d9    ib    vdd   128   8    8
+    M3Z   pfet    n3z   ib    vdd   128   8    8
+    MLSP  pfet    d9    vls   vdd   80    2    8
+    MLSD  pfet    nlr   vls   vdd   80    2    8
+    MI4   pfet    h1    ib    vdd   8.5   2    5
+    M17   pfet    p17   p17   vdd   4     1    1
+    M11   pfet    n11   p17   vdd   8     1    4
+    M11Z  pfet    n11z  p17   vdd   8     1    4
+    M11C  pfet    x     pcas  n11   8     0.5  2
+    M11ZC pfet    z     pcas  n11z  8     0.5  2
+    M3ZC  pfet    z     pcas  n3z   16    0.5  2
+    MB2   nfet    nb    nb    vss   4     2    1
+    MB4   nfet    ncas  ncas  vss   0.42  12   1
+    MB6   nfet    pcas  nb    vss   2     2    1
+    M1C   nfet    y     ncas  n1    4     1    1
+    M1    nfet    n1    nb    vss   4.13  2    1
+    M10   nfet    n10   fb    vss   16    2    4
+    M10Z  nfet    n10z  fb    vss   16    2    4
+    M10C  nfet    x     ncas  n10   16    0.5  2
+    M10ZC nfet    z     ncas  n10z  16    0.5  2
+    MLSN  nfet    nls   nls   vss   8     4    4
+    MLSM  nfet    fb    nls   vss   8     4    4
+    M12   nfet    h1    fb    vss   4     2    1
+    M15   nfet    h1    h1    vss   1     0.5  1
+    M16   nfet    p17   h1    vss   2     0.5  1
+    M5    nlvt    g     g     y     24    0.5  2
+    M9    nlvt    d9    g     x     192   0.5  16
+}
+
+# level-shift resistors, res_high_po 0.35 um, one array in this order
+# name  top  bottom  W  L
+set resistors {
+    RLS1  d9   rm1   0.35  88.6
+    RLD1  nlr  rd1   0.35  88.6
+    RLS2  rm2  rm1   0.35  88.6
+    RLD2  rd2  rd1   0.35  88.6
+    RLS3  rm2  rm3   0.35  88.6
+    RLD3  rd2  rd3   0.35  88.6
+    RLS4  fb   rm3   0.35  88.6
+    RLD4  nls  rd3   0.35  88.6
+}
+
+# MIM capacitors: top plate (capm) first
+# name  top  bottom  W  L
+set capacitors {
+    XCG   g    y     15.6  15.6
+    XCB   fb   d9    15.6  15.6
+}
+
+# rows, bottom to top: single devices or matched pairs {A B}
+set rows {
+    {M5M9 {M10 M10Z} M10C M10ZC {MLSN MLSM} M12 M15 M16 MB2 MB4 MB6 M1 M1C}
+    {{MLSP MLSD} MI4 M17 {M11 M11Z} M11C M11ZC M3ZC MB5 MB0 MB1 MB3}
+    {{M3 M3Z} M7}
+}
+
+# deep n-well devices: bodies at their sources
+set dnw_devices {M5 M9}
+
+set ports {y x z ib vls d9 vdd vss}
+set probes {g fb}
+
+# wiring pitches, in internal units (200 per um)
+set track_w 60
+set track_pitch 160
+set trunk_w 80
+set trunk_pitch 200
+set channel_margin 160
+set dnw_margin 200
+set dnw_space 1100
+set row_gap 100
+set stub_max 200
+set column_gap 600
+set cap_stub_w 200
+
+# ---------------------------------------------------------------------------
+
+snap internal
+set here [file normalize [pwd]]
+file mkdir build/layout
+cd build/layout
+proc um {v} { return [expr {int(round($v * 200.0))}] }
+
+foreach {name type d g s W L nf} $devices {
+    dict set dev $name [dict create type $type d $d g $g s $s W $W L $L nf $nf]
+}
+
+# read back a generated cell
+proc mag_rects {cell} {
+    set f [open $cell.mag]
+    set sect ""
+    set r [dict create]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> sect]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            dict lappend r $sect [list $a $b $c $e]
+        }
+        if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            dict set r bbox [list $a $b $c $e]
+        }
+    }
+    close $f
+    return $r
+}
+
+proc gen {cell proc params} {
+    load $cell
+    box values 0 0 0 0
+    set p [dict merge [sky130::${proc}_defaults] $params]
+    sky130::${proc}_draw $p
+    save $cell
+    return [mag_rects $cell]
+}
+
+proc grow {r dx dy} {
+    lassign $r a b c e
+    return [list [expr {$a - $dx}] [expr {$b - $dy}] [expr {$c + $dx}] [expr {$e + $dy}]]
+}
+
+# a MOS row cell: stripes and gate pads from its contacts
+proc gen_mos {cell type w l nf} {
+    set gproc [dict get {pfet sky130_fd_pr__pfet_01v8 nfet sky130_fd_pr__nfet_01v8 nlvt sky130_fd_pr__nfet_01v8_lvt} $type]
+    set r [gen $cell $gproc [list w $w l $l nf $nf topc 0 botc 1]]
+    set stripes {}
+    set pads {}
+    foreach c [dict get $r viali] {
+        lassign $c a b cc e
+        if {$e - $b > $cc - $a} {
+            lappend stripes [grow $c 6 12]
+        } else {
+            lappend pads [grow $c 12 6]
+        }
+    }
+    set stripes [lsort -integer -index 0 $stripes]
+    set pads [lsort -integer -index 0 $pads]
+    if {[llength $stripes] != $nf + 1 || [llength $pads] != $nf} {
+        error "$cell: [llength $stripes] stripes, [llength $pads] pads for nf $nf"
+    }
+    set ring {}
+    foreach k {psubdiffcont nsubdiffcont} {
+        if {[dict exists $r $k]} {
+            foreach c [dict get $r $k] {
+                lassign $c a b cc e
+                if {$e - $b > $cc - $a && ($ring eq "" || $a < [lindex $ring 0])} { set ring $c }
+            }
+        }
+    }
+    return [dict create bbox [dict get $r bbox] stripes $stripes pads $pads ring $ring]
+}
+
+# pins: {net layer rect dir}; dir up goes to the channel above
+set cells [dict create]
+
+proc add_group {gname cell info snets gnets ringnet} {
+    global cells
+    set pins {}
+    foreach s [dict get $info stripes] n $snets { lappend pins [list $n m1 $s up] }
+    foreach p [dict get $info pads] n $gnets { lappend pins [list $n m1 $p down] }
+    dict set cells $gname [dict create cell $cell bbox [dict get $info bbox] pins $pins \
+        ring [dict get $info ring] ringnet $ringnet extra {}]
+}
+
+proc body_of {type} { return [expr {$type eq "pfet" ? "vdd" : "vss"}] }
+
+# single device: source and drain stripes alternate
+proc make_single {name {ring ""}} {
+    global dev
+    foreach k {type d g s W L nf} { set $k [dict get $dev $name $k] }
+    set w [expr {double($W) / $nf}]
+    set info [gen_mos ccii_$name $type $w $L $nf]
+    set sn {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend sn [expr {$i % 2 ? $d : $s}] }
+    set gn [lrepeat $nf $g]
+    if {$ring eq ""} { set ring [body_of $type] }
+    add_group $name ccii_$name $info $sn $gn $ring
+}
+
+# matched pair sharing gate and source: drains ABBA, a shorted dummy each end
+proc make_pair {a b} {
+    global dev
+    set da [dict get $dev $a]
+    set db [dict get $dev $b]
+    foreach k {type g s W L nf} {
+        if {[dict get $da $k] ne [dict get $db $k]} { error "$a $b differ in $k" }
+    }
+    set type [dict get $da type]
+    set nf [dict get $da nf]
+    set w [expr {double([dict get $da W]) / $nf}]
+    set rail [body_of $type]
+    set s [dict get $da s]
+    set g [dict get $da g]
+    set info [gen_mos ccii_${a}_$b $type $w [dict get $da L] [expr {2 * $nf + 2}]]
+    set sn [list $rail $s]
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend sn [expr {($k % 4 == 0 || $k % 4 == 3) ? [dict get $da d] : [dict get $db d]}] $s
+    }
+    lappend sn $rail
+    set gn [concat [list $rail] [lrepeat [expr {2 * $nf}] $g] [list $rail]]
+    add_group "$a $b" ccii_${a}_$b $info $sn $gn $rail
+}
+
+# generate the devices
+foreach row $rows {
+    foreach item $row {
+        if {$item eq "M5M9"} continue
+        if {[llength $item] == 2} { make_pair {*}$item } else { make_single $item }
+    }
+}
+foreach name $dnw_devices { make_single $name [dict get $dev $name s] }
+
+# resistor array
+set nres [expr {[llength $resistors] / 5}]
+set rl [lindex $resistors 4]
+set rw [lindex $resistors 3]
+foreach {name top bot w l} $resistors {
+    if {$l != $rl || $w != $rw} { error "$name: one array needs one size" }
+}
+set r [gen ccii_res sky130_fd_pr__res_high_po_0p35 [list w $rw l $rl nx $nres]]
+set tops {}
+set bots {}
+foreach c [dict get $r viali] {
+    if {[lindex $c 1] > 0} { lappend tops [grow $c 6 12] } else { lappend bots [grow $c 6 12] }
+}
+set tops [lsort -integer -index 0 $tops]
+set bots [lsort -integer -index 0 $bots]
+set pins {}
+foreach {name top bot w l} $resistors t $tops bt $bots {
+    if {$name eq ""} break
+    lappend pins [list $top m1 $t up] [list $bot m1 $bt down]
+}
+set ring {}
+foreach c [dict get $r psubdiffcont] {
+    lassign $c a b cc e
+    if {$e - $b > $cc - $a && ($ring eq "" || $a < [lindex $ring 0])} { set ring $c }
+}
+dict set cells RES [dict create cell ccii_res bbox [dict get $r bbox] pins $pins ring $ring ringnet vss extra {}]
+
+# capacitors, top plate on metal4 over the plate, bottom plate by the via3 column
+foreach {name top bot w l} $capacitors {
+    set r [gen ccii_$name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
+    set plate [lindex [dict get $r mimcapcontact] 0]
+    set bvia [lindex [dict get $r via3] 0]
+    set bb [dict get $r bbox]
+    dict set cells $name [dict create cell ccii_$name bbox $bb \
+        pins [list [list $top m4 $plate x] [list $bot m4 [grow $bvia 16 16] x]] ring {} ringnet {} extra {}]
+}
+
+# ---------------------------------------------------------------------------
+# placement
+
+load ccii
+proc place {gname x y} {
+    global cells
+    set c [dict get $cells $gname]
+    box values 0 0 0 0
+    getcell [dict get $c cell] child 0 0 parent $x $y
+    dict set cells $gname at [list $x $y]
+}
+proc shift {r x y} {
+    lassign $r a b c e
+    return [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$e + $y}]]
+}
+proc bw {gname} { global cells; lassign [dict get $cells $gname bbox] a b c e; return [expr {$c - $a}] }
+proc bh {gname} { global cells; lassign [dict get $cells $gname bbox] a b c e; return [expr {$e - $b}] }
+
+# rows: groups abut so their guard rings merge; x relative to the row start
+set rowitems {}
+set rowh {}
+set roww {}
+foreach row $rows {
+    set items {}
+    set x 0
+    set h 0
+    foreach item $row {
+        if {$item eq "M5M9"} {
+            # one deep n-well, two p-well holes, devices side by side
+            set hole 206
+            set x [expr {$x + $dnw_space}]
+            set dx0 [expr {$x + 80}]
+            set cx [expr {$dx0 + $hole + $dnw_margin}]
+            set parts {}
+            set hmax 0
+            foreach name $dnw_devices {
+                lappend parts [list $name $cx]
+                set cx [expr {$cx + [bw $name] + $dnw_margin}]
+                set hmax [expr {max($hmax, [bh $name])}]
+                if {$name ne [lindex $dnw_devices end]} {
+                    lappend parts [list SPLIT $cx]
+                    set cx [expr {$cx + 286 + $dnw_margin}]
+                }
+            }
+            set dx1 [expr {$cx + $hole}]
+            set dh [expr {$hmax + 2 * ($hole + $dnw_margin)}]
+            lappend items [list DNW $dx0 $dx1 $dh $parts]
+            set x [expr {$dx1 + 80 + $dnw_space}]
+            set h [expr {max($h, $dh + 160)}]
+            continue
+        }
+        set g [expr {[llength $item] == 2 ? [join $item " "] : $item}]
+        lappend items [list $g $x]
+        set x [expr {$x + [bw $g] + $row_gap}]
+        set h [expr {max($h, [bh $g])}]
+    }
+    lappend rowitems $items
+    lappend rowh $h
+    lappend roww $x
+}
+
+# pins of a row with relative positions, for the channel census
+proc group_pins {gname} {
+    global cells
+    set c [dict get $cells $gname]
+    set pins [dict get $c pins]
+    if {[dict get $c ring] ne ""} {
+        lappend pins [list [dict get $c ringnet] ring [dict get $c ring] up]
+    }
+    return $pins
+}
+
+# channel census: channel i lies below row i; the last is above the top row
+set nrows [llength $rows]
+set chan_up {}
+set chan_dn {}
+for {set i 0} {$i <= $nrows} {incr i} { lappend chan_up {}; lappend chan_dn {} }
+proc addnet {listvar i net} {
+    upvar $listvar l
+    set cur [lindex $l $i]
+    if {[lsearch -exact $cur $net] < 0} { lappend cur $net }
+    lset l $i $cur
+}
+set ri 0
+foreach items $rowitems {
+    foreach it $items {
+        set names [expr {[lindex $it 0] eq "DNW" ? [lmap p [lindex $it 4] {lindex $p 0}] : [list [lindex $it 0]]}]
+        foreach g $names {
+            if {$g eq "SPLIT"} continue
+            foreach p [group_pins $g] {
+                if {[lindex $p 3] eq "down"} { addnet chan_dn $ri [lindex $p 0] } else { addnet chan_up [expr {$ri + 1}] [lindex $p 0] }
+            }
+        }
+        if {[lindex $it 0] eq "DNW"} { addnet chan_up [expr {$ri + 1}] vdd }
+    }
+    incr ri
+}
+# the column: resistors and the top capacitor rise, the bottom capacitor falls
+foreach p [dict get $cells RES pins] {
+    if {[lindex $p 3] eq "up"} { addnet chan_up $nrows [lindex $p 0] } else { addnet chan_dn 0 [lindex $p 0] }
+}
+addnet chan_up $nrows vss
+set capnames [lmap {n t b w l} $capacitors {set n}]
+foreach p [dict get $cells [lindex $capnames 0] pins] { addnet chan_up $nrows [lindex $p 0] }
+foreach p [dict get $cells [lindex $capnames 1] pins] { addnet chan_dn 0 [lindex $p 0] }
+
+# channel heights and track heights (relative to the channel bottom)
+set chan_h {}
+set track_rel {}
+for {set i 0} {$i <= $nrows} {incr i} {
+    set y $channel_margin
+    set t [dict create]
+    foreach n [lindex $chan_up $i] { dict set t up,$n [expr {$y + $track_w / 2}]; incr y $track_pitch }
+    incr y $track_pitch
+    foreach n [lindex $chan_dn $i] { dict set t dn,$n [expr {$y + $track_w / 2}]; incr y $track_pitch }
+    incr y $channel_margin
+    # deep n-well to the pfets' n-well, 4.5 um
+    if {$i == 1} { set y [expr {max($y, 1200)}] }
+    lappend chan_h $y
+    lappend track_rel $t
+}
+
+# trunks: nets in more than one channel
+set netchans [dict create]
+for {set i 0} {$i <= $nrows} {incr i} {
+    foreach n [concat [lindex $chan_up $i] [lindex $chan_dn $i]] {
+        if {![dict exists $netchans $n] || [lsearch [dict get $netchans $n] $i] < 0} { dict lappend netchans $n $i }
+    }
+}
+set trunks {}
+dict for {n chs} $netchans { if {[llength $chs] > 1} { lappend trunks $n } }
+set trunk_x [dict create]
+set k 0
+foreach n $trunks { dict set trunk_x $n [expr {$k * $trunk_pitch + $trunk_w / 2}]; incr k }
+set x0 [expr {[llength $trunks] * $trunk_pitch + 400}]
+
+# vertical positions
+set y 0
+set chan_y {}
+set row_y {}
+for {set i 0} {$i < $nrows} {incr i} {
+    lappend chan_y $y
+    set y [expr {$y + [lindex $chan_h $i]}]
+    lappend row_y $y
+    set y [expr {$y + [lindex $rowh $i]}]
+}
+set col_y [lindex $chan_h 0]
+set col_x [expr {$x0 + [tcl::mathfunc::max {*}$roww] + $column_gap}]
+set resh [bh RES]
+set caph [expr {[bh [lindex $capnames 0]] + [bh [lindex $capnames 1]] + 400}]
+set coltop [expr {$col_y + max($resh, $caph)}]
+lappend chan_y [expr {max($y, $coltop)}]
+
+# place rows
+set allpins {}
+proc collect {gname chup chdn} {
+    global cells allpins
+    lassign [dict get $cells $gname at] x y
+    foreach p [group_pins $gname] {
+        lassign $p n layer r dir
+        lappend allpins [list $n $layer [shift $r $x $y] $dir [expr {$dir eq "up" ? $chup : $chdn}]]
+    }
+}
+set ri 0
+foreach items $rowitems {
+    set yb [lindex $row_y $ri]
+    foreach it $items {
+        if {[lindex $it 0] eq "DNW"} {
+            lassign $it - dx0 dx1 dh parts
+            set ax [expr {$x0 + $dx0}]
+            set bx [expr {$x0 + $dx1}]
+            set by [expr {$yb + 80}]
+            box values $ax $by $bx [expr {$by + $dh}]
+            sky130::deep_nwell_draw
+            foreach part $parts {
+                lassign $part name cx
+                if {$name eq "SPLIT"} {
+                    box values [expr {$x0 + $cx}] [expr {$by - 80}] [expr {$x0 + $cx + 286}] [expr {$by + $dh + 80}]
+                    paint nwell
+                    continue
+                }
+                lassign [dict get $cells $name bbox] a b c e
+                place $name [expr {$x0 + $cx - $a}] [expr {$by + 206 + $dnw_margin - $b}]
+                collect $name [expr {$ri + 1}] $ri
+            }
+            # n-well ring to vdd at its left side
+            set rx [expr {$ax - 6}]
+            set ry [expr {$by + $dh - 300}]
+            lappend allpins [list vdd ring [list [expr {$rx - 17}] [expr {$ry - 17}] [expr {$rx + 17}] [expr {$ry + 17}]] up [expr {$ri + 1}]]
+            continue
+        }
+        lassign $it g x
+        lassign [dict get $cells $g bbox] a b c e
+        place $g [expr {$x0 + $x - $a}] [expr {$yb - $b}]
+        collect $g [expr {$ri + 1}] $ri
+    }
+    incr ri
+}
+# the column
+lassign [dict get $cells RES bbox] a b c e
+place RES [expr {$col_x - $a}] [expr {$col_y - $b}]
+collect RES $nrows 0
+set cx [expr {$col_x + [bw RES] + $column_gap}]
+set c0 [lindex $capnames 0]
+set c1 [lindex $capnames 1]
+lassign [dict get $cells $c1 bbox] a b c e
+place $c1 [expr {$cx - $a}] [expr {$col_y - $b}]
+lassign [dict get $cells $c0 bbox] a b c e
+place $c0 [expr {$cx - $a}] [expr {$col_y + [bh $c1] + 400 - $b}]
+foreach cn [list $c0 $c1] dir {up down} {
+    lassign [dict get $cells $cn at] x y
+    foreach p [dict get $cells $cn pins] {
+        lassign $p n layer r
+        lappend allpins [list $n $layer [shift $r $x $y] $dir [expr {$dir eq "up" ? $nrows : 0}]]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# wiring
+
+proc rect {layer a b c e} { box values $a $b $c $e; paint $layer }
+proc via {kind x y} {
+    set h [dict get {via1 26 via2 28 via3 32 mcon 17} $kind]
+    box values [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    if {$kind eq "mcon"} { sky130::mcon_draw vert } else { sky130::${kind}_draw }
+}
+
+# track extents
+set track_span [dict create]
+proc track_y {net dir ch} {
+    global chan_y track_rel
+    set key [expr {$dir eq "up" ? "up" : "dn"}],$net
+    return [expr {[lindex $chan_y $ch] + [dict get [lindex $track_rel $ch] $key]}]
+}
+proc extend {net dir ch x} {
+    global track_span
+    set k "$net $dir $ch"
+    if {[dict exists $track_span $k]} {
+        lassign [dict get $track_span $k] a b
+        dict set track_span $k [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set track_span $k [list $x $x]
+    }
+}
+
+foreach p $allpins {
+    lassign $p net layer r dir ch
+    lassign $r a b c e
+    set ty [track_y $net $dir $ch]
+    set cx [expr {($a + $c) / 2}]
+    switch $layer {
+        m1 {
+            # stubs stay narrow: wide metal1 needs more space
+            set hw [expr {min(($c - $a) / 2, $stub_max / 2)}]
+            set sa [expr {$cx - $hw}]
+            set sc [expr {$cx + $hw}]
+            if {$dir eq "up"} { rect m1 $sa $b $sc [expr {$ty + 30}] } else { rect m1 $sa [expr {$ty - 30}] $sc $e }
+            via via1 $cx $ty
+        }
+        ring {
+            set cy [expr {($b + $e) / 2}]
+            if {$e - $b > 400} { set cy [expr {$e - 200}] }
+            via mcon $cx $cy
+            rect m1 [expr {$cx - 23}] $cy [expr {$cx + 23}] [expr {$ty + 30}]
+            via via1 $cx $ty
+        }
+        m4 {
+            set cx [expr {$a + $cap_stub_w / 2 + 40}]
+            if {$dir eq "up"} {
+                rect m4 [expr {$cx - $cap_stub_w / 2}] [expr {($b + $e) / 2}] [expr {$cx + $cap_stub_w / 2}] [expr {$ty + 60}]
+            } else {
+                rect m4 [expr {$cx - $cap_stub_w / 2}] [expr {$ty - 60}] [expr {$cx + $cap_stub_w / 2}] [expr {($b + $e) / 2}]
+            }
+            via via3 $cx $ty
+            via via2 $cx $ty
+            rect m3 [expr {$cx - 60}] [expr {$ty - 60}] [expr {$cx + 60}] [expr {$ty + 60}]
+        }
+    }
+    extend $net $dir $ch $cx
+}
+
+# tracks, trunks and their vias
+set trunk_span [dict create]
+dict for {k span} $track_span {
+    lassign $k net dir ch
+    lassign $span a b
+    set ty [track_y $net $dir $ch]
+    if {[dict exists $trunk_x $net]} {
+        set tx [dict get $trunk_x $net]
+        set a [expr {min($a, $tx)}]
+        via via2 $tx $ty
+        if {[dict exists $trunk_span $net]} {
+            lassign [dict get $trunk_span $net] lo hi
+            dict set trunk_span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+        } else {
+            dict set trunk_span $net [list $ty $ty]
+        }
+    }
+    rect m2 [expr {$a - 40}] [expr {$ty - $track_w / 2}] [expr {$b + 40}] [expr {$ty + $track_w / 2}]
+}
+dict for {net span} $trunk_span {
+    lassign $span lo hi
+    set tx [dict get $trunk_x $net]
+    rect m3 [expr {$tx - $trunk_w / 2}] [expr {$lo - 60}] [expr {$tx + $trunk_w / 2}] [expr {$hi + 60}]
+}
+
+# port and probe labels on the first track of each net
+set idx 1
+foreach net [concat $ports $probes] {
+    set k [lsearch -inline -glob [dict keys $track_span] "$net *"]
+    lassign $k - dir ch
+    lassign [dict get $track_span $k] a b
+    set ty [track_y $net $dir $ch]
+    box values [expr {$b - 20}] [expr {$ty - 20}] [expr {$b + 20}] [expr {$ty + 20}]
+    label $net c metal2
+    if {[lsearch $ports $net] >= 0} {
+        port make $idx
+        incr idx
+    }
+}
+
+select top cell
+set bb [box values]
+puts "ccii: [magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]] x [magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]] um"
+save ccii
+gds write ccii.gds
+quit -noprompt
