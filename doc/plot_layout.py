@@ -32,8 +32,8 @@ def main(gds, png, width=1600):
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5
-        props.transparent = True
+        props.dither_pattern = 2
+        props.transparent = False
         view.insert_layer(view.end_layers(), props)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -7,21 +7,22 @@
 # at the left join a net's tracks across channels.
 
 # device table: schematic sizes
-# name  type  drain gate source  W  L  nf   (nf: layout fingers; W is the total)
+# name  type  drain gate source  W  L  nf   (W is the total; nf as the schematic's,
+# except MLSN and MLSM: two units each for the common centroid)
 set devices {
     MB0   pfet    ib    ib    vdd   64    8    8
     MB1   pfet    nb    ib    vdd   16    8    2
     MB3   pfet    ncas  ib    vdd   8     8    1
     MB5   pfet    pcas  pcas  vdd   0.42  6    1
     M7    pfet    g     ib    vdd   16.6  8    2
-    M3    pfet    d9    ib    vdd   128   8    8
-    M3Z   pfet    n3z   ib    vdd   128   8    8
+    M3    pfet    d9    ib    vdd   128   8    16
+    M3Z   pfet    n3z   ib    vdd   128   8    16
     MLSP  pfet    d9    vls   vdd   80    2    8
     MLSD  pfet    nlr   vls   vdd   80    2    8
     MI4   pfet    h1    ib    vdd   8.5   2    5
     M17   pfet    p17   p17   vdd   4     1    1
-    M11   pfet    n11   p17   vdd   8     1    4
-    M11Z  pfet    n11z  p17   vdd   8     1    4
+    M11   pfet    n11   p17   vdd   8     1    2
+    M11Z  pfet    n11z  p17   vdd   8     1    2
     M11C  pfet    x     pcas  n11   8     0.5  2
     M11ZC pfet    z     pcas  n11z  8     0.5  2
     M3ZC  pfet    z     pcas  n3z   16    0.5  2
@@ -30,12 +31,12 @@ set devices {
     MB6   nfet    pcas  nb    vss   2     2    1
     M1C   nfet    y     ncas  n1    4     1    1
     M1    nfet    n1    nb    vss   4.13  2    1
-    M10   nfet    n10   fb    vss   16    2    4
-    M10Z  nfet    n10z  fb    vss   16    2    4
+    M10   nfet    n10   fb    vss   16    2    2
+    M10Z  nfet    n10z  fb    vss   16    2    2
     M10C  nfet    x     ncas  n10   16    0.5  2
     M10ZC nfet    z     ncas  n10z  16    0.5  2
-    MLSN  nfet    nls   nls   vss   8     4    4
-    MLSM  nfet    fb    nls   vss   8     4    4
+    MLSN  nfet    nls   nls   vss   8     4    2
+    MLSM  nfet    fb    nls   vss   8     4    2
     M12   nfet    h1    fb    vss   4     2    1
     M15   nfet    h1    h1    vss   1     0.5  1
     M16   nfet    p17   h1    vss   2     0.5  1
@@ -63,11 +64,13 @@ set capacitors {
     XCB   fb   d9    15.6  15.6
 }
 
-# rows, bottom to top: single devices or matched pairs {A B}
+# rows, bottom to top: single devices or matched pairs {A B},
+# or {A B k}: a pair in k equal parts, each part in one row
 set rows {
     {M5M9 {M10 M10Z} M10C M10ZC {MLSN MLSM} M12 M15 M16 MB2 MB4 MB6 M1 M1C}
-    {{MLSP MLSD} MI4 M17 {M11 M11Z} M11C M11ZC M3ZC MB5 MB0 MB1 MB3}
-    {{M3 M3Z} M7}
+    {{MLSP MLSD} MI4 M17 {M11 M11Z} M11C M11ZC M3ZC MB5 MB1 MB3 M7 MB0}
+    {{M3 M3Z 2}}
+    {{M3 M3Z 2}}
 }
 
 # deep n-well devices: bodies at their sources
@@ -191,35 +194,50 @@ proc make_single {name {ring ""}} {
     add_group $name ccii_$name $info $sn $gn $ring
 }
 
-# matched pair sharing gate and source: drains ABBA, a shorted dummy each end
-proc make_pair {a b} {
-    global dev
+# matched pair sharing gate and source, fingers as in the schematic:
+# drains ABBA with the source outside (nf a multiple of 4) or A S B S A
+# (nf 2); a shorted dummy of its own diffusion at each end
+set expand [dict create]
+proc make_pair {a b {parts 1}} {
+    global dev expand
     set da [dict get $dev $a]
     set db [dict get $dev $b]
     foreach k {type g s W L nf} {
         if {[dict get $da $k] ne [dict get $db $k]} { error "$a $b differ in $k" }
     }
-    set type [dict get $da type]
-    set nf [dict get $da nf]
+    foreach k {type g s L nf} { set $k [dict get $da $k] }
     set w [expr {double([dict get $da W]) / $nf}]
+    set nf [expr {$nf / $parts}]
+    set A [dict get $da d]
+    set B [dict get $db d]
     set rail [body_of $type]
-    set s [dict get $da s]
-    set g [dict get $da g]
-    set info [gen_mos ccii_${a}_$b $type $w [dict get $da L] [expr {2 * $nf + 2}]]
-    set sn [list $rail $s]
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend sn [expr {($k % 4 == 0 || $k % 4 == 3) ? [dict get $da d] : [dict get $db d]}] $s
+    if {$nf % 4 == 0} {
+        set sn [list $s]
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend sn [expr {($k % 4 == 0 || $k % 4 == 3) ? $A : $B}] $s
+        }
+    } elseif {$nf == 2} {
+        set sn [list $A $s $B $s $A]
+    } else {
+        error "$a $b: nf must be 2 or a multiple of 4"
     }
-    lappend sn $rail
-    set gn [concat [list $rail] [lrepeat [expr {2 * $nf}] $g] [list $rail]]
-    add_group "$a $b" ccii_${a}_$b $info $sn $gn $rail
+    set nfc [expr {[llength $sn] - 1}]
+    set info [gen_mos ccii_${a}_$b $type $w $L $nfc]
+    add_group "$a $b" ccii_${a}_$b $info $sn [lrepeat $nfc $g] $rail
+    set info [gen_mos ccii_${a}_${b}_dummy $type $w $L 1]
+    add_group "$a $b dummy" ccii_${a}_${b}_dummy $info [list $rail $rail] [list $rail] $rail
+    dict set expand "$a $b" [list "$a $b dummy" "$a $b" "$a $b dummy"]
 }
 
 # generate the devices
 foreach row $rows {
     foreach item $row {
         if {$item eq "M5M9"} continue
-        if {[llength $item] == 2} { make_pair {*}$item } else { make_single $item }
+        if {[llength $item] > 1} {
+            if {![dict exists $expand [lrange $item 0 1]]} { make_pair {*}$item }
+        } else {
+            make_single $item
+        }
     }
 }
 foreach name $dnw_devices { make_single $name [dict get $dev $name s] }
@@ -312,10 +330,12 @@ foreach row $rows {
             set h [expr {max($h, $dh + 160)}]
             continue
         }
-        set g [expr {[llength $item] == 2 ? [join $item " "] : $item}]
-        lappend items [list $g $x]
-        set x [expr {$x + [bw $g] + $row_gap}]
-        set h [expr {max($h, [bh $g])}]
+        set gs [expr {[llength $item] > 1 ? [dict get $expand [lrange $item 0 1]] : [list $item]}]
+        foreach g $gs {
+            lappend items [list $g $x]
+            set x [expr {$x + [bw $g] + $row_gap}]
+            set h [expr {max($h, [bh $g])}]
+        }
     }
     lappend rowitems $items
     lappend rowh $h
