@@ -4,7 +4,7 @@
 # writes build/layout/ccii.gds. Devices come from the kit's generators; every
 # wire is painted here: stripes and gate pads rise or fall in metal1 to their
 # net's metal2 track in the channel above or below the row, and metal3 trunks
-# at the left join a net's tracks across channels.
+# over the rows join a net's tracks across channels.
 
 # device table: schematic sizes
 # name  type  drain gate source  W  L  nf   (W is the total; nf as the schematic's,
@@ -44,17 +44,18 @@ set devices {
     M9    nlvt    d9    g     x     192   0.5  16
 }
 
-# level-shift resistors, res_high_po 0.35 um, one array in this order
+# level-shift resistors, res_high_po 0.35 um, one array in this order;
+# chain ends at the bottom, next to the devices they feed
 # name  top  bottom  W  L
 set resistors {
-    RLS1  d9   rm1   0.35  88.6
-    RLD1  nlr  rd1   0.35  88.6
-    RLS2  rm2  rm1   0.35  88.6
-    RLD2  rd2  rd1   0.35  88.6
-    RLS3  rm2  rm3   0.35  88.6
-    RLD3  rd2  rd3   0.35  88.6
-    RLS4  fb   rm3   0.35  88.6
-    RLD4  nls  rd3   0.35  88.6
+    RLS1  rm1  d9    0.35  88.6
+    RLD1  rd1  nlr   0.35  88.6
+    RLS2  rm1  rm2   0.35  88.6
+    RLD2  rd1  rd2   0.35  88.6
+    RLS3  rm3  rm2   0.35  88.6
+    RLD3  rd3  rd2   0.35  88.6
+    RLS4  rm3  fb    0.35  88.6
+    RLD4  rd3  nls   0.35  88.6
 }
 
 # MIM capacitors: top plate (capm) first
@@ -67,9 +68,9 @@ set capacitors {
 # rows, bottom to top: single devices or matched pairs {A B},
 # or {A B k}: a pair in k equal parts, each part in one row
 set rows {
-    {M5M9 {M10 M10Z} M10C M10ZC {MLSN MLSM} M12 M15 M16 MB2 MB4 MB6 M1 M1C}
-    {{MLSP MLSD} MI4 M17 {M11 M11Z} M11C M11ZC M3ZC MB5 MB1 MB3 M7 MB0}
-    {{M3 M3Z 2}}
+    {XCB XCG M5M9 {M10 M10Z} M10C M10ZC {MLSN MLSM} M12 M15 M16 MB2 MB4 MB6 M1 M1C}
+    {M7 {MLSP MLSD} MI4 M17 {M11 M11Z} M11C M11ZC M3ZC MB5 MB0}
+    {{M3 M3Z 2} MB1 MB3}
     {{M3 M3Z 2}}
 }
 
@@ -80,7 +81,7 @@ set ports {y x z ib vls d9 vdd vss}
 set probes {g fb}
 
 # wiring pitches, in internal units (200 per um)
-set track_w 60
+set track_w 80
 set track_pitch 160
 set trunk_w 80
 set trunk_pitch 200
@@ -232,7 +233,7 @@ proc make_pair {a b {parts 1}} {
 # generate the devices
 foreach row $rows {
     foreach item $row {
-        if {$item eq "M5M9"} continue
+        if {$item eq "M5M9" || [lsearch $capacitors $item] >= 0} continue
         if {[llength $item] > 1} {
             if {![dict exists $expand [lrange $item 0 1]]} { make_pair {*}$item }
         } else {
@@ -274,9 +275,14 @@ foreach {name top bot w l} $capacitors {
     set r [gen ccii_$name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
     set plate [lindex [dict get $r mimcapcontact] 0]
     set bvia [lindex [dict get $r via3] 0]
+    # the generator's box leaves out the bottom plate's via column
     set bb [dict get $r bbox]
+    foreach c [dict get $r metal3] {
+        lassign $c x0 y0 x1 y1
+        set bb [list [expr {min([lindex $bb 0], $x0 - 200)}] [lindex $bb 1] [expr {max([lindex $bb 2], $x1 + 200)}] [lindex $bb 3]]
+    }
     dict set cells $name [dict create cell ccii_$name bbox $bb \
-        pins [list [list $top m4 $plate x] [list $bot m4 [grow $bvia 16 16] x]] ring {} ringnet {} extra {}]
+        pins [list [list $top m4 $plate down] [list $bot m4 [grow $bvia 16 16] down]] ring {} ringnet {} extra {}]
 }
 
 # ---------------------------------------------------------------------------
@@ -378,14 +384,12 @@ foreach items $rowitems {
     }
     incr ri
 }
-# the column: resistors and the top capacitor rise, the bottom capacitor falls
+# the resistor column left of the rows: tops rise, bottoms fall
 foreach p [dict get $cells RES pins] {
     if {[lindex $p 3] eq "up"} { addnet chan_up $nrows [lindex $p 0] } else { addnet chan_dn 0 [lindex $p 0] }
 }
 addnet chan_up $nrows vss
 set capnames [lmap {n t b w l} $capacitors {set n}]
-foreach p [dict get $cells [lindex $capnames 0] pins] { addnet chan_up $nrows [lindex $p 0] }
-foreach p [dict get $cells [lindex $capnames 1] pins] { addnet chan_dn 0 [lindex $p 0] }
 
 # channel heights and track heights (relative to the channel bottom)
 set chan_h {}
@@ -412,10 +416,7 @@ for {set i 0} {$i <= $nrows} {incr i} {
 }
 set trunks {}
 dict for {n chs} $netchans { if {[llength $chs] > 1} { lappend trunks $n } }
-set trunk_x [dict create]
-set k 0
-foreach n $trunks { dict set trunk_x $n [expr {$k * $trunk_pitch + $trunk_w / 2}]; incr k }
-set x0 [expr {[llength $trunks] * $trunk_pitch + 400}]
+set x0 400
 
 # vertical positions
 set y 0
@@ -428,10 +429,9 @@ for {set i 0} {$i < $nrows} {incr i} {
     set y [expr {$y + [lindex $rowh $i]}]
 }
 set col_y [lindex $chan_h 0]
-set col_x [expr {$x0 + [tcl::mathfunc::max {*}$roww] + $column_gap}]
-set resh [bh RES]
-set caph [expr {[bh [lindex $capnames 0]] + [bh [lindex $capnames 1]] + 400}]
-set coltop [expr {$col_y + max($resh, $caph)}]
+set col_x $x0
+set xr [expr {$col_x + [bw RES] + $column_gap}]
+set coltop [expr {$col_y + [bh RES]}]
 lappend chan_y [expr {max($y, $coltop)}]
 
 # place rows
@@ -450,20 +450,20 @@ foreach items $rowitems {
     foreach it $items {
         if {[lindex $it 0] eq "DNW"} {
             lassign $it - dx0 dx1 dh parts
-            set ax [expr {$x0 + $dx0}]
-            set bx [expr {$x0 + $dx1}]
+            set ax [expr {$xr + $dx0}]
+            set bx [expr {$xr + $dx1}]
             set by [expr {$yb + 80}]
             box values $ax $by $bx [expr {$by + $dh}]
             sky130::deep_nwell_draw
             foreach part $parts {
                 lassign $part name cx
                 if {$name eq "SPLIT"} {
-                    box values [expr {$x0 + $cx}] [expr {$by - 80}] [expr {$x0 + $cx + 286}] [expr {$by + $dh + 80}]
+                    box values [expr {$xr + $cx}] [expr {$by - 80}] [expr {$xr + $cx + 286}] [expr {$by + $dh + 80}]
                     paint nwell
                     continue
                 }
                 lassign [dict get $cells $name bbox] a b c e
-                place $name [expr {$x0 + $cx - $a}] [expr {$by + 206 + $dnw_margin - $b}]
+                place $name [expr {$xr + $cx - $a}] [expr {$by + 206 + $dnw_margin - $b}]
                 collect $name [expr {$ri + 1}] $ri
             }
             # n-well ring to vdd at its left side
@@ -474,7 +474,7 @@ foreach items $rowitems {
         }
         lassign $it g x
         lassign [dict get $cells $g bbox] a b c e
-        place $g [expr {$x0 + $x - $a}] [expr {$yb - $b}]
+        place $g [expr {$xr + $x - $a}] [expr {$yb - $b}]
         collect $g [expr {$ri + 1}] $ri
     }
     incr ri
@@ -483,19 +483,38 @@ foreach items $rowitems {
 lassign [dict get $cells RES bbox] a b c e
 place RES [expr {$col_x - $a}] [expr {$col_y - $b}]
 collect RES $nrows 0
-set cx [expr {$col_x + [bw RES] + $column_gap}]
-set c0 [lindex $capnames 0]
-set c1 [lindex $capnames 1]
-lassign [dict get $cells $c1 bbox] a b c e
-place $c1 [expr {$cx - $a}] [expr {$col_y - $b}]
-lassign [dict get $cells $c0 bbox] a b c e
-place $c0 [expr {$cx - $a}] [expr {$col_y + [bh $c1] + 400 - $b}]
-foreach cn [list $c0 $c1] dir {up down} {
+
+# trunks run over the rows at the median of their net's pins, one pitch
+# apart, clear of the capacitors' metal3
+set keepout {}
+foreach cn $capnames {
     lassign [dict get $cells $cn at] x y
-    foreach p [dict get $cells $cn pins] {
-        lassign $p n layer r
-        lappend allpins [list $n $layer [shift $r $x $y] $dir [expr {$dir eq "up" ? $nrows : 0}]]
+    lassign [dict get $cells $cn bbox] a b c e
+    lappend keepout [list [expr {$x + $a - 400}] [expr {$x + $c + 400}]]
+}
+set trunk_x [dict create]
+set taken {}
+foreach n [lsort -command {apply {{a b} {
+        global netchans
+        expr {[llength [dict get $netchans $b]] - [llength [dict get $netchans $a]]}}}} $trunks] {
+    set xs {}
+    foreach p $allpins {
+        if {[lindex $p 0] eq $n} { lassign [lindex $p 2] a b c e; lappend xs [expr {($a + $c) / 2}] }
     }
+    set xs [lsort -integer $xs]
+    set want [expr {int(round([lindex $xs [expr {[llength $xs] / 2}]] / double($trunk_pitch)))}]
+    for {set d 0} {$d < 2000} {incr d} {
+        foreach k [list [expr {$want + $d}] [expr {$want - $d}]] {
+            set x [expr {$k * $trunk_pitch}]
+            if {$k < 1 || [lsearch $taken $k] >= 0} continue
+            set ok 1
+            foreach r $keepout { if {$x > [lindex $r 0] && $x < [lindex $r 1]} { set ok 0 } }
+            if {$ok} break
+        }
+        if {$ok && [lsearch $taken $k] < 0 && $k >= 1} break
+    }
+    lappend taken $k
+    dict set trunk_x $n [expr {$k * $trunk_pitch}]
 }
 
 # ---------------------------------------------------------------------------
@@ -571,6 +590,7 @@ dict for {k span} $track_span {
     if {[dict exists $trunk_x $net]} {
         set tx [dict get $trunk_x $net]
         set a [expr {min($a, $tx)}]
+        set b [expr {max($b, $tx)}]
         via via2 $tx $ty
         if {[dict exists $trunk_span $net]} {
             lassign [dict get $trunk_span $net] lo hi
