@@ -1,10 +1,6 @@
 # CCII+ conveyor layout
-#
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ccii.tcl
-# writes build/layout/ccii.gds. Devices come from the kit's generators; every
-# wire is painted here: stripes and gate pads rise or fall in metal1 to their
-# net's metal2 track in the channel above or below the row, and metal3 trunks
-# over the rows join a net's tracks across channels.
+
+# run by make layout; writes build/layout/ccii.gds
 
 # device table: schematic sizes
 # name  type  drain gate source  W  L  nf   (W is the total; nf as the schematic's,
@@ -44,8 +40,9 @@ set devices {
     M9    nlvt    d9    g     x     192   0.5  16
 }
 
-# level-shift resistors, res_high_po 0.35 um, one array in this order;
-# chain ends at the bottom, next to the devices they feed
+# resistors, res_high_po, left of the rows in this order; consecutive ones
+# of one size form one array; chain ends at the bottom, next to the devices
+# they feed
 # name  top  bottom  W  L
 set resistors {
     RLS1  rm1  d9    0.35  88.6
@@ -195,15 +192,15 @@ proc make_single {name {ring ""}} {
     add_group $name ccii_$name $info $sn $gn $ring
 }
 
-# matched pair sharing gate and source, fingers as in the schematic:
+# matched pair, fingers as in the schematic; sharing gate and source:
 # drains ABBA with the source outside (nf a multiple of 4) or A S B S A
-# (nf 2); a shorted dummy of its own diffusion at each end
+# (nf 2); else units A B B A; a shorted dummy of its own diffusion at each end
 set expand [dict create]
 proc make_pair {a b {parts 1}} {
     global dev expand
     set da [dict get $dev $a]
     set db [dict get $dev $b]
-    foreach k {type g s W L nf} {
+    foreach k {type W L nf} {
         if {[dict get $da $k] ne [dict get $db $k]} { error "$a $b differ in $k" }
     }
     foreach k {type g s L nf} { set $k [dict get $da $k] }
@@ -212,6 +209,21 @@ proc make_pair {a b {parts 1}} {
     set A [dict get $da d]
     set B [dict get $db d]
     set rail [body_of $type]
+    set info [gen_mos ccii_${a}_${b}_dummy $type $w $L 1]
+    add_group "$a $b dummy" ccii_${a}_${b}_dummy $info [list $rail $rail] [list $rail] $rail
+    if {[dict get $da s] ne [dict get $db s] || [dict get $da g] ne [dict get $db g]} {
+        # no shared source: units of half the fingers in their own diffusion, A B B A
+        set nu [expr {$nf % 2 ? $nf : $nf / 2}]
+        foreach x [list $a $b] dx [list $da $db] {
+            set sn {}
+            for {set i 0} {$i <= $nu} {incr i} { lappend sn [expr {$i % 2 ? [dict get $dx d] : [dict get $dx s]}] }
+            set info [gen_mos ccii_${x}_unit $type $w $L $nu]
+            add_group "$x unit" ccii_${x}_unit $info $sn [lrepeat $nu [dict get $dx g]] $rail
+        }
+        set order [expr {$nf % 2 ? [list "$a unit" "$b unit"] : [list "$a unit" "$b unit" "$b unit" "$a unit"]}]
+        dict set expand "$a $b" [concat [list "$a $b dummy"] $order [list "$a $b dummy"]]
+        return
+    }
     if {$nf % 4 == 0} {
         set sn [list $s]
         for {set k 0} {$k < $nf} {incr k} {
@@ -225,8 +237,6 @@ proc make_pair {a b {parts 1}} {
     set nfc [expr {[llength $sn] - 1}]
     set info [gen_mos ccii_${a}_$b $type $w $L $nfc]
     add_group "$a $b" ccii_${a}_$b $info $sn [lrepeat $nfc $g] $rail
-    set info [gen_mos ccii_${a}_${b}_dummy $type $w $L 1]
-    add_group "$a $b dummy" ccii_${a}_${b}_dummy $info [list $rail $rail] [list $rail] $rail
     dict set expand "$a $b" [list "$a $b dummy" "$a $b" "$a $b dummy"]
 }
 
@@ -243,32 +253,44 @@ foreach row $rows {
 }
 foreach name $dnw_devices { make_single $name [dict get $dev $name s] }
 
-# resistor array
-set nres [expr {[llength $resistors] / 5}]
-set rl [lindex $resistors 4]
-set rw [lindex $resistors 3]
+# resistor arrays: consecutive resistors of one size share an array
+set resarrays {}
+set cur {}
 foreach {name top bot w l} $resistors {
-    if {$l != $rl || $w != $rw} { error "$name: one array needs one size" }
+    if {$cur ne "" && ([lindex $cur 3] != $w || [lindex $cur 4] != $l)} {
+        lappend resarrays $cur
+        set cur {}
+    }
+    lappend cur $name $top $bot $w $l
 }
-set r [gen ccii_res sky130_fd_pr__res_high_po_0p35 [list w $rw l $rl nx $nres]]
-set tops {}
-set bots {}
-foreach c [dict get $r viali] {
-    if {[lindex $c 1] > 0} { lappend tops [grow $c 6 12] } else { lappend bots [grow $c 6 12] }
+if {$cur ne ""} { lappend resarrays $cur }
+set resgroups {}
+set k 0
+foreach arr $resarrays {
+    set rw [lindex $arr 3]
+    set rl [lindex $arr 4]
+    set suffix [string map {. p} [format %.2f $rw]]
+    set r [gen ccii_res$k sky130_fd_pr__res_high_po_$suffix [list w $rw l $rl nx [expr {[llength $arr] / 5}]]]
+    set tops {}
+    set bots {}
+    foreach c [dict get $r viali] {
+        if {[lindex $c 1] > 0} { lappend tops [grow $c 6 12] } else { lappend bots [grow $c 6 12] }
+    }
+    set tops [lsort -integer -index 0 $tops]
+    set bots [lsort -integer -index 0 $bots]
+    set pins {}
+    foreach {name top bot w l} $arr t $tops bt $bots {
+        lappend pins [list $top m1 $t up] [list $bot m1 $bt down]
+    }
+    set ring {}
+    foreach c [dict get $r psubdiffcont] {
+        lassign $c a b cc e
+        if {$e - $b > $cc - $a && ($ring eq "" || $a < [lindex $ring 0])} { set ring $c }
+    }
+    dict set cells RES$k [dict create cell ccii_res$k bbox [dict get $r bbox] pins $pins ring $ring ringnet vss extra {}]
+    lappend resgroups RES$k
+    incr k
 }
-set tops [lsort -integer -index 0 $tops]
-set bots [lsort -integer -index 0 $bots]
-set pins {}
-foreach {name top bot w l} $resistors t $tops bt $bots {
-    if {$name eq ""} break
-    lappend pins [list $top m1 $t up] [list $bot m1 $bt down]
-}
-set ring {}
-foreach c [dict get $r psubdiffcont] {
-    lassign $c a b cc e
-    if {$e - $b > $cc - $a && ($ring eq "" || $a < [lindex $ring 0])} { set ring $c }
-}
-dict set cells RES [dict create cell ccii_res bbox [dict get $r bbox] pins $pins ring $ring ringnet vss extra {}]
 
 # capacitors, top plate on metal4 over the plate, bottom plate by the via3 column
 foreach {name top bot w l} $capacitors {
@@ -385,8 +407,10 @@ foreach items $rowitems {
     incr ri
 }
 # the resistor column left of the rows: tops rise, bottoms fall
-foreach p [dict get $cells RES pins] {
-    if {[lindex $p 3] eq "up"} { addnet chan_up $nrows [lindex $p 0] } else { addnet chan_dn 0 [lindex $p 0] }
+foreach rg $resgroups {
+    foreach p [dict get $cells $rg pins] {
+        if {[lindex $p 3] eq "up"} { addnet chan_up $nrows [lindex $p 0] } else { addnet chan_dn 0 [lindex $p 0] }
+    }
 }
 addnet chan_up $nrows vss
 set capnames [lmap {n t b w l} $capacitors {set n}]
@@ -430,8 +454,12 @@ for {set i 0} {$i < $nrows} {incr i} {
 }
 set col_y [lindex $chan_h 0]
 set col_x $x0
-set xr [expr {$col_x + [bw RES] + $column_gap}]
-set coltop [expr {$col_y + [bh RES]}]
+set xr $col_x
+set coltop $col_y
+foreach rg $resgroups {
+    set xr [expr {$xr + [bw $rg] + $column_gap}]
+    set coltop [expr {max($coltop, $col_y + [bh $rg])}]
+}
 lappend chan_y [expr {max($y, $coltop)}]
 
 # place rows
@@ -480,9 +508,13 @@ foreach items $rowitems {
     incr ri
 }
 # the column
-lassign [dict get $cells RES bbox] a b c e
-place RES [expr {$col_x - $a}] [expr {$col_y - $b}]
-collect RES $nrows 0
+set cx $col_x
+foreach rg $resgroups {
+    lassign [dict get $cells $rg bbox] a b c e
+    place $rg [expr {$cx - $a}] [expr {$col_y - $b}]
+    collect $rg $nrows 0
+    set cx [expr {$cx + [bw $rg] + $column_gap}]
+}
 
 # trunks run over the rows at the median of their net's pins, one pitch
 # apart, clear of the capacitors' metal3
