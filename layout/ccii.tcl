@@ -75,6 +75,8 @@ set rows {
 set dnw_devices {M5 M9}
 
 set ports {y x z ib vls d9 vdd vss}
+# follower drain and gate: kept apart in every channel (Miller coupling)
+set apart {d9 g}
 set probes {g fb}
 
 # wiring pitches, in internal units (200 per um)
@@ -297,11 +299,12 @@ foreach {name top bot w l} $capacitors {
     set r [gen ccii_$name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
     set plate [lindex [dict get $r mimcapcontact] 0]
     set bvia [lindex [dict get $r via3] 0]
-    # the generator's box leaves out the bottom plate's via column
+    # the generator's box leaves out the bottom plate's via column;
+    # 2 um below the plate keep the channel's vias clear of it
     set bb [dict get $r bbox]
     foreach c [dict get $r metal3] {
         lassign $c x0 y0 x1 y1
-        set bb [list [expr {min([lindex $bb 0], $x0 - 200)}] [lindex $bb 1] [expr {max([lindex $bb 2], $x1 + 200)}] [lindex $bb 3]]
+        set bb [list [expr {min([lindex $bb 0], $x0 - 200)}] [expr {min([lindex $bb 1], $y0 - 400)}] [expr {max([lindex $bb 2], $x1 + 200)}] [lindex $bb 3]]
     }
     dict set cells $name [dict create cell ccii_$name bbox $bb \
         pins [list [list $top m4 $plate down] [list $bot m4 [grow $bvia 16 16] down]] ring {} ringnet {} extra {}]
@@ -415,10 +418,23 @@ foreach rg $resgroups {
 addnet chan_up $nrows vss
 set capnames [lmap {n t b w l} $capacitors {set n}]
 
-# channel heights and track heights (relative to the channel bottom)
+# channel heights and track heights (relative to the channel bottom);
+# the first net of apart takes the lowest track, the second the highest
+proc spread {nets} {
+    global apart
+    lassign $apart lo hi
+    set mid [lsearch -all -inline -not -regexp $nets "^($lo|$hi)\$"]
+    set out {}
+    if {[lsearch -exact $nets $lo] >= 0} { lappend out $lo }
+    set out [concat $out $mid]
+    if {[lsearch -exact $nets $hi] >= 0} { lappend out $hi }
+    return $out
+}
 set chan_h {}
 set track_rel {}
 for {set i 0} {$i <= $nrows} {incr i} {
+    lset chan_up $i [spread [lindex $chan_up $i]]
+    lset chan_dn $i [spread [lindex $chan_dn $i]]
     set y $channel_margin
     set t [dict create]
     foreach n [lindex $chan_up $i] { dict set t up,$n [expr {$y + $track_w / 2}]; incr y $track_pitch }
