@@ -2,7 +2,11 @@
 PYTHON ?= python3
 CONFIG := signoff/aaf.toml
 
-.PHONY: tt test pytest signoff cases corners plots clean layout layout-png
+CONFIGS := signoff/ccii.toml signoff/aaf.toml
+CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES := ccii_dc startup stability ac
+
+.PHONY: tt test pytest signoff cases corners crossings plots clean layout layout-png
 
 # main job: the filter at the typical corner
 tt:
@@ -10,20 +14,30 @@ tt:
 	signoff sim $(CONFIG) transient --corner tt
 	signoff sim $(CONFIG) idle --corner tt
 
-# measurement tests, then the whole sign-off, then the open list
+# measurement tests, the layout, then the whole sign-off of each configuration
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+signoff: layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "--- signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # one bench at every corner, e.g. make corners BENCH=ccii_dc
 corners:
 	signoff sim $(CONFIG) $(BENCH)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner -j 2 \
+			--out build/crossings/$$corner-$$bench | tee build/crossings/$$corner-$$bench.log; \
+	done; done
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
