@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aaf.toml
 
-.PHONY: tt test pytest signoff cases corners plots clean
+.PHONY: tt test pytest signoff cases corners offset-rank noise-rank plots clean
 
 # main job: the filter at the typical corner
 tt:
@@ -24,6 +24,13 @@ signoff:
 # one bench at every corner, e.g. make corners BENCH=ccii_dc
 corners:
 	signoff sim $(CONFIG) $(BENCH)
+
+# design aids, not CI checks: offset share and output noise of each device
+offset-rank:
+	$(PYTHON) -m measure.offset_rank --corner slow
+
+noise-rank:
+	$(PYTHON) -m measure.noise_rank --corner tt --temp 105
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -41,8 +41,9 @@ XRSD3 rsd2 rsd3 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XRSD4 rsd3 ds vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XMNS ds ds vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
 XMNK fb_r ds vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
-* half of M10 at its current density
-XM10R fb_r fb_r vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2
+* half of M10, degenerated to match fb of CCII1 and CCII2
+XM10R fb_r fb_r s10r vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2
+XRS10R s10r vss vss sky130_fd_pr__res_high_po w=1.41 l=30.3
 * 12 uA feed, 4.8 x MP1
 XMPF fb_r p vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=2 nf=8
 

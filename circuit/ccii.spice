@@ -29,9 +29,14 @@ XM3 d9 ib vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=8 nf=16 ad=18.6 as=20.9 pd=133
 * follower, weak inversion, 8 x M5
 XM9 d9 g x x sky130_fd_pr__nfet_01v8_lvt W=192 L=0.5 nf=16 ad=27.8 as=27.8 pd=206 ps=206
 * FVF shunt, 27 uA at ib = 10 uA
-XM10 n10 fb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
+* 5k degeneration, gm*R near 1.5: the Z copy matches by the resistor,
+* since gate area on fb costs the follower's phase margin; more
+* degeneration lowers gm at X too and raises the filter's Q
+XM10 n10 fb s10 vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
+XRS10 s10 vss vss sky130_fd_pr__res_high_po w=2.85 l=44
 * M10 cascode, Vds equal to M10Z
-XM10C x ncas n10 vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
+* lvt gives M10 back the drain room that its degeneration takes
+XM10C x ncas n10 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 
 * level shift, as bias replica
 * wide pfets stay saturated at Vsd = 0.23 vdd, so source and sink match
@@ -47,32 +52,41 @@ XRLD1 nlr rd1 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XRLD2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XRLD3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XRLD4 rd3 nls vss sky130_fd_pr__res_high_po w=0.35 l=88.6
-XMLSN nls nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
-XMLSM fb nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+* long sink pair: low gm/Id at about 1 uA, 4 x area
+XMLSN nls nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=16
+XMLSM fb nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * RLS bypass, 0.5 pF MIM: a gate cap is off at ss, -20 C
 XCB fb d9 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * class-AB: I15 = I4 - I10/4
-XM12 h1 fb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
+* degenerated as M10, four times the resistor
+XM12 h1 fb s12 vss sky130_fd_pr__nfet_01v8 W=4 L=2
+XRS12 s12 vss vss sky130_fd_pr__res_high_po w=0.69 l=42.5
 * I4 reference, sets M11 idle
 XMI4 h1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=8.5 L=2 nf=5
 * I15 diode, short L for speed
 XM15 h1 h1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * gain 2
 XM16 p17 h1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5
-XM17 p17 p17 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1
+XM17 p17 p17 s17 vdd sky130_fd_pr__pfet_01v8 W=6 L=1.5
+XRS17 vdd s17 vss sky130_fd_pr__res_high_po w=0.69 l=66
 * gain 2, M11 = 4 I15
-XM11 n11 p17 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
+* 15k degeneration and 2.25 x area: M11 and M11Z copy signal current
+XM11 n11 p17 s11 vdd sky130_fd_pr__pfet_01v8 W=12 L=1.5 nf=2
+XRS11 vdd s11 vss sky130_fd_pr__res_high_po w=1.41 l=66
 * M11 cascode, Vsd equal to M11Z
-XM11C x pcas n11 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+* wide, so M11 keeps 40 mV above its Vdsat at slow, -20 C
+XM11C x pcas n11 vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
 * Z: copy of M3
 XM3Z n3z ib vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=8 nf=16 ad=18.6 as=20.9 pd=133 ps=150
 XM3ZC z pcas n3z vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 * Z: copy of M11
-XM11Z n11z p17 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
-XM11ZC z pcas n11z vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+XM11Z n11z p17 s11z vdd sky130_fd_pr__pfet_01v8 W=12 L=1.5 nf=2
+XRS11Z vdd s11z vss sky130_fd_pr__res_high_po w=1.41 l=66
+XM11ZC z pcas n11z vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2
 * Z: copy of M10
-XM10Z n10z fb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2
-XM10ZC z ncas n10z vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
+XM10Z n10z fb s10z vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2
+XRS10Z s10z vss vss sky130_fd_pr__res_high_po w=2.85 l=44
+XM10ZC z ncas n10z vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 .ends ccii

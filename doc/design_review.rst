@@ -62,8 +62,11 @@ First review
    * - D7
      - The offset budget left out CCII2's Y current.
      - Serious
-     - Budget split three ways; Z-path and level-shift mirrors enlarged.
-     - ``mc`` ``offset_mv`` 3 sigma 45.9 mV against 25 mV. Open, listed.
+     - Budget split three ways; devices ranked by their own share; the
+       Z-path pairs M10 and M11 of each conveyor degenerated, the level-shift
+       current a quarter of the first cut's.
+     - ``mc`` ``offset_mv`` 3 sigma -17.8 mV (``signoff sim signoff/aaf.toml
+       mc --corner slow -j 2``); ranking in the offset ranking page. Closed.
    * - D8
      - Start-up could pass with a dead bias, and its fault go uncaught.
      - Serious

@@ -1,11 +1,12 @@
 """Known-answer tests of the measurement code."""
 import json
+import math
 import os
 
 import numpy as np
 import pytest
 
-from measure import io, loop, netlist, response, settle, spectrum
+from measure import io, loop, netlist, noise_rank, offset_rank, response, settle, spectrum
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))
@@ -169,3 +170,49 @@ def test_reroute_instance_keeps_nodes_and_refuses_missing():
     assert out[2] == "Xbuf m pb v vcm_buf"
     with pytest.raises(ValueError):
         netlist.reroute_instance(lines, "Xc4", "ccii_open")
+
+
+def test_offset_rank_probes_gates_and_resistors():
+    lines = [".subckt cell a b vss", "XM1 a b vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2",
+             "XR1 a b vss sky130_fd_pr__res_high_po w=2.85 l=44", "XC1 a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+             ".ends cell"]
+    out, devices = offset_rank.probed(lines)
+    assert "XM1 a b__xm1 vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2" in out
+    assert "v_xm1 b__xm1 b dc 0" in out
+    assert "v_xr1 b__xr1 b dc 0" in out and "vr_xr1 a a__xr1 dc 0" in out
+    assert [d["name"] for d in devices] == ["xm1", "xr1"]
+    assert devices[1]["ends"] == ("a__xr1", "b__xr1")
+
+
+def test_offset_rank_sigma_follows_the_kit():
+    assert offset_rank.sigma_vth("pfet_01v8", 16, 2) == pytest.approx(5.856e-3 / math.sqrt(32))
+    assert offset_rank.sigma_vth("nfet_01v8_lvt", 24, 0.5) == pytest.approx(5.456e-3 / math.sqrt(12))
+    # nfet_01v8 scales its draw by the size terms of its threshold
+    assert offset_rank.sigma_vth("nfet_01v8", 16, 2) == pytest.approx(0.596e-3, rel=2e-3)
+
+
+def test_offset_rank_ranks_shares_and_refuses_missing_steps():
+    devices = {"xdut.xc1.xm10": {"kind": "fet", "model": "nfet_01v8", "w": 16, "l": 2},
+               "xdut.xc1.xm11": {"kind": "fet", "model": "pfet_01v8", "w": 8, "l": 1}}
+    text = "base 0.001\nstep xdut.xc1.xm10 0.00101\nstep xdut.xc1.xm11 0.00095\n"
+    base, rows = offset_rank.parse(text, devices)
+    assert base == pytest.approx(1e-3)
+    assert [row[0] for row in rows] == ["xdut.xc1.xm11", "xdut.xc1.xm10"]
+    assert rows[0][2] == pytest.approx(-0.05)
+    assert rows[1][4] == pytest.approx(0.01 * offset_rank.sigma_vth("nfet_01v8", 16, 2))
+    with pytest.raises(ValueError):
+        offset_rank.parse("base 0.001\nstep xdut.xc1.xm10 0.00101\n", devices)
+
+
+def test_noise_rank_sums_sources_of_a_device():
+    text = "\n".join(["onoise_total = 5.0e-06",
+                      "onoise_total.m.xdut.xc1.xm10.msky130_fd_pr__nfet_01v8 = 3.0e-06",
+                      "onoise_total.m.xdut.xc1.xm10.msky130_fd_pr__nfet_01v8.id = 2.9e-06",
+                      "onoise_total_r.xdut.xr1.rbody = 3.0e-06",
+                      "onoise_total_r.xdut.xr1.rhead = 4.0e-06",
+                      "onoise_total_r.xdut.xr1.rbody_thermal = 3.0e-06"])
+    total, rows = noise_rank.parse(text)
+    assert total == pytest.approx(5e-6)
+    assert rows == [("xr1", pytest.approx(5e-6)), ("xc1.xm10", pytest.approx(3e-6))]
+    with pytest.raises(ValueError):
+        noise_rank.parse("no noise here\n")

@@ -1,0 +1,106 @@
+"""Output noise of the filter by device."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+from measure import netlist, offset_rank
+
+CODE = 13
+BAND = (1e3, 2e6)
+
+
+def deck(model_lines):
+    """The noise bench: sampler in track, code 13, noise integrated per device."""
+    cells = []
+    for cell in offset_rank.CELLS:
+        cells += netlist.subckt(open(f"circuit/{cell}.spice").read(), cell)
+    top = netlist.subckt(open("circuit/aaf.spice").read(), "aaf")
+    sampler = open("benches/lib/adc_sampler.spice").read()
+    bits = [(CODE >> n) & 1 for n in range(5)]
+    text = ["noise ranking", *model_lines, *cells, *top, sampler,
+            "Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0 ac 1", "Rsrc sp in 1k"]
+    text += [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate(bits)]
+    text += ["Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf", "Xadc out vcm hp hn vdd 0 adc_sampler",
+             ".control", "set numdgt=8",
+             f"noise v(hp, hn) vsig dec 20 {BAND[0]:g} {BAND[1]:g} 1",
+             "setplot noise2", "print all", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def device(name):
+    """Instance path of a noise source from ngspice's name of it, or None for a partial source.
+
+    A fet's own total ends in its model element (m.xdut.xc1.xm10.msky130_...),
+    a resistor's in rbody or rhead; the partial sources carry a further suffix.
+    """
+    parts = name.split(".")
+    last = parts[-1]
+    if not (last.startswith("msky130") or last in ("rbody", "rhead")):
+        return None
+    return ".".join(p for p in parts[1:-1]).removeprefix("xdut.")
+
+
+def parse(stdout):
+    """Total output noise and per-device totals in Vrms, largest first."""
+    total = None
+    parts = {}
+    for line in stdout.splitlines():
+        match = re.match(r"\s*onoise_total(?:[._](\S+))?\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        value = float(match.group(2))
+        if match.group(1) is None:
+            total = value
+            continue
+        path = device(match.group(1))
+        if path is not None:
+            parts[path] = parts.get(path, 0.0) + value ** 2
+    if total is None or not parts:
+        raise ValueError("no onoise_total in the ngspice output")
+    rows = sorted(((path, math.sqrt(power)) for path, power in parts.items()), key=lambda row: -row[1])
+    return total, rows
+
+
+def table(total, rows, where, top):
+    lines = [f"Output noise {BAND[0] / 1e3:g} kHz to {BAND[1] / 1e6:g} MHz at {where}: "
+             f"{1e6 * total:.1f} uVrms.", "",
+             "| Rank | Device | Noise, uVrms | Of total power |", "|---|---|---|---|"]
+    for rank, (path, volts) in enumerate(rows[:top], 1):
+        lines.append(f"| {rank} | {path} | {1e6 * volts:.1f} | {100 * (volts / total) ** 2:.1f} % |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--top", type=int, default=20)
+    args = parser.parse_args()
+
+    entry = offset_rank.corner(args.corner)
+    temp = entry["temp"] if args.temp is None else args.temp
+    vdd = entry["vdd"]
+    text = deck(offset_rank.models(entry, temp, vdd))
+    with tempfile.TemporaryDirectory() as work:
+        path = os.path.join(work, "noise.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(os.path.join(work, ".spiceinit"), "w") as handle:
+            handle.write(offset_rank.SPICEINIT)
+        print(f"noise_rank: .noise at {args.corner}, {vdd:g} V, {temp:g} C", file=sys.stderr, flush=True)
+        run = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
+    try:
+        if run.returncode != 0:
+            raise ValueError(f"ngspice exit {run.returncode}")
+        total, rows = parse(run.stdout)
+    except ValueError as error:
+        sys.exit(f"noise_rank: {error}\n{run.stdout[-3000:]}\n{run.stderr[-3000:]}")
+    print(table(total, rows, f"{args.corner}, {vdd:g} V, {temp:g} C", args.top), end="")
+
+
+if __name__ == "__main__":
+    main()

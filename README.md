@@ -36,14 +36,16 @@ Figures from `signoff run signoff/aaf.toml` (schematic, estimated wire loads), w
 | THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -54.4 dBc (-20 C) | -45.5 dBc (slow, -20 C) | met |
 | Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | +0.01 dB | +0.10 dB (slow, -20 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
-| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -45.9 mV | open |
+| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -17.8 mV | met |
 | Phase margin, signal-ground buffer | 55 deg | 75.3 deg (-20 C) | 70.8 deg (fast, -20 C) | met |
 | Phase margin, worst conveyor loop | 45 deg | 66.3 deg (-20 C) | 48.7 deg (slow, -20 C) | met |
 | Bias settled after a 0 to 1.62 V ramp | 5 us | 3.54 us (-20 C) | 3.87 us (slow, -20 C) | met |
 | Supply current at 1.8 V, 27 C | 600 uA | 351.8 uA | | met |
 | Model f0 against transistors | +/-3 % | | | open, model not built |
-| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 738 uV (105 C) | 738 uV (tt, 105 C) | open |
+| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 345 uV (105 C) | 345 uV (tt, 105 C) | open |
 | Supply rejection at 1 MHz (stretch) | 30 dB | 6.7 dB (-20 C) | 5.7 dB (slow, -20 C) | open |
+
+The offset and noise rows are from `signoff sim signoff/aaf.toml mc --corner slow -j 2` and `signoff sim signoff/aaf.toml noise --corner tt -j 2` after the Z-path pairs were degenerated, and the other rows from the last whole run. The offset ranking and noise ranking pages in `doc/` give each device's share.
 
 The project's own rows, from the same run:
 
