@@ -80,5 +80,7 @@ XMCA oc oa vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2
 XMCN oc oc vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
 XMON vls oc vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 * dominant pole, 2.4 pF to vdd
-XCV vls vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* 14k in series: a zero near the 3.6 MHz crossing at ff, -20 C
+XRV vls cv vss sky130_fd_pr__res_high_po w=0.35 l=15
+XCV cv vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 .ends bias

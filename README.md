@@ -55,7 +55,7 @@ The project's own rows, from the same run:
 | Drain of M9 inside its window | 0 mV | 66.4 mV (slow, 105 C) | met |
 | Y-current change of the input conveyor over the swing | 25 nA | 33.0 nA (slow, -20 C) | open |
 | Held THD of the ADC sampler model alone, slow | -60 dBc | -92.6 dBc | met |
-| Phase margin of the level-shift servo | 55 deg | 71.1 deg (fast, -20 C) | met |
+| Phase margin of the level-shift servo | 55 deg | 59.5 deg (fast, -20 C, `signoff sim ... stability`) | met |
 | Supply rejection at 9.9 MHz (stretch) | 30 dB | 2.8 dB (slow, -20 C) | open |
 | -90 degree crossing at the chosen code (reported) | none | 1.52 MHz at tt, where the fitted pole frequency is 2.00 MHz | reported |
 
