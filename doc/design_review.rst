@@ -65,7 +65,7 @@ First review
      - Budget split three ways; devices ranked by their own share; the
        Z-path pairs M10 and M11 of each conveyor degenerated, the level-shift
        current a quarter of the first cut's.
-     - ``mc`` ``offset_mv`` 3 sigma -17.8 mV (``signoff sim signoff/aaf.toml
+     - ``mc`` ``offset_mv`` 3 sigma -17.0 mV (``signoff sim signoff/aaf.toml
        mc --corner slow -j 2``); ranking in the offset ranking page. Closed.
    * - D8
      - Start-up could pass with a dead bias, and its fault go uncaught.

@@ -36,7 +36,7 @@ Figures from `signoff run signoff/aaf.toml` (schematic, estimated wire loads), w
 | THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -54.4 dBc (-20 C) | -45.5 dBc (slow, -20 C) | met |
 | Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | +0.01 dB | +0.10 dB (slow, -20 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
-| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -17.8 mV | met |
+| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -17.0 mV | met |
 | Phase margin, signal-ground buffer | 55 deg | 75.3 deg (-20 C) | 70.8 deg (fast, -20 C) | met |
 | Phase margin, worst conveyor loop | 45 deg | 66.3 deg (-20 C) | 48.7 deg (slow, -20 C) | met |
 | Bias settled after a 0 to 1.62 V ramp | 5 us | 3.54 us (-20 C) | 3.87 us (slow, -20 C) | met |
@@ -72,6 +72,8 @@ On a fresh machine with the EDA tools and the sky130 kit installed (`PDK_ROOT`),
 ```
 make tt      # the filter at tt: f0 and trim code, gain, THD and supply current
 make test    # measurement tests, then the whole sign-off (the CI job)
+make offset-rank   # each device's share of the offset at slow, -20 C (design aid)
+make noise-rank    # each device's output noise at tt, 105 C (design aid)
 ```
 
 `make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests` and then `signoff run signoff/aaf.toml`, and prints `signoff/pending`. The whole run takes about ten minutes on eight cores.

@@ -43,7 +43,7 @@ The four Z-path devices of CCII1 carry 92 % of the variance. M11 and M11Z are sh
 
 ## After
 
-Design with M10, M10Z, M12 and the replica M10R degenerated, M11, M11Z and M17 degenerated at 2.25 times the area, and long level-shift sinks (`make offset-rank`, schematic). The offset without mismatch is -3.07 mV and the RSS of every share is 4.91 mV (3 sigma 14.7 mV).
+Design with M10, M10Z, M12 and the replica M10R degenerated, M11, M11Z and M17 degenerated at 2.25 times the area, and long level-shift sinks (`make offset-rank`, schematic). The offset without mismatch is -3.07 mV and the RSS of every share is 4.91 mV (3 sigma 14.7 mV). The fixed-seed Monte Carlo reads a 3-sigma offset of -17.0 mV (sigma 4.4 mV, `signoff sim signoff/aaf.toml mc --corner slow -j 2`).
 
 | Rank | Device | Model, W/L | Sigma | Gain to out | Share, mV | Of RSS |
 |---|---|---|---|---|---|---|
@@ -61,6 +61,8 @@ Design with M10, M10Z, M12 and the replica M10R degenerated, M11, M11Z and M17 d
 | 12 | xc1.xrs10 | res_high_po 2.85/44 | 0.135 mV series | -4.540 | 0.612 | 1.6 % |
 | 13 | xc1.xm9 | nfet_01v8_lvt 192/0.5 | 0.557 mV | +0.981 | 0.546 | 1.2 % |
 | 14 | xc1.xmlsp | pfet_01v8 80/2 | 0.463 mV | +1.108 | 0.513 | 1.1 % |
+
+Most of the offset without mismatch comes from M3 and its Z copy. M3's drain sits at d9, 0.40 V below vdd at slow, -20 C, while M3Z's cascode holds it 0.20 V below, so M3 carries 0.11 uA (1.4 %) more, about 4 mV at the output. The Monte Carlo row reads the mean plus or minus three sigma, so this part adds to its figure.
 
 M10 and M10Z still lead. Their degeneration is held at 5 kOhm (gm·R near 1.5) because the conveyor's gm at X falls with it, and the filter's Q follows. At 10 kOhm the pair's share falls to 1.4 mV each, but Q reaches 0.96 and the peaking 0.67 dB at slow, -20 C (`signoff sim signoff/aaf.toml ac --corner slow -j 2`). Gate area on `fb` would lower the share without that cost in Q, and costs phase margin instead.
 
