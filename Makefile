@@ -6,7 +6,7 @@ CONFIGS := signoff/ccii.toml signoff/aaf.toml
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 
-.PHONY: tt test pytest signoff cases corners crossings plots clean layout layout-png
+.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank plots clean layout layout-png
 
 # main job: the filter at the typical corner
 tt:
@@ -38,6 +38,13 @@ crossings: layout
 		signoff sim benches/crossings.toml $$bench --corner $$corner -j 2 \
 			--out build/crossings/$$corner-$$bench | tee build/crossings/$$corner-$$bench.log; \
 	done; done
+
+# design aids, not CI checks: offset share and output noise of each device
+offset-rank:
+	$(PYTHON) -m measure.offset_rank --corner slow
+
+noise-rank:
+	$(PYTHON) -m measure.noise_rank --corner tt --temp 105
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -36,14 +36,16 @@ Figures from `signoff run signoff/aaf.toml` (schematic, estimated wire loads), w
 | THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -54.4 dBc (-20 C) | -45.5 dBc (slow, -20 C) | met |
 | Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | +0.01 dB | +0.10 dB (slow, -20 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
-| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -45.9 mV | open |
+| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -17.0 mV | met |
 | Phase margin, signal-ground buffer | 55 deg | 75.3 deg (-20 C) | 70.8 deg (fast, -20 C) | met |
 | Phase margin, worst conveyor loop | 45 deg | 66.3 deg (-20 C) | 48.7 deg (slow, -20 C) | met |
 | Bias settled after a 0 to 1.62 V ramp | 5 us | 3.54 us (-20 C) | 3.87 us (slow, -20 C) | met |
 | Supply current at 1.8 V, 27 C | 600 uA | 351.8 uA | | met |
 | Model f0 against transistors | +/-3 % | | | open, model not built |
-| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 738 uV (105 C) | 738 uV (tt, 105 C) | open |
+| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 345 uV (105 C) | 345 uV (tt, 105 C) | open |
 | Supply rejection at 1 MHz (stretch) | 30 dB | 6.7 dB (-20 C) | 5.7 dB (slow, -20 C) | open |
+
+The offset and noise rows are from `signoff sim signoff/aaf.toml mc --corner slow -j 2` and `signoff sim signoff/aaf.toml noise --corner tt -j 2` after the Z-path pairs were degenerated, and the other rows from the last whole run. The offset ranking and noise ranking pages in `doc/` give each device's share.
 
 The project's own rows, from the same run:
 
@@ -53,7 +55,7 @@ The project's own rows, from the same run:
 | Drain of M9 inside its window | 0 mV | 66.4 mV (slow, 105 C) | met |
 | Y-current change of the input conveyor over the swing | 25 nA | 33.0 nA (slow, -20 C) | open |
 | Held THD of the ADC sampler model alone, slow | -60 dBc | -92.6 dBc | met |
-| Phase margin of the level-shift servo | 55 deg | 71.1 deg (fast, -20 C) | met |
+| Phase margin of the level-shift servo | 55 deg | 59.5 deg (fast, -20 C, `signoff sim ... stability`) | met |
 | Supply rejection at 9.9 MHz (stretch) | 30 dB | 2.8 dB (slow, -20 C) | open |
 | -90 degree crossing at the chosen code (reported) | none | 1.52 MHz at tt, where the fitted pole frequency is 2.00 MHz | reported |
 
@@ -70,6 +72,8 @@ On a fresh machine with the EDA tools and the sky130 kit installed (`PDK_ROOT`),
 ```
 make tt      # the filter at tt: f0 and trim code, gain, THD and supply current
 make test    # measurement tests, then the whole sign-off (the CI job)
+make offset-rank   # each device's share of the offset at slow, -20 C (design aid)
+make noise-rank    # each device's output noise at tt, 105 C (design aid)
 ```
 
 `make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests` and then `signoff run signoff/aaf.toml`, and prints `signoff/pending`. The whole run takes about ten minutes on eight cores.
