@@ -7,25 +7,25 @@ Xbuf vmid vcm vcm ibuf vdd vss vcm_buf
 
 * first conveyor, R2 and C1
 Xc1 in x1 a ib1 vls d9_1 vdd vss ccii
-* d9 compensation with its zero
-XRz1 d9_1 cz1 vss sky130_fd_pr__res_high_po w=0.35 l=2
-XCc1 cz1 vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* d9 compensation, 0.29 pF with an 8 kOhm zero
+XRz1 d9_1 cz1 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
+XCc1 cz1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XR2a x1 r2m vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 XR2b r2m x3 vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 Xca1 a vcm t0 t1 t2 t3 t4 vss cap_array
 
 * second conveyor, R1 and C2
 Xc2 a x2 b ib2 vls d9_2 vdd vss ccii
-XRz2 d9_2 cz2 vss sky130_fd_pr__res_high_po w=0.35 l=2
-XCc2 cz2 vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XRz2 d9_2 cz2 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
+XCc2 cz2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
 
 * output conveyor; its Z current is not used
 Xc3 b x3 vss ib3 vls d9_3 vdd vss ccii
-* 2.3 pF: X3 drives the sampler
-XRz3 d9_3 cz3 vss sky130_fd_pr__res_high_po w=0.35 l=2
-XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* 0.8 pF: the sampler's kick settles within track
+XRz3 d9_3 cz3 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
+XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * 5.5 kOhm to the ADC pin: the sampler's kick reaches X3 as a bounded
 * current instead of a step, so the loop nodes stay clean (tau 11 ns)

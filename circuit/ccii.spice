@@ -17,9 +17,9 @@ XMB6 pcas nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2
 XM7 g ib vdd vdd sky130_fd_pr__pfet_01v8 W=16.6 L=8 nf=2 ad=2.4 as=4.8 pd=17.2 ps=34.4
 * level shifter, M9/8 at I9/8
 XM5 g g y y sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=2 ad=3.48 as=6.96 pd=26 ps=52
-* g to y bypass, 0.5 pF: sampler kicks that reach g through M9's Cgs
-* pass to y linearly instead of being rectified by the M5 diode
-XCG g y sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* g to y bypass, 2.3 pF: g follows y past M7's drain capacitance,
+* and kicks through M9's Cgs pass to y instead of through the M5 diode
+XCG g y sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * I5 sink, cascoded, W trimmed to M7
 XM1C y ncas n1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XM1 n1 nb vss vss sky130_fd_pr__nfet_01v8 W=4.13 L=2
@@ -54,12 +54,12 @@ XCB fb d9 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * class-AB: I15 = I4 - I10/4
 XM12 h1 fb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
-* I4 reference, sets M11 idle
-XMI4 h1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=8.5 L=2 nf=5
+* I4 reference, sets M11 idle: 8.4 uA at ib = 5 uA, for a faster M17 node
+XMI4 h1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=13 L=2 nf=5
 * I15 diode, short L for speed
-XM15 h1 h1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
+XM15 h1 h1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35
 * gain 2
-XM16 p17 h1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5
+XM16 p17 h1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.35
 XM17 p17 p17 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1
 * gain 2, M11 = 4 I15
 XM11 n11 p17 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
