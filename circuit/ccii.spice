@@ -54,8 +54,8 @@ XCB fb d9 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * class-AB: I15 = I4 - I10/4
 XM12 h1 fb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
-* I4 reference, sets M11 idle: 8.4 uA at ib = 5 uA, for a faster M17 node
-XMI4 h1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=13 L=2 nf=5
+* I4 reference, sets M11 idle
+XMI4 h1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=8.5 L=2 nf=5
 * I15 diode, short L for speed
 XM15 h1 h1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35
 * gain 2
