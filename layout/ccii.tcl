@@ -16,26 +16,26 @@ set devices {
     MLSP  pfet    d9    vls   vdd   80    2    8
     MLSD  pfet    nlr   vls   vdd   80    2    8
     MI4   pfet    h1    ib    vdd   8.5   2    5
-    M17   pfet    p17   p17   vdd   4     1    1
-    M11   pfet    n11   p17   vdd   8     1    2
-    M11Z  pfet    n11z  p17   vdd   8     1    2
-    M11C  pfet    x     pcas  n11   8     0.5  2
-    M11ZC pfet    z     pcas  n11z  8     0.5  2
+    M17   pfet    p17   p17   s17   6     1.5  1
+    M11   pfet    n11   p17   s11   12    1.5  2
+    M11Z  pfet    n11z  p17   s11z  12    1.5  2
+    M11C  pfet    x     pcas  n11   32    0.5  4
+    M11ZC pfet    z     pcas  n11z  32    0.5  4
     M3ZC  pfet    z     pcas  n3z   16    0.5  2
     MB2   nfet    nb    nb    vss   4     2    1
     MB4   nfet    ncas  ncas  vss   0.42  12   1
     MB6   nfet    pcas  nb    vss   2     2    1
     M1C   nfet    y     ncas  n1    4     1    1
     M1    nfet    n1    nb    vss   4.13  2    1
-    M10   nfet    n10   fb    vss   16    2    2
-    M10Z  nfet    n10z  fb    vss   16    2    2
-    M10C  nfet    x     ncas  n10   16    0.5  2
-    M10ZC nfet    z     ncas  n10z  16    0.5  2
-    MLSN  nfet    nls   nls   vss   8     4    2
-    MLSM  nfet    fb    nls   vss   8     4    2
-    M12   nfet    h1    fb    vss   4     2    1
-    M15   nfet    h1    h1    vss   1     0.5  1
-    M16   nfet    p17   h1    vss   2     0.5  1
+    M10   nfet    n10   fb    s10   16    2    2
+    M10Z  nfet    n10z  fb    s10z  16    2    2
+    M10C  nlvt    x     ncas  n10   16    0.5  2
+    M10ZC nlvt    z     ncas  n10z  16    0.5  2
+    MLSN  nfet    nls   nls   vss   8     16   2
+    MLSM  nfet    fb    nls   vss   8     16   2
+    M12   nfet    h1    fb    s12   4     2    1
+    M15   nfet    h1    h1    vss   1     0.35 1
+    M16   nfet    p17   h1    vss   2     0.35 1
     M5    nlvt    g     g     y     24    0.5  2
     M9    nlvt    d9    g     x     192   0.5  16
 }
@@ -53,22 +53,30 @@ set resistors {
     RLD3  rd3  rd2   0.35  88.6
     RLS4  rm3  fb    0.35  88.6
     RLD4  rd3  nls   0.35  88.6
+    RS10  vss  s10   2.85  44
+    RS10Z vss  s10z  2.85  44
+    RS11  vdd  s11   1.41  66
+    RS11Z vdd  s11z  1.41  66
+    RS17  vdd  s17   0.69  66
+    RS12  vss  s12   0.69  42.5
 }
 
-# MIM capacitors: top plate (capm) first
+# MIM capacitors over the resistor column: top plate (capm) first; the
+# first sits at the column's foot and wires down, the second at its head
+# and wires up
 # name  top  bottom  W  L
 set capacitors {
-    XCG   g    y     15.6  15.6
+    XCG   g    y     34    34
     XCB   fb   d9    15.6  15.6
 }
 
 # rows, bottom to top: single devices or matched pairs {A B},
 # or {A B k}: a pair in k equal parts, each part in one row
 set rows {
-    {XCB XCG M5M9 {M10 M10Z} M10C M10ZC {MLSN MLSM} M12 M15 M16 MB2 MB4 MB6 M1 M1C}
-    {M7 {MLSP MLSD} MI4 M17 {M11 M11Z} M11C M11ZC M3ZC MB5 MB0}
-    {{M3 M3Z 2} MB1 MB3}
-    {{M3 M3Z 2}}
+    {M5M9 {M10 M10Z} M10C M10ZC {MLSN MLSM} M12 M15 M16 MB2 MB4 MB6 M1 M1C}
+    {M7 {MLSP MLSD} MI4 M17 {M11 M11Z} M11C M11ZC M3ZC MB0}
+    {{M3 M3Z 2} MB1 MB5}
+    {{M3 M3Z 2} MB3}
 }
 
 # deep n-well devices: bodies at their sources
@@ -91,6 +99,7 @@ set row_gap 100
 set stub_max 200
 set column_gap 600
 set cap_stub_w 200
+set dummy_lmax 10
 
 # ---------------------------------------------------------------------------
 
@@ -196,10 +205,12 @@ proc make_single {name {ring ""}} {
 
 # matched pair, fingers as in the schematic; sharing gate and source:
 # drains ABBA with the source outside (nf a multiple of 4) or A S B S A
-# (nf 2); else units A B B A; a shorted dummy of its own diffusion at each end
+# (nf 2); else units A B B A; a shorted dummy of its own diffusion at each
+# end, except on channels longer than dummy_lmax, whose end fingers see no
+# edge effect worth a dummy's width
 set expand [dict create]
 proc make_pair {a b {parts 1}} {
-    global dev expand
+    global dev expand dummy_lmax
     set da [dict get $dev $a]
     set db [dict get $dev $b]
     foreach k {type W L nf} {
@@ -211,8 +222,12 @@ proc make_pair {a b {parts 1}} {
     set A [dict get $da d]
     set B [dict get $db d]
     set rail [body_of $type]
-    set info [gen_mos ccii_${a}_${b}_dummy $type $w $L 1]
-    add_group "$a $b dummy" ccii_${a}_${b}_dummy $info [list $rail $rail] [list $rail] $rail
+    set ends {}
+    if {$L <= $dummy_lmax} {
+        set info [gen_mos ccii_${a}_${b}_dummy $type $w $L 1]
+        add_group "$a $b dummy" ccii_${a}_${b}_dummy $info [list $rail $rail] [list $rail] $rail
+        set ends [list "$a $b dummy"]
+    }
     if {[dict get $da s] ne [dict get $db s] || [dict get $da g] ne [dict get $db g]} {
         # no shared source: units of half the fingers in their own diffusion, A B B A
         set nu [expr {$nf % 2 ? $nf : $nf / 2}]
@@ -223,7 +238,7 @@ proc make_pair {a b {parts 1}} {
             add_group "$x unit" ccii_${x}_unit $info $sn [lrepeat $nu [dict get $dx g]] $rail
         }
         set order [expr {$nf % 2 ? [list "$a unit" "$b unit"] : [list "$a unit" "$b unit" "$b unit" "$a unit"]}]
-        dict set expand "$a $b" [concat [list "$a $b dummy"] $order [list "$a $b dummy"]]
+        dict set expand "$a $b" [concat $ends $order $ends]
         return
     }
     if {$nf % 4 == 0} {
@@ -239,7 +254,7 @@ proc make_pair {a b {parts 1}} {
     set nfc [expr {[llength $sn] - 1}]
     set info [gen_mos ccii_${a}_$b $type $w $L $nfc]
     add_group "$a $b" ccii_${a}_$b $info $sn [lrepeat $nfc $g] $rail
-    dict set expand "$a $b" [list "$a $b dummy" "$a $b" "$a $b dummy"]
+    dict set expand "$a $b" [concat $ends [list "$a $b"] $ends]
 }
 
 # generate the devices
@@ -295,19 +310,22 @@ foreach arr $resarrays {
 }
 
 # capacitors, top plate on metal4 over the plate, bottom plate by the via3 column
+if {[llength $capacitors] > 10} { error "two capacitors at most over the column" }
+set capdir down
 foreach {name top bot w l} $capacitors {
     set r [gen ccii_$name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
     set plate [lindex [dict get $r mimcapcontact] 0]
     set bvia [lindex [dict get $r via3] 0]
     # the generator's box leaves out the bottom plate's via column;
-    # 2 um below the plate keep the channel's vias clear of it
+    # 2 um above and below the plate keep the channel's vias clear of it
     set bb [dict get $r bbox]
     foreach c [dict get $r metal3] {
         lassign $c x0 y0 x1 y1
-        set bb [list [expr {min([lindex $bb 0], $x0 - 200)}] [expr {min([lindex $bb 1], $y0 - 400)}] [expr {max([lindex $bb 2], $x1 + 200)}] [lindex $bb 3]]
+        set bb [list [expr {min([lindex $bb 0], $x0 - 200)}] [expr {min([lindex $bb 1], $y0 - 400)}] [expr {max([lindex $bb 2], $x1 + 200)}] [expr {max([lindex $bb 3], $y1 + 400)}]]
     }
     dict set cells $name [dict create cell ccii_$name bbox $bb \
-        pins [list [list $top m4 $plate down] [list $bot m4 [grow $bvia 16 16] down]] ring {} ringnet {} extra {}]
+        pins [list [list $top m4 $plate $capdir] [list $bot m4 [grow $bvia 16 16] $capdir]] ring {} ringnet {} extra {}]
+    set capdir up
 }
 
 # ---------------------------------------------------------------------------
@@ -415,8 +433,13 @@ foreach rg $resgroups {
         if {[lindex $p 3] eq "up"} { addnet chan_up $nrows [lindex $p 0] } else { addnet chan_dn 0 [lindex $p 0] }
     }
 }
-addnet chan_up $nrows vss
 set capnames [lmap {n t b w l} $capacitors {set n}]
+foreach cn $capnames {
+    foreach p [dict get $cells $cn pins] {
+        if {[lindex $p 3] eq "up"} { addnet chan_up $nrows [lindex $p 0] } else { addnet chan_dn 0 [lindex $p 0] }
+    }
+}
+addnet chan_up $nrows vss
 
 # channel heights and track heights (relative to the channel bottom);
 # the first net of apart takes the lowest track, the second the highest
@@ -476,6 +499,12 @@ foreach rg $resgroups {
     set xr [expr {$xr + [bw $rg] + $column_gap}]
     set coltop [expr {max($coltop, $col_y + [bh $rg])}]
 }
+set caph 0
+foreach cn $capnames {
+    set xr [expr {max($xr, $col_x + [bw $cn] + $column_gap)}]
+    incr caph [bh $cn]
+}
+set coltop [expr {max($coltop, $col_y + $caph)}]
 lappend chan_y [expr {max($y, $coltop)}]
 
 # place rows
@@ -530,6 +559,12 @@ foreach rg $resgroups {
     place $rg [expr {$cx - $a}] [expr {$col_y - $b}]
     collect $rg $nrows 0
     set cx [expr {$cx + [bw $rg] + $column_gap}]
+}
+# capacitors over the column, at its foot and at its head
+foreach cn $capnames cy [list $col_y [expr {$coltop - [bh [lindex $capnames end]]}]] {
+    lassign [dict get $cells $cn bbox] a b c e
+    place $cn [expr {$col_x - $a}] [expr {$cy - $b}]
+    collect $cn $nrows 0
 }
 
 # trunks run over the rows at the median of their net's pins, one pitch
