@@ -18,7 +18,7 @@ Xca1 a vcm t0 t1 t2 t3 t4 vss cap_array
 Xc2 a x2 b ib2 vls d9_2 vdd vss ccii
 XRz2 d9_2 cz2 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 XCc2 cz2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=36.0
+XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=34.11
 Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
 
 * output conveyor; its Z current is not used

@@ -1,14 +1,14 @@
-* Trimmed capacitor array, 1.94 pF fixed + 5-bit binary, LSB 68 fF
+* Trimmed capacitor array, 2.04 pF fixed + 5-bit binary, LSB 68 fF
 .subckt cap_array top bot t0 t1 t2 t3 t4 vss
 * trim pin at vdd = weight in
 
-* fixed part, 4 x 0.484 pF, centred so tt trims near code 13
+* fixed part, 4 x 0.509 pF, centred so tt trims near code 13
 * with the extracted conveyors' capacitance at A and B
-* (15.40+0.15)^2 um2 x 2 fF/um2 = 0.484 pF
-XCF0 top bot sky130_fd_pr__cap_mim_m3_1 w=15.40 l=15.40
-XCF1 top bot sky130_fd_pr__cap_mim_m3_1 w=15.40 l=15.40
-XCF2 top bot sky130_fd_pr__cap_mim_m3_1 w=15.40 l=15.40
-XCF3 top bot sky130_fd_pr__cap_mim_m3_1 w=15.40 l=15.40
+* (15.80+0.15)^2 um2 x 2 fF/um2 = 0.509 pF
+XCF0 top bot sky130_fd_pr__cap_mim_m3_1 w=15.80 l=15.80
+XCF1 top bot sky130_fd_pr__cap_mim_m3_1 w=15.80 l=15.80
+XCF2 top bot sky130_fd_pr__cap_mim_m3_1 w=15.80 l=15.80
+XCF3 top bot sky130_fd_pr__cap_mim_m3_1 w=15.80 l=15.80
 
 * unit cap 68 fF, range for slow to fast with three codes spare
 * (5.68+0.15)^2 um2 x 2 fF/um2
