@@ -18,6 +18,8 @@ Xca1 a vcm t0 t1 t2 t3 t4 vss cap_array
 Xc2 a x2 b ib2 vls d9_2 vdd vss ccii
 XRz2 d9_2 cz2 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 XCc2 cz2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* R1 16.5 kOhm, not 20: Q 0.64 with ideal conveyors, and the
+* conveyors' residual lag lifts it to 0.70-0.73 at every corner
 XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=34.11
 Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
 
@@ -31,7 +33,7 @@ XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * current instead of a step, so the loop nodes stay clean (tau 11 ns)
 XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=10.6
 
-* wire estimates until the blocks are drawn
+* wire estimates of the top cell; the conveyor's own are extracted
 Cw_x1 x1 vss 30f
 Cw_x2 x2 vss 30f
 Cw_a a vss 50f
