@@ -1,7 +1,7 @@
 # Trim pinned at code 0 at the slow corner
 
-**Seen.** At slow the trim search picks code 0: the f0 error after trim is -2.8 % on the committed top cell before note 19 and -5.8 % after it, against 3.5 %; the codes are 7 at tt and 22 at fast (`signoff sim signoff/aaf.toml ac --corner slow|tt|fast -j 2`, schematic). Code 0 lies outside the codes 1 to 30 that leave room for mismatch. Over 30 mismatch samples at slow, -20 C the f0 error after trim spans -6.9 to -4.0 % and no sample passes `mc_yield`, against 27 of 30 before note 19 (`signoff sim signoff/aaf.toml mc --corner slow --samples 30 -j 2`).
+**Seen.** At slow the trim search picked code 0: the f0 error after trim was -2.8 % before the lag work of note 19 and -5.8 % after it, against 3.5 %; the codes were 7 at tt and 22 at fast (`signoff sim signoff/aaf.toml ac --corner slow|tt|fast -j 2`, schematic). Over 30 mismatch samples at slow, -20 C the f0 error after trim spanned -6.9 to -4.0 % and no sample passed `mc_yield` (`signoff sim signoff/aaf.toml mc --corner slow --samples 30 -j 2`). The drawn conveyor lowers f0 at slow by a further 2.5 % (code 0: -5.51 % extracted against -3.00 % on the schematic, before R1 was changed).
 
-**Cause.** The conveyors' lag raised f0 by several percent. With less lag, f0 at slow, code 0 fell from -2.8 % to -5.8 %, and the array's smallest value cannot bring it up.
+**Cause.** The conveyors' lag had raised f0 by several percent, and the first array was centred on it. With less lag, and with the extracted conveyors' Y, Z and wiring capacitance at A and B, the array's smallest value could not bring f0 up at slow. The slow-to-fast span also grew to about 27 codes of 61.6 fF, which left no room at either end.
 
-**Status.** Open; the trim array's fixed capacitor needs re-centring for the lag of note 19.
+**Fix.** LSB 68 fF (31 steps of 2.11 pF) and C_fix 2.04 pF, centred on the extracted conveyor with R1 at 16.5 kOhm (note 23). The codes are 4 at slow, 14 at tt and 29 at fast, with f0 after trim -0.45, -0.60 and +0.30 % (`signoff sim signoff/aaf.toml ac --corner slow|tt|fast -j 2`, extracted conveyor). The largest step at slow is about 3 %, so the trim residue stays within 1.5 %. Over 100 mismatch samples the f0 error after trim spans -1.42 to +1.42 % and the yield is 1.00 (`signoff sim signoff/aaf.toml mc --corner slow -j 6`, extracted conveyor).
