@@ -1,4 +1,4 @@
-aaf conveyor alpha, beta, rx, gm9 and Z balance at each instance's ib and load
+aaf conveyor alpha, beta, rx and Z balance at each instance's ib and load
 .include benches/lib/adc_sampler.spice
 
 * supply, bias, ideal signal ground
@@ -29,7 +29,7 @@ Xc2 y2 xp2 z2 ib2 vls d9_2 vdd 0 ccii
 Vx2 xp2 x2 dc 0
 XRz2 d9_2 cz2 0 sky130_fd_pr__res_high_po w=0.35 l=8.6
 XCc2 cz2 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XR1 x2 h2 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR1 x2 h2 0 sky130_fd_pr__res_high_po w=0.69 l=34.11
 Cw_x2 x2 0 30f
 Vh2 h2 vcm dc 0 ac 0
 Vz2 z2 vcm dc 0
@@ -41,10 +41,10 @@ Xc3 y3 xp3 z3 ib3 vls d9_3 vdd 0 ccii
 Vx3 xp3 x3 dc 0
 XRz3 d9_3 cz3 0 sky130_fd_pr__res_high_po w=0.35 l=8.6
 XCc3 cz3 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XR1_3 x3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR1_3 x3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=34.11
 XR2a_3 x3 r2m3 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
 XR2b_3 r2m3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
-XRiso x3 out 0 sky130_fd_pr__res_high_po w=0.69 l=10.6
+XRiso x3 out 0 sky130_fd_pr__res_high_po w=0.69 l=12.72
 Cw_x3 x3 0 50f
 Cw_out out 0 100f
 Xadc out vcm hp hn vdd 0 adc_sampler
@@ -53,17 +53,13 @@ Vh3 h3 vcm dc 0 ac 0
 Vz3 z3 vcm dc 0
 
 .control
-* DC: gm of M9, Z balance with X at vcm through its load
+* DC: Z balance with X at vcm through its load
+* no device probes: the drawn cell's devices are renumbered
 op
-let gm9_1 = @m.xc1.xm9.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm9_2 = @m.xc2.xm9.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm9_3 = @m.xc3.xm9.msky130_fd_pr__nfet_01v8_lvt[gm]
 foreach n 1 2 3
-  let gm9_ms = 1000 * gm9_$n
   let z_balance_na = 1e9 * (i(vz$n) - i(vx$n))
   let iz_ua = 1e6 * i(vz$n)
   let x_offset_mv = 1000 * (v(xp$n) - v(y$n))
-  echo "c{$n}_gm9_ms = $&gm9_ms"
   echo "c{$n}_iz_ua = $&iz_ua"
   echo "c{$n}_z_balance_na = $&z_balance_na"
   echo "c{$n}_x_offset_mv = $&x_offset_mv"

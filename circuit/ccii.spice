@@ -28,7 +28,7 @@ XM1 n1 nb vss vss sky130_fd_pr__nfet_01v8 W=4.13 L=2
 XM3 d9 ib vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=8 nf=16 ad=18.6 as=20.9 pd=133 ps=150
 * follower, weak inversion, 8 x M5
 XM9 d9 g x x sky130_fd_pr__nfet_01v8_lvt W=192 L=0.5 nf=16 ad=27.8 as=27.8 pd=206 ps=206
-* FVF shunt, 27 uA at ib = 10 uA
+* FVF shunt, carries I3 + I11 at idle
 * 5k degeneration, gm*R near 1.5: the Z copy matches by the resistor,
 * since gate area on fb costs the follower's phase margin; more
 * degeneration lowers gm at X too and raises the filter's Q
