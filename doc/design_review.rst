@@ -170,7 +170,7 @@ closed here.
        diodes; each transfer's phase measured on the ``ccii_ac`` bench. The
        residual lag, about 0.13 rad over four transfers, is designed into R1
        (16.5 kOhm with R2 at 40 kOhm). Project row ``q`` 0.67 to 0.75.
-     - ``ac`` ``q`` 0.705 (fast) to 0.727 (slow); 0.698 to 0.741 at the
+     - ``ac`` ``q`` 0.705 (fast) to 0.730 (slow); 0.698 to 0.741 at the
        crossings (crossings page). Closed. ``ccii_ac`` alpha bandwidth 23.2 MHz
        at tt against its 60 MHz budget, listed.
    * - C4

@@ -2,66 +2,68 @@
 
 aaf is a second-order Butterworth low-pass filter, f0 = 2 MHz and Q = 0.707, for an on-die supply-noise monitor. It takes the sense node through a 1 kOhm source referred to a half-supply signal ground and drives the 2 pF sampling capacitor of a 10 MS/s ADC. The filter is the voltage-mode universal biquad of three CCII+ current conveyors wired as a low-pass. Each conveyor is a class-AB flipped voltage follower with a diode level shifter, low-voltage cascode mirrors and Z mirrors that cancel the bias current. A beta-multiplier bias, a two-stage Miller signal-ground buffer and a five-bit MIM capacitor trim complete it. It runs from 1.62 to 1.98 V over -20 to 105 C and needs no clock or reference.
 
-Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). Nothing is drawn yet: every figure below is from the schematic with estimated wire loads.
+Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). The conveyor is drawn in Magic from the kit's device generators (`layout/ccii.tcl`), extracted with its wiring capacitance, and simulated from that extraction in all three instances; the bias, the signal-ground buffer, the trim arrays and the top cell stay schematic with estimated wire loads.
 
 ## Block diagram
 
 ```
-            R2 = 40k                       R1 = 20k
+            R2 = 40k                       R1 = 16.5k
  in ──Y1[CCII1]X1──/\/\──┐      A ──Y2[CCII2]X2──/\/\──┐
            Z1 ──► A      │               Z2 ──► B      │
        A ──C1 (trim)── vcm       B ──C2 (trim)── vcm   │
                          └─────────────────────────────┤
-                                                       X3 ──5.5k── out ──► ADC sampler
+                                                       X3 ──6.6k── out ──► ADC sampler
                                B ──Y3[CCII3]X3─────────┘           (2 pF; vcm on a second 2 pF)
                                          Z3 ──► vss
 
+ each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1 and CCII2, 0.8 pF on CCII3)
  vdd ── bias (beta multiplier, start-up, level-shift servo) ──► ib1 ib2 ib3 ibuf vls
  vdd ── vcm_buf (vdd/2 divider, two-stage Miller follower) ──► vcm
 ```
 
-With R1 = 20 kOhm, R2 = 40 kOhm and C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)), which is 0.707 for equal capacitors. The output is `out - vcm`; the ADC samples `vcm` on a matching capacitor, so its reading is the difference of the two held values.
+With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 16.5 kOhm rather than 20 kOhm: Q would be 0.64 with ideal conveyors and is 0.70 to 0.73 with these (design review, finding C3). The output is `out - vcm`; the ADC samples `vcm` on a matching capacitor, so its reading is the difference of the two held values.
 
 ## Results
 
-Figures from `signoff run signoff/aaf.toml` (schematic, estimated wire loads), worst case over the corners tt (1.8 V), slow (ss, 1.62 V, res and cap high) and fast (ff, 1.98 V, res and cap low), each at -20 and 105 C unless the row says otherwise.
+Every figure below is from `signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2` with the conveyor extracted from its layout, at the corners tt (1.8 V), slow (ss, 1.62 V, res and cap high) and fast (ff, 1.98 V, res and cap low), each at -20 and 105 C unless the row says otherwise. The Monte Carlo row is from `signoff sim signoff/aaf.toml mc --corner slow -j 6`. The CI run (`signoff run`) judges the same rows again.
 
-| Row | Limit | tt, 27 C | Worst over corners | Status |
+| Row | Limit | tt | Worst over corners | Status |
 |---|---|---|---|---|
-| Gain at 10 kHz | -0.5 ... +0.2 dB | -0.17 dB (tt, -20 C) | -0.20 dB (slow, 105 C) | met |
-| f0 error after one trim at 27 C | +/-3.5 % | -0.22 % (code 13) | +1.05 % (slow, code 3) | met |
-| f0 error with the 27 C code, over temperature | +/-15 % | +3.2 / -5.8 % (-20 / 105 C) | +6.7 % (slow, -20 C) | met |
-| f0 error at code 13 before trim (reported) | none | -0.22 % | -21.1 ... +32.1 % (slow ... fast) | reported |
-| Passband peaking | 0.5 dB | 0.19 dB (-20 C) | 0.20 dB (slow, -20 C) | met |
-| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -54.4 dBc (-20 C) | -45.5 dBc (slow, -20 C) | met |
-| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | +0.01 dB | +0.10 dB (slow, -20 C) | met |
+| Gain at 10 kHz | -0.5 ... +0.2 dB | -0.19 dB (105 C) | -0.20 dB (slow, 105 C) | met |
+| f0 error after one trim at 27 C | +/-3.5 % | +0.83 % (code 13) | -1.37 % (slow, code 4) | met |
+| f0 error with the 27 C code, over temperature | +/-15 % | +3.7 / -4.5 % (-20 / 105 C) | -6.8 % (slow, 105 C) | met |
+| f0 error at code 13 before trim (reported) | none | +0.83 % | -21.0 ... +33.9 % (slow ... fast) | reported |
+| Passband peaking | 0.5 dB | 0 dB | 0 dB | met |
+| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -48.1 dBc (-20 C) | -45.1 dBc (slow, -20 C) | met |
+| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.08 dB (27 C) | +0.12 dB (fast, -20 C), -0.45 dB (slow, 105 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
-| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -17.0 mV | met |
-| Phase margin, signal-ground buffer | 55 deg | 75.3 deg (-20 C) | 70.8 deg (fast, -20 C) | met |
-| Phase margin, worst conveyor loop | 45 deg | 66.3 deg (-20 C) | 48.7 deg (slow, -20 C) | met |
-| Bias settled after a 0 to 1.62 V ramp | 5 us | 3.54 us (-20 C) | 3.87 us (slow, -20 C) | met |
-| Supply current at 1.8 V, 27 C | 600 uA | 351.8 uA | | met |
+| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -16.5 mV | met |
+| Phase margin, signal-ground buffer | 55 deg | 73.4 deg (-20 C) | 69.1 deg (fast, -20 C) | met |
+| Phase margin, worst conveyor loop | 45 deg | 51.2 deg (105 C) | 50.3 deg (fast, 105 C) | met |
+| Bias settled after a 0 to 1.62 V ramp | 5 us | 4.36 us (-20 C) | 4.90 us (slow, -20 C) | met |
+| Supply current at 1.8 V, 27 C | 600 uA | 300.1 uA | | met |
 | Model f0 against transistors | +/-3 % | | | open, model not built |
-| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 345 uV (105 C) | 345 uV (tt, 105 C) | open |
-| Supply rejection at 1 MHz (stretch) | 30 dB | 6.7 dB (-20 C) | 5.7 dB (slow, -20 C) | open |
+| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 322 uV (105 C) | 322 uV (tt, 105 C) | open |
+| Supply rejection at 1 MHz (stretch) | 30 dB | 14.2 dB (105 C) | 13.8 dB (slow, 105 C) | open |
 
-The offset and noise rows are from `signoff sim signoff/aaf.toml mc --corner slow -j 2` and `signoff sim signoff/aaf.toml noise --corner tt -j 2` after the Z-path pairs were degenerated, and the other rows from the last whole run. The offset ranking and noise ranking pages in `doc/` give each device's share.
-
-The project's own rows, from the same run:
+The project's own rows, from the same runs:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -73.8 mV (slow, -20 C) | open |
-| Drain of M9 inside its window | 0 mV | 66.4 mV (slow, 105 C) | met |
-| Y-current change of the input conveyor over the swing | 25 nA | 33.0 nA (slow, -20 C) | open |
+| Fitted Q of the filter | 0.67 ... 0.75 | 0.730 (slow, -20 C); 0.705 at fast | met |
+| Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -73.2 mV (slow, -20 C) | open |
+| Drain of M9 inside its window | 0 mV | 53.4 mV (slow, 105 C) | met |
+| Y-current change of the input conveyor over the swing | 25 nA | 33.1 nA (slow, -20 C) | open |
 | Held THD of the ADC sampler model alone, slow | -60 dBc | -92.6 dBc | met |
-| Phase margin of the level-shift servo | 55 deg | 59.5 deg (fast, -20 C, `signoff sim ... stability`) | met |
-| Supply rejection at 9.9 MHz (stretch) | 30 dB | 2.8 dB (slow, -20 C) | open |
-| -90 degree crossing at the chosen code (reported) | none | 1.52 MHz at tt, where the fitted pole frequency is 2.00 MHz | reported |
+| Phase margin of the level-shift servo | 55 deg | 62.1 deg (fast, -20 C) | met |
+| Supply rejection at 9.9 MHz (stretch) | 30 dB | 3.7 dB (slow, 105 C) | open |
+| -90 degree crossing at the chosen code (reported) | none | 1.57 MHz at tt, 27 C, where the fitted pole frequency is 2.02 MHz | reported |
 
-Per block at tt, 27 C (`idle` bench): bias 38.9 uA, signal-ground buffer 87.4 uA, CCII1 62.2 uA, CCII2 62.2 uA, CCII3 101.2 uA.
+The drawn conveyor alone (`signoff run signoff/ccii.toml`): 223.1 x 119.1 um, DRC clean in KLayout's deck and Magic's full rules, LVS matched, and its X offset from Y within +/-10 mV at every corner.
 
-f0 is the pole frequency of a biquad fitted to the response from 1 kHz to 5 MHz, so zeros from the X ports and the conveyors' lag do not move it; the -90 degree crossing falls about 24 % lower (design review, finding R2).
+Per block at tt, 27 C (`idle` bench, split from the top cell's own wiring): bias 27.0 uA, signal-ground buffer 87.4 uA, CCII1 49.2 uA, CCII2 49.3 uA, CCII3 87.2 uA.
+
+f0 is the pole frequency of a biquad fitted to the response from 1 kHz to 5 MHz, so zeros from the X ports and the conveyors' lag do not move it; the -90 degree crossing falls about 22 % lower (design review, finding R2). The crossings of the ranges (slow transistors with low passives and the reverse, fast transistors at low supply) are recorded in `doc/crossings.md`; start-up misses its 5 us there at fast transistors with high passives, -20 C (5.33 us).
 
 Rows marked open stand in `signoff/pending` with their reason and best figure. The signoff verdict of this version is therefore not PASS.
 
@@ -76,19 +78,19 @@ make offset-rank   # each device's share of the offset at slow, -20 C (design ai
 make noise-rank    # each device's output noise at tt, 105 C (design aid)
 ```
 
-`make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests` and then `signoff run signoff/aaf.toml`, and prints `signoff/pending`. The whole run takes about ten minutes on eight cores.
+`make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests`, draws the conveyor (`make layout`), then runs `signoff run` on `signoff/ccii.toml` (the drawn conveyor: DRC, LVS, extraction, its own row and a planted layout fault) and on `signoff/aaf.toml` (the filter with the extracted conveyor), and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI. `make layout-png` redraws `doc/ccii_layout.png`.
 
-The project needs the `signoff` command, the project's sign-off tool, which judges every row of the specification over corners and mismatch and plants the faults. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, Python 3 with NumPy and pytest, and the sky130A kit under `PDK_ROOT`.
+The project needs the `signoff` command, the project's sign-off tool, which judges every row of the specification over corners and mismatch and plants the faults. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and the sky130A kit under `PDK_ROOT`.
 
 ## Trim
 
-The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked for three. Three pins of about 5.5 % cannot hold f0 within 3.5 % at the slow and fast corners, because resistor and capacitor spread and the conveyors' lag together move f0 by -21 % to +32 % at the nominal code (design review, finding D6). The same code drives C1 and C2, so Q does not move with it. Each step adds 61.6 fF to a fixed 2.17 pF; a pin at vdd switches its weight in.
+The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked for three. Three pins of about 5.5 % cannot hold f0 within 3.5 % at the slow and fast corners, because resistor and capacitor spread and the conveyors' lag together move f0 by -21 % to +34 % at the nominal code (design review, finding D6). The same code drives C1 and C2, so Q does not move with it. Each step adds 68 fF to a fixed 2.04 pF; a pin at vdd switches its weight in. The array is centred on the extracted conveyor's capacitance at A and B.
 
 | Corner | Code chosen at 27 C | f0 at code 13 |
 |---|---|---|
-| slow | 3 | -21.1 % |
-| tt | 13 | -0.2 % |
-| fast | 29 | +32.1 % |
+| slow | 4 | -21.0 % |
+| tt | 13 | +0.8 % |
+| fast | 29 | +33.9 % |
 
 The code is found once at 27 C and then held over temperature.
 
@@ -97,7 +99,7 @@ The code is found once at 27 C and then held over temperature.
 | Port | Direction | Function |
 |---|---|---|
 | in | input | filter input, 1 kOhm source referred to vcm |
-| out | output | to the ADC's sampling capacitor, through 5.5 kOhm |
+| out | output | to the ADC's sampling capacitor, through 6.6 kOhm |
 | vcm | output | signal ground, vdd/2; the ADC samples it on a matching capacitor |
 | t0..t4 | input | trim code, static levels (vdd = 1) |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -107,8 +109,9 @@ The code is found once at 27 C and then held over temperature.
 | Path | Contents |
 |---|---|
 | `circuit/` | one subcircuit a file: `ccii`, `cap_array`, `bias`, `vcm_buf`, and the top `aaf` |
+| `layout/` | the conveyor's Magic Tcl script and its notes |
 | `benches/` | ngspice decks, one a bench, and the ADC sampler model in `benches/lib/` |
 | `measure/` | Python measurement code: THD from held samples, the biquad fit and trim search, loop gain from two probe runs, settling time, and the scripts that print each bench's figures |
 | `tests/` | pytest tests on known-answer cases in `tests/cases/` (written by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
-| `signoff/` | `aaf.toml`, the locked `aaf.limits.toml` it includes, and the open list `pending` |
-| `doc/` | the design review and one note for each design failure met |
+| `signoff/` | `aaf.toml`, the locked `aaf.limits.toml` it includes, `ccii.toml` for the drawn conveyor, and the open list `pending` |
+| `doc/` | the design review, the offset and noise rankings, the crossings, the layout picture, and one note for each design failure met |
