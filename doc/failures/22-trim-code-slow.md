@@ -4,4 +4,4 @@
 
 **Cause.** The conveyors' lag had raised f0 by several percent, and the first array was centred on it. With less lag, and with the extracted conveyors' Y, Z and wiring capacitance at A and B, the array's smallest value could not bring f0 up at slow. The slow-to-fast span also grew to about 27 codes of 61.6 fF, which left no room at either end.
 
-**Fix.** LSB 68 fF (31 steps of 2.11 pF) and C_fix 2.04 pF, centred on the extracted conveyor with R1 at 16.5 kOhm (note 23). With Riso at 6.6 kOhm (note 24) the codes are 4 at slow, 13 at tt and 29 at fast, with f0 after trim -1.37, +0.83 and -0.28 % (`signoff sim signoff/aaf.toml ac --corner slow|tt|fast -j 2`, extracted conveyor). The largest step at slow is about 3 %, so the trim residue stays within 1.5 %. Over 100 mismatch samples, with Riso still at 5.5 kOhm, the f0 error after trim spans -1.42 to +1.42 % and the yield is 1.00 (`signoff sim signoff/aaf.toml mc --corner slow -j 6`, extracted conveyor).
+**Fix.** LSB 68 fF (31 steps of 2.11 pF) and C_fix 2.04 pF, centred on the extracted conveyor with R1 at 16.5 kOhm (note 23). With Riso at 6.6 kOhm (note 24) the codes are 4 at slow, 13 at tt and 29 at fast, with f0 after trim -1.37, +0.83 and -0.28 % (`signoff sim signoff/aaf.toml ac --corner slow|tt|fast -j 2`, extracted conveyor). The largest step at slow is about 3 %, so the trim residue stays within 1.5 %. Over 100 mismatch samples the f0 error after trim spans -1.44 to +1.39 % and the yield is 1.00 (`signoff sim signoff/aaf.toml mc --corner slow -j 6`, extracted conveyor).
