@@ -26,11 +26,8 @@ def split_top(top):
 
 def deck(header, cells, top, sampler):
     split, ports = split_top(top)
-    text = ["aaf supply current by block", f".include {header}", cells, sampler, split,
-            "Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0", "Rsrc sp in 1k"]
-    text += [f"Et{n} t{n} 0 vdd 0 {bit}" for n, bit in enumerate([1, 0, 1, 1, 0])]
-    text.append("Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 " + " ".join(ports) + " aaf_split")
-    text.append("Xadc out vcm hp hn vdd 0 adc_sampler")
+    text = ["aaf supply current by block", f".include {header}", cells, sampler, split]
+    text += netlist.filter_fixture(13, "aaf_split", ports)
     text += [f"Vi_{port} vdd {port} 0" for port in ports]
     text += [".control", "tran 2n 10u 0 5n", "meas tran i_total avg i(vdd) from=5u to=10u"]
     text += [f"meas tran i_{port} avg i(vi_{port}) from=5u to=10u" for port in ports]

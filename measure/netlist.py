@@ -55,15 +55,12 @@ def reroute_instance(lines, instance, cell, extra=(), nodes=None):
     extra nets are appended to the instance's nodes, and nodes maps a node
     position to a new net. Raises if the instance is not there.
     """
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == instance.lower():
-            connections = words[1:-1]
-            for position, net in (nodes or {}).items():
-                connections[position] = net
-            new_line = " ".join([words[0]] + connections + list(extra) + [cell])
-            return replace_instance(lines, instance, new_line)
-    raise ValueError(f"no instance {instance}")
+    words = instance_words(lines, instance)
+    connections = words[1:-1]
+    for position, net in (nodes or {}).items():
+        connections[position] = net
+    new_line = " ".join([words[0]] + connections + list(extra) + [cell])
+    return replace_instance(lines, instance, new_line)
 
 
 def replace_instance(lines, instance, new_line):
@@ -80,3 +77,13 @@ def replace_instance(lines, instance, new_line):
     if not found:
         raise ValueError(f"no instance {instance}")
     return out
+
+
+def filter_fixture(code, cell="aaf", ports=(), source_ac=False, sampler_args=""):
+    """Bench lines around the top cell: supply, 1 kOhm source at vcm, trim pins, ADC sampler."""
+    bits = [(code >> n) & 1 for n in range(5)]
+    lines = ["Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0" + (" ac 1" if source_ac else ""), "Rsrc sp in 1k"]
+    lines += [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate(bits)]
+    lines.append(" ".join(["Xdut in out vcm t0 t1 t2 t3 t4 vdd 0", *ports, cell]))
+    lines.append(" ".join(["Xadc out vcm hp hn vdd 0 adc_sampler", sampler_args]).rstrip())
+    return lines

@@ -20,12 +20,9 @@ def deck(model_lines):
         cells += netlist.subckt(open(f"circuit/{cell}.spice").read(), cell)
     top = netlist.subckt(open("circuit/aaf.spice").read(), "aaf")
     sampler = open("benches/lib/adc_sampler.spice").read()
-    bits = [(CODE >> n) & 1 for n in range(5)]
-    text = ["noise ranking", *model_lines, *cells, *top, sampler,
-            "Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0 ac 1", "Rsrc sp in 1k"]
-    text += [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate(bits)]
-    text += ["Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf", "Xadc out vcm hp hn vdd 0 adc_sampler",
-             ".control", "set numdgt=8",
+    text = ["noise ranking", *model_lines, *cells, *top, sampler]
+    text += netlist.filter_fixture(CODE, source_ac=True)
+    text += [".control", "set numdgt=8",
              f"noise v(hp, hn) vsig dec 20 {BAND[0]:g} {BAND[1]:g} 1",
              "setplot noise2", "print all", ".endc", ".end"]
     return "\n".join(text) + "\n"

@@ -139,12 +139,9 @@ def circuit():
 def deck(model_lines, cells, top, devices, code):
     """The filter at DC, input at vcm through 1 kOhm as on the ac bench, one op per step."""
     sampler = open("benches/lib/adc_sampler.spice").read()
-    bits = [(code >> n) & 1 for n in range(5)]
-    text = ["offset ranking, operating points", *model_lines, *cells, *top, sampler,
-            "Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0", "Rsrc sp in 1k"]
-    text += [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate(bits)]
-    text += ["Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf", "Xadc out vcm hp hn vdd 0 adc_sampler",
-             ".control", "set numdgt=12",
+    text = ["offset ranking, operating points", *model_lines, *cells, *top, sampler]
+    text += netlist.filter_fixture(code)
+    text += [".control", "set numdgt=12",
              "op", "let base = v(out) - v(vcm)", 'echo "base $&base"']
 
     # resistor voltages at the operating point

@@ -41,13 +41,9 @@ def probed_top(top, cells):
 
 def deck(header, cells, top, sampler, track, code):
     opened, ports = probed_top(top, cells)
-    bits = [(code >> n) & 1 for n in range(5)]
     text = [f"stability probes, sampler track={track}, code {code}",
-            f".include {header}", cells, sampler, opened,
-            "Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0", "Rsrc sp in 1k"]
-    text += [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate(bits)]
-    text.append("Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 " + " ".join(ports) + " aaf_open")
-    text.append(f"Xadc out vcm hp hn vdd 0 adc_sampler track={track}")
+            f".include {header}", cells, sampler, opened]
+    text += netlist.filter_fixture(code, "aaf_open", ports, sampler_args=f"track={track}")
     for name in LOOPS:
         text.append(f"Vp_{name} pb_{name} {driving(name)} dc 0 ac 0")
         text.append(f"Ip_{name} 0 {driving(name)} dc 0 ac 0")

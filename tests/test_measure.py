@@ -245,3 +245,15 @@ def test_noise_rank_sums_sources_of_a_device():
     assert rows == [("xr1", pytest.approx(5e-6)), ("xc1.xm10", pytest.approx(3e-6))]
     with pytest.raises(ValueError):
         noise_rank.parse("no noise here\n")
+
+
+def test_filter_fixture_sets_trim_bits_lsb_first_and_ports_before_cell():
+    lines = netlist.filter_fixture(13, "aaf_open", ["pa", "pb"], source_ac=True, sampler_args="track=0")
+    assert lines[1] == "Vsig sp vcm dc 0 ac 1"
+    assert lines[3:8] == [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate([1, 0, 1, 1, 0])]
+    assert lines[8] == "Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 pa pb aaf_open"
+    assert lines[9] == "Xadc out vcm hp hn vdd 0 adc_sampler track=0"
+    plain = netlist.filter_fixture(2)
+    assert plain[1] == "Vsig sp vcm dc 0"
+    assert plain[4] == "Et1 t1 0 vdd 0 1" and plain[3] == "Et0 t0 0 vdd 0 0"
+    assert plain[8:] == ["Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf", "Xadc out vcm hp hn vdd 0 adc_sampler"]
