@@ -1,4 +1,4 @@
-aaf conveyor alpha, beta, rx and Z balance at each instance's ib and load
+aaf conveyor blocks: beta, alpha, rx, Y and Z ports and Z balance at each instance's ib and load
 .include benches/lib/adc_sampler.spice
 
 * supply, bias, ideal signal ground
@@ -20,7 +20,7 @@ XR2a x1 r2m 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
 XR2b r2m h1 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
 Cw_x1 x1 0 30f
 Vh1 h1 vcm dc 0 ac 0
-Vz1 z1 vcm dc 0
+Vz1 z1 vcm dc 0 ac 0
 
 * CCII2: X through R1
 Vy2 sy2 vcm dc 0 ac 0
@@ -32,7 +32,7 @@ XCc2 cz2 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XR1 x2 h2 0 sky130_fd_pr__res_high_po w=0.69 l=34.11
 Cw_x2 x2 0 30f
 Vh2 h2 vcm dc 0 ac 0
-Vz2 z2 vcm dc 0
+Vz2 z2 vcm dc 0 ac 0
 
 * CCII3: X loaded by R1 and R2, and the sampler through Riso
 Vy3 sy3 vcm dc 0 ac 0
@@ -50,7 +50,7 @@ Cw_out out 0 100f
 Xadc out vcm hp hn vdd 0 adc_sampler
 Vh3 h3 vcm dc 0 ac 0
 * Z3 is unused in the filter; held here to read alpha
-Vz3 z3 vcm dc 0
+Vz3 z3 vcm dc 0 ac 0
 
 .control
 * DC: Z balance with X at vcm through its load
@@ -65,14 +65,18 @@ foreach n 1 2 3
   echo "c{$n}_x_offset_mv = $&x_offset_mv"
 end
 destroy all
+set wr_singlescale
 
-* beta: Y driven, held node still
+* beta and the Y port: Y driven, held node still
 alter vy1 acmag = 1
 alter vy2 acmag = 1
 alter vy3 acmag = 1
 ac dec 40 1k 2g
 foreach n 1 2 3
   let beta = v(xp$n) / v(y$n)
+  let y_adm = -i(vy$n) / v(y$n)
+  let x_out = i(vx$n) / v(y$n)
+  wrdata beta_c$n beta y_adm x_out
   let beta_mag = mag(beta)
   let beta_ph = 180 / pi * cph(beta)
   meas ac beta_dc find beta_mag at=1k
@@ -92,9 +96,11 @@ alter vh3 acmag = 1
 ac dec 40 1k 2g
 foreach n 1 2 3
   let alpha = i(vz$n) / i(vx$n)
+  let x_imp = -v(xp$n) / i(vx$n)
+  wrdata alpha_c$n alpha x_imp
   let alpha_mag = mag(alpha)
   let alpha_ph = 180 / pi * cph(alpha)
-  let rx = real(-v(xp$n) / i(vx$n))
+  let rx = real(x_imp)
   meas ac alpha_dc find alpha_mag at=1k
   meas ac alpha_phase_deg find alpha_ph at=2meg
   meas ac rx_ohm find rx at=1k
@@ -105,6 +111,20 @@ foreach n 1 2 3
   echo "c{$n}_alpha_f3db_mhz = $&alpha_f3db_mhz"
   echo "c{$n}_alpha_phase_deg = $&alpha_phase_deg"
   echo "c{$n}_rx_ohm = $&rx_ohm"
+end
+destroy all
+alter vh1 acmag = 0
+alter vh2 acmag = 0
+alter vh3 acmag = 0
+
+* Z port: Z driven, X at its held node
+alter vz1 acmag = 1
+alter vz2 acmag = 1
+alter vz3 acmag = 1
+ac dec 40 1k 2g
+foreach n 1 2 3
+  let z_adm = -i(vz$n) / v(z$n)
+  wrdata zport_c$n z_adm
 end
 .endc
 .end
