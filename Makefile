@@ -6,7 +6,7 @@ CONFIGS := signoff/ccii.toml signoff/aaf.toml
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 
-.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank plots clean layout layout-png
+.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank plots plots-transistor clean layout layout-png
 
 # main job: the filter at the typical corner
 tt:
@@ -49,8 +49,12 @@ noise-rank:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
+# datasheet plots from the last signoff run; plots-transistor leaves out the model's
 plots:
 	$(PYTHON) doc/make_plots.py
+
+plots-transistor:
+	$(PYTHON) doc/make_plots.py --transistor-only
 
 # conveyor layout: Magic with the kit's generators, then its picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
