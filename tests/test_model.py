@@ -1,0 +1,91 @@
+"""Known-answer tests of the conveyor model's fit."""
+import json
+import os
+import shutil
+
+import pytest
+
+from model import bench, fit
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+BLOCKS = os.path.join(CASES, "model_blocks")
+ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))["model_blocks"]
+
+
+def test_fit_recovers_every_parameter():
+    fits = fit.fit_folder(BLOCKS)
+    for n, expected in ANSWERS.items():
+        for name, value in expected.items():
+            assert fits[int(n)][name] == pytest.approx(value, rel=1e-3), (n, name)
+
+
+def test_beta_is_taken_behind_the_x_port():
+    # the bench's beta is loaded by rx + s lx into 40 kOhm; the fit adds the drop back
+    r = fit.read_instance(BLOCKS, 1)
+    loaded = fit.single_pole(r["freq"], r["beta_loaded"])
+    assert loaded[0] < ANSWERS["1"]["beta0"] * (1 - 1e-3)
+    assert fit.fit_instance(r)["beta0"] == pytest.approx(ANSWERS["1"]["beta0"], rel=1e-4)
+
+
+def test_single_pole_refuses_a_lead():
+    r = fit.read_instance(BLOCKS, 2)
+    with pytest.raises(ValueError):
+        fit.single_pole(r["freq"], r["alpha"].conj())
+
+
+def test_parameter_file_round_trip(tmp_path):
+    fits = fit.fit_folder(BLOCKS)
+    path = tmp_path / "ccii_tt.lib"
+    fit.write_parameters(path, fits, "tt")
+    back = fit.read_parameters(path)
+    for n in fits:
+        for name in fit.PARAMETERS:
+            assert back[n][name] == pytest.approx(fits[n][name], rel=1e-5)
+
+
+def test_parameter_file_missing_a_parameter_fails(tmp_path):
+    fits = fit.fit_folder(BLOCKS)
+    path = tmp_path / "ccii_tt.lib"
+    fit.write_parameters(path, fits, "tt")
+    text = path.read_text().replace(" cz=", " cq=")
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        fit.read_parameters(path)
+
+
+def test_missing_table_fails(tmp_path):
+    shutil.copytree(BLOCKS, tmp_path / "b")
+    os.remove(tmp_path / "b" / "zport_c2")
+    with pytest.raises(OSError):
+        fit.fit_folder(tmp_path / "b")
+
+
+def test_garbled_table_fails(tmp_path):
+    shutil.copytree(BLOCKS, tmp_path / "b")
+    path = tmp_path / "b" / "alpha_c3"
+    lines = path.read_text().splitlines()
+    lines[10] = lines[10].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        fit.fit_folder(tmp_path / "b")
+
+
+def test_tables_on_other_frequencies_fail(tmp_path):
+    shutil.copytree(BLOCKS, tmp_path / "b")
+    path = tmp_path / "b" / "beta_c1"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError):
+        fit.fit_folder(tmp_path / "b")
+
+
+def test_model_top_replaces_each_conveyor_and_its_d9_network():
+    top = open(os.path.join(os.path.dirname(CASES), "..", "circuit", "aaf.spice")).read()
+    text = bench.model_top(top)
+    words = [line.split() for line in text.splitlines() if line.split()]
+    names = [w[0].lower() for w in words]
+    assert ".subckt" == names[0] and words[0][1] == "aaf_model"
+    for n in (1, 2, 3):
+        assert f"nc{n}" in names and f"xc{n}" not in names
+        assert f"xrz{n}" not in names and f"xcc{n}" not in names
+    assert words[names.index("nc1")] == ["Nc1", "in", "x1", "a", "vdd", "vss", "ccii_c1"]
