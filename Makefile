@@ -6,7 +6,7 @@ CONFIGS := signoff/ccii.toml signoff/aaf.toml
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 
-.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank plots plots-transistor clean layout layout-png
+.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank sweeps plots plots-transistor clean layout layout-png
 
 # main job: the filter at the typical corner
 tt:
@@ -48,6 +48,16 @@ noise-rank:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# model filter at tt, slow and fast: every trim code, steps, a long held record;
+# records in doc/records/ (failures too), parameter files in model/params/
+sweeps: layout
+	rm -rf build/sweeps
+	mkdir -p build/sweeps
+	@status=0; \
+	signoff sim $(CONFIG) model_sweeps -j 3 --out build/sweeps/run > build/sweeps/run.log 2>&1 || status=$$?; \
+	cat build/sweeps/run.log; \
+	$(PYTHON) -m model.records $$status
 
 # datasheet plots from the last signoff run; plots-transistor leaves out the model's
 plots:

@@ -49,3 +49,22 @@ def sample_at(t, v, instants):
     if instants.min() < t[0] or instants.max() > t[-1]:
         raise ValueError("an instant lies outside the waveform")
     return np.interp(instants, t, v)
+
+
+def held_spectrum(samples, fs, f_fund):
+    """Bin frequencies and magnitudes in dBc of a coherent record, and its spurious-free range.
+
+    The spurious-free range is the fundamental over the largest other bin,
+    DC left out. No window is used, as in tone().
+    """
+    x = _record(samples)
+    n = x.size
+    k = int(round(f_fund * n / fs))
+    if k < 1 or abs(f_fund * n / fs - k) > 1e-6 or 2 * k >= n:
+        raise ValueError(f"record of {n} samples at {fs} Hz is not coherent with {f_fund} Hz")
+    magnitude = np.abs(np.fft.rfft(x - x.mean())) * 2.0 / n
+    if magnitude[k] <= 0:
+        raise ValueError("no fundamental in the record")
+    dbc = 20.0 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[k])
+    others = np.delete(dbc[1:], k - 1)
+    return np.arange(magnitude.size) * fs / n, dbc, float(-others.max())

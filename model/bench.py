@@ -36,14 +36,19 @@ def model_top(top):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(header, cells, parameters, code, analysis):
-    """The filter on model conveyors at one code, with the kit's R and C and the sampler."""
+def model_deck(header, cells, parameters, code, analysis, source=None, sampler_args=""):
+    """The filter on model conveyors at one code, with the kit's R and C and the sampler.
+
+    source, when given, replaces the fixture's signal source line.
+    """
     top = open("circuit/aaf.spice").read()
     sampler = open("benches/lib/adc_sampler.spice").read()
     text = [f"aaf on model conveyors, code {code}", f".include {header}", f".include {parameters}",
             cells, sampler, model_top(top)]
-    text += netlist.filter_fixture(code, "aaf_model", source_ac=True)
-    text += [".control"] + analysis + [".endc", ".end"]
+    fixture = netlist.filter_fixture(code, "aaf_model", source_ac=True, sampler_args=sampler_args)
+    if source:
+        fixture = netlist.replace_instance(fixture, "Vsig", source)
+    text += fixture + [".control"] + analysis + [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 

@@ -257,3 +257,18 @@ def test_filter_fixture_sets_trim_bits_lsb_first_and_ports_before_cell():
     assert plain[1] == "Vsig sp vcm dc 0"
     assert plain[4] == "Et1 t1 0 vdd 0 1" and plain[3] == "Et0 t0 0 vdd 0 0"
     assert plain[8:] == ["Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf", "Xadc out vcm hp hn vdd 0 adc_sampler"]
+
+
+def test_held_spectrum_finds_tone_and_largest_spur():
+    t, x = table("sine_harmonics.txt", 2).T
+    freq, dbc, sfdr = spectrum.held_spectrum(x, 10e6, 100e3)
+    k = int(np.argmin(abs(freq - 100e3)))
+    assert dbc[k] == pytest.approx(0.0, abs=1e-9)
+    assert dbc[2 * k] == pytest.approx(-46.0, abs=0.01)
+    assert sfdr == pytest.approx(46.0, abs=0.01)
+
+
+def test_held_spectrum_refuses_incoherent_record():
+    t, x = table("sine_harmonics.txt", 2).T
+    with pytest.raises(ValueError):
+        spectrum.held_spectrum(x[:-7], 10e6, 100e3)

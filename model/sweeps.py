@@ -1,0 +1,130 @@
+"""Sweeps on the model filter: every trim code, a step and a long held record (command bench)."""
+import os
+
+import numpy as np
+
+from measure import io, response, spectrum, spice, trim
+from model import bench
+
+FS = 10e6
+F_TONE = 100e3
+# held reads at k * 100 ns + 70 ns; 5000 samples hold 50 periods of the tone
+FIRST_READ = 10e-6 + 70e-9
+SAMPLES = 5000
+# steps of 200 mV at the input, 10 us apart, 1 ns edges
+STEP = 0.2
+STEP_AT = (2.03e-6, 12.03e-6, 22.03e-6, 32.03e-6)
+STEP_TO = (STEP, 0.0, -STEP, 0.0)
+STEP_END = 42e-6
+SETTLE_SHARE = 1e-3
+
+
+def code_sweep_analysis():
+    lines = []
+    for code in trim.CODES:
+        bits = [(code >> n) & 1 for n in range(5)]
+        lines += [f"alter et{n} gain = {b}" for n, b in enumerate(bits)]
+        lines += ["ac dec 20 1k 20meg", "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))",
+                  f"wrdata ac_c{code} h", "destroy"]
+    return ["set wr_singlescale"] + lines
+
+
+def step_source():
+    points = ["0 0"]
+    level = 0.0
+    for at, to in zip(STEP_AT, STEP_TO):
+        points += [f"{at:.6g} {level:g}", f"{at + 1e-9:.6g} {to:g}"]
+        level = to
+    return f"Vsig sp vcm dc 0 pwl({' '.join(points)})"
+
+
+def transient(stop):
+    return ["save v(in) v(vcm) v(out) v(hp) v(hn)", f"tran 1n {stop:.6g} 0 2n", "set wr_singlescale",
+            "wrdata tran.dat v(in) v(vcm) v(out) v(hp) v(hn)"]
+
+
+def held(t, hp, hn, instants):
+    return spectrum.sample_at(t, hp - hn, instants)
+
+
+def step_settling(t, vin, vcm, out, hp, hn):
+    """Settling of the held samples after each step to 0.1 % of the step, in ns."""
+    times = []
+    for i, at in enumerate(STEP_AT):
+        end = STEP_AT[i + 1] if i + 1 < len(STEP_AT) else STEP_END
+        first = np.ceil((at - 70e-9) / 100e-9) * 100e-9 + 70e-9
+        instants = np.arange(first, end - 1e-9, 100e-9)
+        values = held(t, hp, hn, instants)
+        final = values[-10:].mean()
+        if np.ptp(values[-10:]) > SETTLE_SHARE * STEP:
+            raise ValueError(f"step {i + 1}: the held samples still move at the end of the step")
+        outside = np.nonzero(np.abs(values - final) > SETTLE_SHARE * STEP)[0]
+        settled = instants[outside[-1] + 1] if outside.size else instants[0]
+        times.append((settled - at) * 1e9)
+    return times
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+    corner = os.environ["SIGNOFF_CORNER"]
+    where = (f"{corner} ({os.environ['SIGNOFF_PROCESS']}, {os.environ['SIGNOFF_VDD']} V, "
+             f"{os.environ['SIGNOFF_TEMP']} C)")
+    osdi = bench.compile_model(folder)
+    first = [f"pre_osdi {osdi}"]
+    code, _ = bench.transistor_trim(folder, header, cells)
+    fits, parameters = bench.fit_at_corner(folder, header, cells, where)
+    bench.print_fits(fits)
+    io.figure("code", code)
+
+    print("sweeps: every code on the model filter", flush=True)
+    work = spice.run(folder, "codes", bench.model_deck(header, cells, parameters, code, code_sweep_analysis()),
+                     first=first)
+    rows = []
+    for c in trim.CODES:
+        t = io.read_table(os.path.join(work, f"ac_c{c}"), 3)
+        f0, q, f3 = bench.filter_figures(t[:, 0], t[:, 1] + 1j * t[:, 2])
+        rows.append((c, f0, q, f3))
+    np.savetxt(os.path.join(folder, "codes.txt"), rows, fmt=["%d", "%.6e", "%.5f", "%.6e"],
+               header=f"model filter at {where}, code chosen by the transistor trim at 27 C: {code}\n"
+                      "code f0_hz q f3db_hz")
+    io.figure("f0_code0_mhz", rows[0][1] / 1e6)
+    io.figure("f0_code31_mhz", rows[-1][1] / 1e6)
+    io.figure("f0_at_code_mhz", rows[code][1] / 1e6)
+    io.figure("q_at_code", rows[code][2])
+    io.figure("f3db_at_code_mhz", rows[code][3] / 1e6)
+
+    print("sweeps: steps of 200 mV on the model filter", flush=True)
+    work = spice.run(folder, "step", bench.model_deck(header, cells, parameters, code, transient(STEP_END),
+                                                      source=step_source()), first=first)
+    t, vin, vcm, out, hp, hn = io.read_table(os.path.join(work, "tran.dat"), 6).T
+    settle = step_settling(t, vin, vcm, out, hp, hn)
+    for i, ns in enumerate(settle, 1):
+        io.figure(f"settle_step{i}_ns", ns)
+    io.figure("settle_ns", max(settle))
+    keep = t <= STEP_AT[1] + 8e-6
+    np.savetxt(os.path.join(folder, "step.txt"), np.column_stack([t, vin - vcm, out - vcm])[keep],
+               fmt="%.6e", header=f"model filter at {where}, code {code}: time_s v_in_minus_vcm v_out_minus_vcm")
+
+    print(f"sweeps: held record of {SAMPLES} samples, 400 mVpp at 100 kHz", flush=True)
+    stop = FIRST_READ + SAMPLES / FS + 30e-9
+    work = spice.run(folder, "held", bench.model_deck(header, cells, parameters, code, transient(stop),
+                                                      source="Vsig sp vcm dc 0 sin(0 0.2 100k)"), first=first)
+    t, vin, vcm, out, hp, hn = io.read_table(os.path.join(work, "tran.dat"), 6).T
+    instants = FIRST_READ + np.arange(SAMPLES) / FS
+    samples = held(t, hp, hn, instants)
+    source = spectrum.sample_at(t, vin - vcm, instants)
+    amplitude, thd = spectrum.tone(samples, FS, F_TONE)
+    source_amplitude, _ = spectrum.tone(source, FS, F_TONE)
+    freq, dbc, sfdr = spectrum.held_spectrum(samples, FS, F_TONE)
+    np.savetxt(os.path.join(folder, "held_spectrum.txt"), np.column_stack([freq, dbc]), fmt="%.6e",
+               header=f"model filter at {where}, code {code}, {SAMPLES} held samples: frequency_hz magnitude_dbc")
+    os.remove(os.path.join(work, "tran.dat"))
+    io.figure("held_gain_db", 20 * np.log10(amplitude / source_amplitude))
+    io.figure("thd_dbc", thd)
+    io.figure("sfdr_db", sfdr)
+
+
+if __name__ == "__main__":
+    main()
