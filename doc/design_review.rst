@@ -133,8 +133,8 @@ Review of the first cut
 Figures in this table are from ``signoff sim signoff/aaf.toml BENCH --corner
 CORNER -j 2`` at tt, slow and fast, each at -20 and 105 C, with the conveyor
 extracted from its layout (capacitance only), unless the row says otherwise.
-C7, C8 and C11 belong to the model and supply-rejection work and are not
-closed here.
+C11 was closed with the conveyor's model; C7 and C8 with the supply-rejection
+work.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +210,18 @@ closed here.
        RLS; M10/M10Z matched by degeneration, not area.
      - ``stability`` as C6; ``ac`` ``q`` as C3. Closed, with alpha's
        bandwidth listed.
+   * - C11
+     - The planted faults named for the model could not fail their rows.
+     - Serious
+     - The model bench prints the fitted alpha of CCII1 and CCII2 (DC and
+       pole) at each corner, with the project rows ``model_alpha_dc``
+       (0.99 ... 1.01) and ``model_alpha_pole`` (60 MHz, the budget). The
+       planted slip draws M10Z's source resistor 5 % long, so the Z copy of
+       M10 carries less of its signal current; the "alpha forced to 1" fault
+       left the pending list.
+     - ``signoff sim signoff/aaf.toml model --corner C -j 1``: alpha DC
+       0.9973 (tt), 0.9973 (slow), 0.9972 (fast); ``f0_error_pct`` +0.17,
+       -0.73, +0.26 %. With the slip applied to a copy and the layout rebuilt,
+       alpha DC 0.9798 at tt (row missed) while ``f0_error_pct`` stays
+       +0.19 %, as the finding foresaw. Closed; the pole row stays open
+       (21.5 MHz at tt, 18.3 MHz at slow).

@@ -534,16 +534,32 @@ def captions_transistor(data, samples, layout_size, bounds):
     ]
 
 
-def caption_held(relative):
+SWEEP_RUN = "`make sweeps` (`signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run`)"
+
+
+def sweep_header(path):
+    """The first comment line of a sweep file, which says where the model was fitted."""
+    with open(path) as handle:
+        first = handle.readline()
+    if not first.startswith("#"):
+        raise InputError(f"{path}: no header line naming the model's corner")
+    return first.lstrip("# ").split(":")[0].strip()
+
+
+def caption_held(relative, header):
     return ("held_spectrum.png",
-            f"Spectrum of the held samples at the {HELD_CORNER} corner, from the model. "
-            f"From the model's sweep in `{relative}`.")
+            f"Spectrum of 5000 held samples (hp - hn) of a 400 mVpp, 100 kHz tone: {header}. "
+            f"From the model, three model conveyors fitted to the extracted conveyor at that corner, "
+            f"with the kit's resistors and capacitors, the trim arrays, bias and buffer as transistors "
+            f"and the ADC sampler; the model carries no conveyor distortion and no mismatch. "
+            f"From {SWEEP_RUN}, file `{relative}`.")
 
 
-def caption_step(relative):
+def caption_step(relative, header):
     return ("model_step.png",
-            f"Step response of the model at the {STEP_CORNER} corner, input and output referred to vcm. "
-            f"From the model's sweep in `{relative}`.")
+            f"Response to a 200 mV step at the input and back, input and output referred to vcm "
+            f"(out before the sampler, its track kicks visible): {header}. From the model. "
+            f"From {SWEEP_RUN}, file `{relative}`.")
 
 
 def write_captions(root, report, captions, missing):
@@ -621,10 +637,12 @@ def main(argv=None, root=ROOT):
         files = model_inputs(root)
         if "held_spectrum" in model:
             draw_held_spectrum(root, *model["held_spectrum"])
-            captions.append(caption_held(os.path.relpath(files["held_spectrum"], root)))
+            captions.append(caption_held(os.path.relpath(files["held_spectrum"], root),
+                                         sweep_header(files["held_spectrum"])))
         if "model_step" in model:
             draw_step(root, *model["model_step"])
-            captions.append(caption_step(os.path.relpath(files["model_step"], root)))
+            captions.append(caption_step(os.path.relpath(files["model_step"], root),
+                                         sweep_header(files["model_step"])))
     except RuntimeError as error:
         print(f"make_plots: error: {error}", file=sys.stderr)
         return 1
