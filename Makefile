@@ -6,7 +6,7 @@ CONFIGS := signoff/ccii.toml signoff/aaf.toml
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 
-.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank sweeps plots plots-transistor clean layout layout-png
+.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank sweeps plots plots-transistor datasheet clean layout layout-png
 
 # main job: the filter at the typical corner
 tt:
@@ -65,6 +65,10 @@ plots:
 
 plots-transistor:
 	$(PYTHON) doc/make_plots.py --transistor-only
+
+# the datasheet's tables from the last signoff run and signoff/pending
+datasheet:
+	$(PYTHON) doc/make_datasheet.py
 
 # conveyor layout: Magic with the kit's generators, then its picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

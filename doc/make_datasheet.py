@@ -63,16 +63,24 @@ def typical(values):
     for where, v in tt:
         if where in ("tt", "tt temp=27"):
             return number(v)
-    return " / ".join(f"{number(v)} ({where.split('temp=')[-1]} C)" for where, v in tt)
+    return " / ".join(f"{number(v)} ({re.search(r'temp=(-?[0-9.]+)', where).group(1)} C)"
+                      if "temp=" in where else number(v) for where, v in tt)
+
+
+def stretch_status(row, values):
+    if "min" not in row and "max" not in row:
+        return "reported"
+    inside = all(row.get("min", -float("inf")) <= v <= row.get("max", float("inf")) for v in values)
+    return "met" if inside else "not met"
 
 
 def view(row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
-        return "model against extracted"
+        return "model and transistors, conveyor extracted"
     if bench == "sampler":
         return "bench's ADC sampler"
-    return "extracted conveyor"
+    return "transistors, conveyor extracted"
 
 
 def characteristics(root, report):
@@ -82,15 +90,16 @@ def characteristics(root, report):
              "|---|---|---|---|---|---|---|---|"]
     for row in rows_of(root):
         name = row["name"]
-        if name not in items:
-            raise DatasheetError(f"row {name} is not in the run's report")
-        item = items[name]
         got = values.get(name, [])
-        status = STATUS.get(item["status"], item["status"])
-        if row.get("stretch"):
-            status += " (stretch)"
-        if item.get("pending"):
-            status += ", listed"
+        if name in items:
+            status = STATUS.get(items[name]["status"], items[name]["status"])
+            if items[name].get("pending"):
+                status += ", listed"
+        elif row.get("stretch") and got:
+            # stretch rows gate nothing, so the report judges none of them
+            status = stretch_status(row, [v for _, v in got]) + " (stretch)"
+        else:
+            raise DatasheetError(f"row {name} is not in the run's report")
         cells = ([number(min(v for _, v in got)), typical(got), number(max(v for _, v in got))]
                  if got else ["", "", ""])
         lines.append(f"| {row.get('about', name)} | {limit(row)} | " + " | ".join(cells) +

@@ -42,11 +42,11 @@ def record(corner, status, date):
     lines = [f"# Model sweeps at {corner}", "",
              f"Run on {date} (UTC) at commit {commit()} by `make sweeps`, which ran", "",
              f"    {COMMAND}", "",
-             f"and exited with status {status}. Run folder: `{folder}`.", ""]
+             f"and exited with status {status} (over the three corners). Run folder: `{folder}`.", ""]
     needed = ["codes.txt", "step.txt", "held_spectrum.txt", f"ccii_{corner}.lib"]
     missing = [n for n in needed if not os.path.isfile(os.path.join(folder, n))]
     f = figures(log)
-    if status != 0 or missing or "sfdr_db" not in f:
+    if missing or "sfdr_db" not in f:
         tail = "\n".join(log.splitlines()[-20:]) or "(no command log)"
         lines += ["**The run failed**; missing: " + (", ".join(missing) or "none") + ". Last lines of its log:", "",
                   "```", tail, "```", ""]

@@ -38,8 +38,14 @@ def step_source():
     return f"Vsig sp vcm dc 0 pwl({' '.join(points)})"
 
 
+# 0.1 % of a 200 mV step is 0.2 mV on a 0.9 V level: the default reltol
+# of 1e-3 leaves about 0.2 mV of timestep noise on the held samples
+RELTOL = 1e-5
+
+
 def transient(stop):
-    return ["save v(in) v(vcm) v(out) v(hp) v(hn)", f"tran 1n {stop:.6g} 0 2n", "set wr_singlescale",
+    return [f"option reltol={RELTOL:g}", "save v(in) v(vcm) v(out) v(hp) v(hn)", f"tran 1n {stop:.6g} 0 2n",
+            "set wr_singlescale",
             "wrdata tran.dat v(in) v(vcm) v(out) v(hp) v(hn)"]
 
 

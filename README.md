@@ -76,11 +76,14 @@ make tt      # the filter at tt: f0 and trim code, gain, THD and supply current
 make test    # measurement tests, then the whole sign-off (the CI job)
 make offset-rank   # each device's share of the offset at slow, -20 C (design aid)
 make noise-rank    # each device's output noise at tt, 105 C (design aid)
+make sweeps        # on the model filter at tt, slow, fast: every trim code, steps, a held record
+make plots         # the datasheet's plots from the last signoff run and the sweeps
+make datasheet     # the datasheet's tables from the last signoff run and signoff/pending
 ```
 
 `make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests`, draws the conveyor (`make layout`), then runs `signoff run` on `signoff/ccii.toml` (the drawn conveyor: DRC, LVS, extraction, its own row and a planted layout fault) and on `signoff/aaf.toml` (the filter with the extracted conveyor), and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI. `make layout-png` redraws `doc/ccii_layout.png`.
 
-The project needs the `signoff` command, the project's sign-off tool, which judges every row of the specification over corners and mismatch and plants the faults. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and the sky130A kit under `PDK_ROOT`.
+The project needs the `signoff` command, the project's sign-off tool, which judges every row of the specification over corners and mismatch and plants the faults. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, OpenVAF (for the conveyor model), Magic, Netgen, KLayout, Python 3 with NumPy and pytest (matplotlib for `make plots`), and the sky130A kit under `PDK_ROOT`.
 
 ## Trim
 
@@ -111,7 +114,8 @@ The code is found once at 27 C and then held over temperature.
 | `circuit/` | one subcircuit a file: `ccii`, `cap_array`, `bias`, `vcm_buf`, and the top `aaf` |
 | `layout/` | the conveyor's Magic Tcl script and its notes |
 | `benches/` | ngspice decks, one a bench, and the ADC sampler model in `benches/lib/` |
+| `model/` | the conveyor's Verilog-A model (`ccii.va`), its fit (`fit.py`), the model bench and the sweeps on the model filter, their records writer, and the fitted parameter files in `model/params/` (written by `make sweeps`) |
 | `measure/` | Python measurement code: THD from held samples, the biquad fit and trim search, loop gain from two probe runs, settling time, and the scripts that print each bench's figures |
 | `tests/` | pytest tests on known-answer cases in `tests/cases/` (written by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | `aaf.toml`, the locked `aaf.limits.toml` it includes, `ccii.toml` for the drawn conveyor, and the open list `pending` |
-| `doc/` | the design review, the offset and noise rankings, the crossings, the layout picture, and one note for each design failure met |
+| `doc/` | the datasheet (`datasheet.md`, its tables written by `make datasheet`), its plots (`doc/plots/`, by `make plots`), the model's sweep records (`doc/records/`), the design review, the offset and noise rankings, the crossings, the layout picture, and one note for each design failure met |

@@ -53,6 +53,37 @@ R1 is 16.5 kOhm, not the 20 kOhm of an ideal Butterworth, because the conveyors'
 Min and max are over the corners and temperatures that each row names (see the specification's corners above); typical is tt at 27 C, or tt at -20 and 105 C where the row runs only there. Status is the sign-off's: "listed" rows stand in the pending list with their reasons (below).
 
 <!-- begin characteristics -->
+*Written by `make datasheet` (doc/make_datasheet.py) from the last `signoff run signoff/aaf.toml` (verdict OPEN).*
+
+| Characteristic | Limit | Min | Typ (tt) | Max | Unit | Status | Bench, view |
+|---|---|---|---|---|---|---|---|
+| Gain at 10 kHz | -0.5 ... 0.2 | -0.203 | -0.1739 (-20 C) / -0.1922 (105 C) | -0.1678 | dB | met | ac, transistors, conveyor extracted |
+| f0 error after one trim at 27 C | -3.5 ... 3.5 | -1.37 | 0.8264 | 0.8264 | % | met | ac, transistors, conveyor extracted |
+| f0 error with the 27 C code, across temperature | -15 ... 15 | -6.8 | 3.704 (-20 C) / -4.52 (105 C) | 3.704 | % | met | ac, transistors, conveyor extracted |
+| f0 error at the nominal code before trim (pre-trim spread, reported) | none | -20.99 | 0.8264 | 33.88 | % | reported (stretch) | ac, transistors, conveyor extracted |
+| Passband peaking | <= 0.5 | 0 | 0 (-20 C) / 0 (105 C) | 0 | dB | met | ac, transistors, conveyor extracted |
+| THD, 400 mVpp at 100 kHz into the sampling load | <= -40 | -51.37 | -48.15 (-20 C) / -50.66 (105 C) | -45.07 | dBc | met | transient, transistors, conveyor extracted |
+| Sampled passband gain at 100 kHz, transient | -0.5 ... 0.2 | -0.4483 | -0.02859 (-20 C) / -0.1835 (105 C) | 0.1222 | dB | met | transient, transistors, conveyor extracted |
+| Sampled passband gain at 100 kHz, transient, typical alone | -0.5 ... 0.2 | -0.07903 | -0.07903 | -0.07903 | dB | met | transient, transistors, conveyor extracted |
+| Monte Carlo samples that keep gain and f0 within limits | >= 0.99 | 1 |  | 1 |  | met | mc, transistors, conveyor extracted |
+| Input-referred offset, 3 sigma | -25 ... 25 | -16.47 |  | 11.73 | mV | met | mc, transistors, conveyor extracted |
+| Phase margin of the signal-ground buffer under the filter load | >= 55 | 69.1 | 73.4 (-20 C) / 74.38 (105 C) | 78.27 | deg | met | stability, transistors, conveyor extracted |
+| Phase margin of the worst conveyor follower loop | >= 45 | 50.35 | 51.66 (-20 C) / 51.2 (105 C) | 55.52 | deg | met | stability, transistors, conveyor extracted |
+| Bias settling after a 0 to 1.62 V supply ramp in 1 us | <= 5 | 3.353 | 4.356 (-20 C) / 3.721 (105 C) | 4.903 | us | met | startup, transistors, conveyor extracted |
+| Supply current at 1.8 V, 27 C | <= 600 | 300.1 | 300.1 | 300.1 | uA | met | idle, transistors, conveyor extracted |
+| Model f0 against the transistors at the same corner and code | -3 ... 3 | -0.7282 | 0.1683 | 0.2579 | % | met | model, model and transistors, conveyor extracted |
+| Output noise 1 kHz to 2 MHz, from .noise | <= 120 | 254 | 264.9 (-20 C) / 322.3 (105 C) | 322.3 | uV | not met (stretch) | noise, transistors, conveyor extracted |
+| Supply rejection at 1 MHz | >= 30 | 13.79 | 15.3 (-20 C) / 14.22 (105 C) | 17.17 | dB | not met (stretch) | psrr, transistors, conveyor extracted |
+| Gate of M9 below vdd - 0.18 V over the swing plus 3 sigma offset, worst conveyor | >= 0 | -73.18 | 32.99 (-20 C) / 117.7 (105 C) | 222 | mV | not met, listed | ccii_dc, transistors, conveyor extracted |
+| Drain of M9 between X + 0.1 V and vdd - 0.15 V, worst conveyor | >= 0 | 53.44 | 134.4 (-20 C) / 107.3 (105 C) | 176.5 | mV | met | ccii_dc, transistors, conveyor extracted |
+| Change of the input conveyor's Y current over the swing | <= 25 | 20.62 | 21.62 (-20 C) / 20.62 (105 C) | 33.11 | nA | not met, listed | ccii_dc, transistors, conveyor extracted |
+| Pole Q of the biquad fitted to the response at the chosen code | 0.67 ... 0.75 | 0.7048 | 0.7186 (-20 C) / 0.7176 (105 C) | 0.7305 |  | met | ac, transistors, conveyor extracted |
+| Held THD of the bench's ADC sampler alone, ideal source, slow corner | <= -60 | -92.59 |  | -92.59 | dBc | met | sampler, bench's ADC sampler |
+| Phase margin of the level-shift servo with vls loaded by three conveyors | >= 55 | 62.05 | 66.86 (-20 C) / 74.13 (105 C) | 78.37 | deg | met | stability, transistors, conveyor extracted |
+| Fitted X-to-Z gain of CCII1 and CCII2 at DC, the one farthest from 1 (model bench) | 0.99 ... 1.01 | 0.9972 | 0.9973 | 0.9973 |  | met | model, model and transistors, conveyor extracted |
+| Fitted X-to-Z pole of CCII1 and CCII2, the lower one (model bench) | >= 60 | 18.34 | 21.54 | 24.62 | MHz | not met, listed | model, model and transistors, conveyor extracted |
+| Supply rejection at 9.9 MHz, aliased to 100 kHz by the ADC | >= 30 | 3.733 | 4.83 (-20 C) / 4.765 (105 C) | 6.568 | dB | not met (stretch) | psrr, transistors, conveyor extracted |
+| Frequency of the -90 degree crossing, for comparison with the fitted pole frequency | none | 1.51 | 1.567 | 1.584 | MHz | reported (stretch) | ac, transistors, conveyor extracted |
 <!-- end characteristics -->
 
 ## Trim procedure (27 C)
@@ -90,6 +121,13 @@ It is fitted at each corner from the extracted conveyor's block bench (`benches/
 The filter on three model conveyors, with the kit's resistors and capacitors at the code the transistors chose, against the transistor filter at the same corner:
 
 <!-- begin model -->
+*Written by `make datasheet` (doc/make_datasheet.py) from the last `signoff run signoff/aaf.toml` (verdict OPEN), bench model.*
+
+| Corner | Code | f0 transistors (MHz) | f0 model (MHz) | Error (%) | Q transistors | Q model | -3 dB transistors (MHz) | -3 dB model (MHz) | alpha DC | alpha pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 2.017 | 2.020 | +0.17 | 0.717 | 0.707 | 2.024 | 2.006 | 0.9973 | 21.5 |
+| slow | 4 | 2.032 | 2.017 | -0.73 | 0.730 | 0.721 | 2.083 | 2.048 | 0.9973 | 18.3 |
+| fast | 29 | 1.893 | 1.898 | +0.26 | 0.705 | 0.695 | 1.855 | 1.838 | 0.9972 | 24.6 |
 <!-- end model -->
 
 Sweeps and long records on the model (`make sweeps`, records in doc/records/): every trim code's f0, Q and -3 dB frequency, steps of 200 mV with their settling to 0.1 %, and a held record of 5000 samples for THD and spurious-free range.
@@ -121,4 +159,22 @@ The conveyor is drawn in Magic from the kit's device generators by a short Tcl s
 Copied from `signoff/pending`, with each row's reason and best figure:
 
 <!-- begin pending -->
+*Written by `make datasheet` (doc/make_datasheet.py) from signoff/pending.*
+
+- `aaf:spec:ccii_g_window`: gate of M9 73.2 mV above vdd - 0.18 V at the top of the swing (slow, -20 C, worst conveyor, extracted); 6.7 mV at slow, 105 C; three recorded attempts (M7 at ib/4 with M9 twice as wide; M5 240/0.6 with M9 1920/0.6, which closed it at Q 1.32; L=0.75, 19 mV better at 41.7 deg); -88.6 mV at the crossing ss, res and cap low
+- `aaf:spec:ccii_y_current`: Y current of the input conveyor changes by 33.1 nA over the swing (slow, -20 C, extracted) against 25 nA, from M7 leaving saturation with the g window; two recorded attempts; 93.3 nA at the crossing ss, res and cap low
+- `noise_stretch`: stretch row: output noise 322 uVrms from 1 kHz to 2 MHz (tt, 105 C, extracted) against 120 uV; no device holds more than 9 % of the noise power on the schematic ranking
+- `psrr_stretch`: stretch row: supply rejection at 1 MHz 13.8 dB (slow, 105 C, extracted) against 30 dB; the servo's reference still follows vdd
+- `psrr_near_nyquist_stretch`: stretch row: supply rejection at 9.9 MHz 3.7 dB (slow, 105 C, extracted) against 30 dB; the ADC's vcm line has no matched resistor yet
+- `model`: the trim sweeps, step and held records on the model (make sweeps) are not built yet
+- `datasheet`: the datasheet and its plots are not written yet
+- `ccii_beta`: Y-to-X gain beta is 0.976 to 0.979 (tt, extracted, ccii_ac bench) against the 0.995 budget, from M9's channel-length modulation; the gain row is met with -0.20 dB at worst over the corners
+- `aaf:spec:model_alpha_pole`: fitted X-to-Z pole of CCII1 and CCII2 is 21.5 MHz at tt and 18.3 MHz at slow (model bench, extracted conveyor; 23.2 MHz -3 dB on the ccii_ac bench) against the 60 MHz budget, since M10's degeneration for offset lowers the follower loop's gain; the Q row is met through R1
+- `ccii_gm9`: gm of M9 in CCII3 was 0.42 mS at slow, -20 C on the schematic before the Z-path degeneration against the 0.6 mS budget; the drawn cell's devices are renumbered, so the bench no longer probes it; the follower loops keep 50.3 deg at worst (fast, 105 C, extracted)
+- `ccii_m3_cascode`: M3Z has a cascode (M3ZC) that M3 lacks, so their drains sit 0.2 and 0.4 V below vdd; about 4 mV of the mean output offset and -71 nA of Z balance at tt (ccii_ac, extracted)
+- `ccii_offset_next`: the next offset shares after the Z path are CCII1's M5 (1.5 mV) and CCII2's Y pair M1 and MB2 (1.2 mV each) on the schematic ranking; not resized
+- `ccii_xcg_plate`: XCG's bottom plate sits on y and adds about 22 fF from y to the substrate in the drawn cell; the other orientation would move it to g
+- `crossing_startup_ff_rc_high`: start-up takes 5.33 us at ff, 1.62 V ramp, -20 C, res and cap high against 5 us (make crossings); the conveyors' ib nodes carry large pfet mirror gates that the bias sinks charge after the multiplier is up; 4.90 us at the slow corner
+- `cap_array_floating_plates`: a switched-out trim bit leaves its bottom plate floating on a nonlinear junction; needs complementary trim pins or a pull-down supply
+- `vcm_buf_kick`: signal-ground buffer recovers from a 0.4 pC kick in 52.5 ns at tt against a 50 ns goal, on its own bench
 <!-- end pending -->
