@@ -470,7 +470,7 @@ def draw_held_spectrum(root, freq, magnitude):
 def draw_step(root, time, vin, vout):
     fig, axes = _new_figure()
     axes.plot(time * 1e6, 1e3 * vin, color="grey", linewidth=1, label="in - vcm")
-    axes.plot(time * 1e6, 1e3 * vout, color="tab:blue", linewidth=1, label="out - vcm")
+    axes.plot(time * 1e6, 1e3 * vout, color="tab:blue", linewidth=1, label="held reading")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (mV)")
     axes.grid(True, linewidth=0.3)
@@ -557,8 +557,9 @@ def caption_held(relative, header):
 
 def caption_step(relative, header):
     return ("model_step.png",
-            f"Response to a 200 mV step at the input and back, input and output referred to vcm "
-            f"(out before the sampler, its track kicks visible): {header}. From the model. "
+            f"Response to a 200 mV step at the input and back: the input (in - vcm) and the ADC's "
+            f"reading (hp - hn, each held value drawn until the next read, 100 ns apart): {header}. "
+            f"From the model. "
             f"From {SWEEP_RUN}, file `{relative}`.")
 
 

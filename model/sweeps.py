@@ -44,9 +44,9 @@ RELTOL = 1e-5
 
 
 def transient(stop):
-    return [f"option reltol={RELTOL:g}", "save v(in) v(vcm) v(out) v(hp) v(hn)", f"tran 1n {stop:.6g} 0 2n",
-            "set wr_singlescale",
-            "wrdata tran.dat v(in) v(vcm) v(out) v(hp) v(hn)"]
+    nodes = "v(in) v(vcm) v(out) v(hp) v(hn)"
+    return [f"option reltol={RELTOL:g}", f"save {nodes}", f"tran 1n {stop:.6g} 0 2n",
+            "set wr_singlescale", f"wrdata tran.dat {nodes}"]
 
 
 def held(t, hp, hn, instants):
@@ -68,6 +68,16 @@ def step_settling(t, vin, vcm, out, hp, hn):
         settled = instants[outside[-1] + 1] if outside.size else instants[0]
         times.append((settled - at) * 1e9)
     return times
+
+
+def step_record(t, vin, hp, hn, vcm, grid=5e-9):
+    """The first step up and back on a uniform grid from 1 us: the input, and the ADC's
+    reading (hp - hn at each read instant, held until the next)."""
+    instants = np.arange(1e-6, STEP_AT[1] + 8e-6, grid)
+    reads = np.arange(0.9e-6 + 70e-9, instants[-1] + 1e-9, 100e-9)
+    values = held(t, hp, hn, reads)
+    last = np.searchsorted(reads, instants, side="right") - 1
+    return np.column_stack([instants, spectrum.sample_at(t, vin - vcm, instants), values[last]])
 
 
 def main():
@@ -102,16 +112,16 @@ def main():
     io.figure("f3db_at_code_mhz", rows[code][3] / 1e6)
 
     print("sweeps: steps of 200 mV on the model filter", flush=True)
-    work = spice.run(folder, "step", bench.model_deck(header, cells, parameters, code, transient(STEP_END),
-                                                      source=step_source()), first=first)
+    work = spice.run(folder, "step", bench.model_deck(header, cells, parameters, code,
+                                                      transient(STEP_END), source=step_source()), first=first)
     t, vin, vcm, out, hp, hn = io.read_table(os.path.join(work, "tran.dat"), 6).T
     settle = step_settling(t, vin, vcm, out, hp, hn)
     for i, ns in enumerate(settle, 1):
         io.figure(f"settle_step{i}_ns", ns)
     io.figure("settle_ns", max(settle))
-    keep = t <= STEP_AT[1] + 8e-6
-    np.savetxt(os.path.join(folder, "step.txt"), np.column_stack([t, vin - vcm, out - vcm])[keep],
-               fmt="%.6e", header=f"model filter at {where}, code {code}: time_s v_in_minus_vcm v_out_minus_vcm")
+    np.savetxt(os.path.join(folder, "step.txt"), step_record(t, vin, hp, hn, vcm), fmt="%.6e",
+               header=f"model filter at {where}, code {code}: time_s v_in_minus_vcm v_out_minus_vcm "
+                      "(out as the ADC reads it, hp - hn held from each read)")
 
     print(f"sweeps: held record of {SAMPLES} samples, 400 mVpp at 100 kHz", flush=True)
     stop = FIRST_READ + SAMPLES / FS + 30e-9
@@ -124,7 +134,8 @@ def main():
     amplitude, thd = spectrum.tone(samples, FS, F_TONE)
     source_amplitude, _ = spectrum.tone(source, FS, F_TONE)
     freq, dbc, sfdr = spectrum.held_spectrum(samples, FS, F_TONE)
-    np.savetxt(os.path.join(folder, "held_spectrum.txt"), np.column_stack([freq, dbc]), fmt="%.6e",
+    # DC left out: the record's mean is removed
+    np.savetxt(os.path.join(folder, "held_spectrum.txt"), np.column_stack([freq, dbc])[1:], fmt="%.6e",
                header=f"model filter at {where}, code {code}, {SAMPLES} held samples: frequency_hz magnitude_dbc")
     os.remove(os.path.join(work, "tran.dat"))
     io.figure("held_gain_db", 20 * np.log10(amplitude / source_amplitude))
