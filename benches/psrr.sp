@@ -22,9 +22,12 @@ ac dec 50 100k 20meg
 let ripple = db(v(hp) - v(hn))
 meas ac ripple_1m find ripple at=1meg
 meas ac ripple_10m find ripple at=9.9meg
+let d9_ripple = db(v(xdut.d9_1))
+meas ac d9_ripple_db find d9_ripple at=1meg
 let psrr_db = -ripple_1m
 let psrr_10m_db = -ripple_10m
 echo "psrr_db = $&psrr_db"
 echo "psrr_10m_db = $&psrr_10m_db"
+echo "d9_ripple_db = $&d9_ripple_db"
 .endc
 .end
