@@ -14,8 +14,8 @@ Et2 t2 0 vdd 0 0
 Et3 t3 0 vdd 0 0
 Et4 t4 0 vdd 0 0
 
-Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf
-Xadc out vcm hp hn vdd 0 adc_sampler
+Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0 aaf
+Xadc out vcm_adc hp hn vdd 0 adc_sampler
 
 .control
 * output offset at the run temperature, input at vcm

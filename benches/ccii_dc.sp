@@ -9,7 +9,7 @@ Et1 t1 0 vdd 0 0
 Et2 t2 0 vdd 0 1
 Et3 t3 0 vdd 0 1
 Et4 t4 0 vdd 0 0
-Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf
+Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0 aaf
 
 .control
 * input at vcm: follower offset

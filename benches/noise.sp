@@ -13,8 +13,8 @@ Et2 t2 0 vdd 0 1
 Et3 t3 0 vdd 0 1
 Et4 t4 0 vdd 0 0
 
-Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf
-Xadc out vcm hp hn vdd 0 adc_sampler
+Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0 aaf
+Xadc out vcm_adc hp hn vdd 0 adc_sampler
 
 .control
 noise v(hp, hn) vsig dec 20 1k 2meg

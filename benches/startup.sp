@@ -11,8 +11,8 @@ Et1 t1 0 vdd 0 0
 Et2 t2 0 vdd 0 1
 Et3 t3 0 vdd 0 1
 Et4 t4 0 vdd 0 0
-Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf
-Xadc out vcm hp hn vdd 0 adc_sampler
+Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0 aaf
+Xadc out vcm_adc hp hn vdd 0 adc_sampler
 
 * multiplier held in its zero state until 1.2 us, armed by ehold's gain
 Vhold hold 0 dc 0 pwl(0 1 1.2u 1 1.25u 0)

@@ -1,5 +1,5 @@
 * aaf filter top
-.subckt aaf in out vcm t0 t1 t2 t3 t4 vdd vss
+.subckt aaf in out vcm_adc vcm t0 t1 t2 t3 t4 vdd vss
 
 * bias and signal ground
 Xbias ib1 ib2 ib3 ibuf vls vdd vss bias
@@ -33,6 +33,9 @@ XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * current instead of a step, so the loop nodes stay clean (tau 13 ns);
 * its value also centres the sampled gain between slow and fast
 XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=12.72
+* vcm to the ADC through the same 6.6 kOhm, placed beside Riso: the
+* sampler's two sides see one RC, so vdd ripple on vcm cancels at 9.9 MHz
+XRisv vcm vcm_adc vss sky130_fd_pr__res_high_po w=0.69 l=12.72
 
 * wire estimates of the top cell; the conveyor's own are extracted
 Cw_x1 x1 vss 30f
@@ -41,6 +44,7 @@ Cw_a a vss 50f
 Cw_b b vss 50f
 Cw_x3 x3 vss 50f
 Cw_out out vss 100f
+Cw_vcm_adc vcm_adc vss 100f
 Cw_vcm vcm vss 200f
 Cw_vls vls vss 100f
 .ends aaf

@@ -84,6 +84,6 @@ def filter_fixture(code, cell="aaf", ports=(), source_ac=False, sampler_args="")
     bits = [(code >> n) & 1 for n in range(5)]
     lines = ["Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0" + (" ac 1" if source_ac else ""), "Rsrc sp in 1k"]
     lines += [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate(bits)]
-    lines.append(" ".join(["Xdut in out vcm t0 t1 t2 t3 t4 vdd 0", *ports, cell]))
-    lines.append(" ".join(["Xadc out vcm hp hn vdd 0 adc_sampler", sampler_args]).rstrip())
+    lines.append(" ".join(["Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0", *ports, cell]))
+    lines.append(" ".join(["Xadc out vcm_adc hp hn vdd 0 adc_sampler", sampler_args]).rstrip())
     return lines

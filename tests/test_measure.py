@@ -174,7 +174,7 @@ def test_reroute_instance_keeps_nodes_and_refuses_missing():
 
 def test_idle_split_gives_each_block_its_own_supply_pin():
     from measure import idle
-    top = "\n".join([".subckt aaf in out vcm vdd vss",
+    top = "\n".join([".subckt aaf in out vcm_adc vcm vdd vss",
                      "Xbias ib1 ib2 ib3 ibuf vls vdd vss bias",
                      "Xbuf vmid vcm vcm ibuf vdd vss vcm_buf",
                      "Xc1 in x1 a ib1 vls d1 vdd vss ccii",
@@ -184,7 +184,7 @@ def test_idle_split_gives_each_block_its_own_supply_pin():
     text, ports = idle.split_top(top)
     lines = text.splitlines()
     assert ports == ["vdd_bias", "vdd_vcm_buf", "vdd_ccii1", "vdd_ccii2", "vdd_ccii3"]
-    assert lines[0] == ".subckt aaf_split in out vcm vdd vss " + " ".join(ports)
+    assert lines[0] == ".subckt aaf_split in out vcm_adc vcm vdd vss " + " ".join(ports)
     assert lines[4] == "Xc2 a x2 b ib2 vls d2 vdd_ccii2 vss ccii"
     with pytest.raises(ValueError):
         idle.split_top(top.replace("Xc3 b x3 vss ib3 vls d3 vdd vss", "Xc3 b x3 vss ib3 vls d3 vss vss"))
@@ -251,9 +251,9 @@ def test_filter_fixture_sets_trim_bits_lsb_first_and_ports_before_cell():
     lines = netlist.filter_fixture(13, "aaf_open", ["pa", "pb"], source_ac=True, sampler_args="track=0")
     assert lines[1] == "Vsig sp vcm dc 0 ac 1"
     assert lines[3:8] == [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate([1, 0, 1, 1, 0])]
-    assert lines[8] == "Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 pa pb aaf_open"
-    assert lines[9] == "Xadc out vcm hp hn vdd 0 adc_sampler track=0"
+    assert lines[8] == "Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0 pa pb aaf_open"
+    assert lines[9] == "Xadc out vcm_adc hp hn vdd 0 adc_sampler track=0"
     plain = netlist.filter_fixture(2)
     assert plain[1] == "Vsig sp vcm dc 0"
     assert plain[4] == "Et1 t1 0 vdd 0 1" and plain[3] == "Et0 t0 0 vdd 0 0"
-    assert plain[8:] == ["Xdut in out vcm t0 t1 t2 t3 t4 vdd 0 aaf", "Xadc out vcm hp hn vdd 0 adc_sampler"]
+    assert plain[8:] == ["Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0 aaf", "Xadc out vcm_adc hp hn vdd 0 adc_sampler"]

@@ -12,8 +12,8 @@ Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_0
            Z1 ──► A      │               Z2 ──► B      │
        A ──C1 (trim)── vcm       B ──C2 (trim)── vcm   │
                          └─────────────────────────────┤
-                                                       X3 ──6.6k── out ──► ADC sampler
-                               B ──Y3[CCII3]X3─────────┘           (2 pF; vcm on a second 2 pF)
+                                                       X3 ──6.6k── out ──────► ADC sampler
+                               B ──Y3[CCII3]X3─────────┘    vcm ──6.6k── vcm_adc ──► (2 pF each side)
                                          Z3 ──► vss
 
  each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1 and CCII2, 0.8 pF on CCII3)
@@ -21,7 +21,7 @@ Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_0
  vdd ── vcm_buf (vdd/2 divider, two-stage Miller follower) ──► vcm
 ```
 
-With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 16.5 kOhm rather than 20 kOhm: Q would be 0.64 with ideal conveyors and is 0.70 to 0.73 with these (design review, finding C3). The output is `out - vcm`; the ADC samples `vcm` on a matching capacitor, so its reading is the difference of the two held values.
+With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 16.5 kOhm rather than 20 kOhm: Q would be 0.64 with ideal conveyors and is 0.70 to 0.73 with these (design review, finding C3). The output is `out - vcm`. The ADC samples `out` and `vcm_adc` on two matching capacitors, so its reading is the difference of the two held values. `vcm_adc` is `vcm` through a second 6.6 kOhm resistor of the same size, placed beside Riso, so both sides of the sampler see the same RC and supply ripple on `vcm` cancels near 10 MHz, where it aliases into the passband.
 
 ## Results
 
@@ -100,7 +100,8 @@ The code is found once at 27 C and then held over temperature.
 |---|---|---|
 | in | input | filter input, 1 kOhm source referred to vcm |
 | out | output | to the ADC's sampling capacitor, through 6.6 kOhm |
-| vcm | output | signal ground, vdd/2; the ADC samples it on a matching capacitor |
+| vcm_adc | output | to the ADC's reference sampling capacitor: `vcm` through a matched 6.6 kOhm |
+| vcm | output | signal ground, vdd/2, the reference of the filter's source |
 | t0..t4 | input | trim code, static levels (vdd = 1) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
