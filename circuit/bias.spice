@@ -62,6 +62,12 @@ XRD11 r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD12 r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD13 r12 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
+* reference filter to vss, 214 kOhm and 2.8 pF, 265 kHz
+* d9 holds the tap's DC level, so supply ripple at 1 MHz no longer
+* drives d9's capacitance through M9 into Z; tau 0.6 us lets the tap
+* follow the supply ramp within the start-up time without a precharge
+XCF vref vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+
 * servo OTA, symmetric, split-tail degenerated
 * 1.1 uA per side
 XMT1 ta n1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4

@@ -17,11 +17,11 @@ Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_0
                                          Z3 ──► vss
 
  each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1 and CCII2, 0.8 pF on CCII3)
- vdd ── bias (beta multiplier, start-up, level-shift servo) ──► ib1 ib2 ib3 ibuf vls
+ vdd ── bias (beta multiplier, start-up, level-shift servo with a filtered reference) ──► ib1 ib2 ib3 ibuf vls
  vdd ── vcm_buf (vdd/2 divider, two-stage Miller follower) ──► vcm
 ```
 
-With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 16.5 kOhm rather than 20 kOhm: Q would be 0.64 with ideal conveyors and is 0.70 to 0.73 with these (design review, finding C3). The output is `out - vcm`. The ADC samples `out` and `vcm_adc` on two matching capacitors, so its reading is the difference of the two held values. `vcm_adc` is `vcm` through a second 6.6 kOhm resistor of the same size, placed beside Riso, so both sides of the sampler see the same RC and supply ripple on `vcm` cancels near 10 MHz, where it aliases into the passband.
+With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 16.5 kOhm rather than 20 kOhm: Q would be 0.64 with ideal conveyors and is 0.70 to 0.73 with these (design review, finding C3). The output is `out - vcm`. The ADC samples `out` and `vcm_adc` on two matching capacitors, so its reading is the difference of the two held values. `vcm_adc` is `vcm` through a second 6.6 kOhm resistor of the same size, placed beside Riso, so both sides of the sampler see the same RC and supply ripple on `vcm` cancels near 10 MHz, where it aliases into the passband. The level-shift servo compares the replica's drain with a 10/13 tap of vdd that a 2.8 pF capacitor filters at 265 kHz, so each conveyor's d9 holds its DC level while the supply ripples at 1 MHz.
 
 ## Results
 
