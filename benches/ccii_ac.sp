@@ -44,7 +44,7 @@ XCc3 cz3 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XR1_3 x3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=34.11
 XR2a_3 x3 r2m3 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
 XR2b_3 r2m3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
-XRiso x3 out 0 sky130_fd_pr__res_high_po w=0.69 l=12.72
+XRiso x3 out 0 sky130_fd_pr__res_high_po w=0.69 l=12.30
 Cw_x3 x3 0 50f
 Cw_out out 0 100f
 Xadc out vcm hp hn vdd 0 adc_sampler

@@ -29,13 +29,13 @@ Xc3 b x3 vss ib3 vls d9_3 vdd vss ccii
 XRz3 d9_3 cz3 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* 6.6 kOhm to the ADC pin: the sampler's kick reaches X3 as a bounded
+* 6.4 kOhm to the ADC pin: the sampler's kick reaches X3 as a bounded
 * current instead of a step, so the loop nodes stay clean (tau 13 ns);
 * its value also centres the sampled gain between slow and fast
-XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=12.72
-* vcm to the ADC through the same 6.6 kOhm, placed beside Riso: the
+XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=12.30
+* vcm to the ADC through the same 6.4 kOhm, placed beside Riso: the
 * sampler's two sides see one RC, so vdd ripple on vcm cancels at 9.9 MHz
-XRisv vcm vcm_adc vss sky130_fd_pr__res_high_po w=0.69 l=12.72
+XRisv vcm vcm_adc vss sky130_fd_pr__res_high_po w=0.69 l=12.30
 
 * wire estimates of the top cell; the conveyor's own are extracted
 Cw_x1 x1 vss 30f

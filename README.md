@@ -12,8 +12,8 @@ Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_0
            Z1 ──► A      │               Z2 ──► B      │
        A ──C1 (trim)── vcm       B ──C2 (trim)── vcm   │
                          └─────────────────────────────┤
-                                                       X3 ──6.6k── out ──────► ADC sampler
-                               B ──Y3[CCII3]X3─────────┘    vcm ──6.6k── vcm_adc ──► (2 pF each side)
+                                                       X3 ──6.4k── out ──────► ADC sampler
+                               B ──Y3[CCII3]X3─────────┘    vcm ──6.4k── vcm_adc ──► (2 pF each side)
                                          Z3 ──► vss
 
  each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1 and CCII2, 0.8 pF on CCII3)
@@ -21,7 +21,7 @@ Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_0
  vdd ── vcm_buf (vdd/2 divider, two-stage Miller follower) ──► vcm
 ```
 
-With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 16.5 kOhm rather than 20 kOhm: Q would be 0.64 with ideal conveyors and is 0.70 to 0.73 with these (design review, finding C3). The output is `out - vcm`. The ADC samples `out` and `vcm_adc` on two matching capacitors, so its reading is the difference of the two held values. `vcm_adc` is `vcm` through a second 6.6 kOhm resistor of the same size, placed beside Riso, so both sides of the sampler see the same RC and supply ripple on `vcm` cancels near 10 MHz, where it aliases into the passband. The level-shift servo compares the replica's drain with a 10/13 tap of vdd that a 2.8 pF capacitor filters at 265 kHz, so each conveyor's d9 holds its DC level while the supply ripples at 1 MHz.
+With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 16.5 kOhm rather than 20 kOhm: Q would be 0.64 with ideal conveyors and is 0.70 to 0.73 with these (design review, finding C3). The output is `out - vcm`. The ADC samples `out` and `vcm_adc` on two matching capacitors, so its reading is the difference of the two held values. `vcm_adc` is `vcm` through a second 6.4 kOhm resistor of the same size, placed beside Riso, so both sides of the sampler see the same RC and supply ripple on `vcm` cancels near 10 MHz, where it aliases into the passband. The level-shift servo compares the replica's drain with a 10/13 tap of vdd that a 2.8 pF capacitor filters at 265 kHz, so each conveyor's d9 holds its DC level while the supply ripples at 1 MHz.
 
 ## Results
 
@@ -88,19 +88,19 @@ The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked fo
 
 | Corner | Code chosen at 27 C | f0 at code 13 |
 |---|---|---|
-| slow | 4 | -21.0 % |
-| tt | 13 | +0.8 % |
-| fast | 29 | +33.9 % |
+| slow | 4 | -20.7 % |
+| tt | 14 | +1.2 % |
+| fast | 29 | +34.3 % |
 
-The code is found once at 27 C and then held over temperature.
+The code is found once at 27 C and then held over temperature. The table is from `signoff sim signoff/aaf.toml ac --corner CORNER -j 2` with the conveyor extracted. At tt, code 14 reads -1.0 % and code 13 +1.2 %, so the search picks either one as the last few tenths of a percent move.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | in | input | filter input, 1 kOhm source referred to vcm |
-| out | output | to the ADC's sampling capacitor, through 6.6 kOhm |
-| vcm_adc | output | to the ADC's reference sampling capacitor: `vcm` through a matched 6.6 kOhm |
+| out | output | to the ADC's sampling capacitor, through 6.4 kOhm |
+| vcm_adc | output | to the ADC's reference sampling capacitor: `vcm` through a matched 6.4 kOhm |
 | vcm | output | signal ground, vdd/2, the reference of the filter's source |
 | t0..t4 | input | trim code, static levels (vdd = 1) |
 | vdd, vss | supply | 1.62 to 1.98 V |
