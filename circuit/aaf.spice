@@ -34,7 +34,8 @@ XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * its value also centres the sampled gain between slow and fast
 XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=12.30
 * vcm to the ADC through the same 6.4 kOhm, placed beside Riso: the
-* sampler's two sides see one RC, so vdd ripple on vcm cancels at 9.9 MHz
+* sampler's two sides see one RC, so most of the supply ripple on vcm
+* cancels at 9.9 MHz
 XRisv vcm vcm_adc vss sky130_fd_pr__res_high_po w=0.69 l=12.30
 
 * wire estimates of the top cell; the conveyor's own are extracted
