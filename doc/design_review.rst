@@ -133,8 +133,8 @@ Review of the first cut
 Figures in this table are from ``signoff sim signoff/aaf.toml BENCH --corner
 CORNER -j 2`` at tt, slow and fast, each at -20 and 105 C, with the conveyor
 extracted from its layout (capacitance only), unless the row says otherwise.
-C11 was closed with the conveyor's model; C7 and C8 with the supply-rejection
-work.
+C7 and C8 belong to the supply-rejection work and C11 to the conveyor's
+model; their figures are from the same commands after that work.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +210,29 @@ work.
        RLS; M10/M10Z matched by degeneration, not area.
      - ``stability`` as C6; ``ac`` ``q`` as C3. Closed, with alpha's
        bandwidth listed.
+   * - C7
+     - The supply ripple comes through the servo's reference, not through
+       ``vcm``; near 9.9 MHz ``out`` passes Riso and 2 pF while the ADC's
+       ``vcm`` does not.
+     - Stretch
+     - The servo's 10/13 tap is filtered to vss by 2.8 pF (265 kHz), sized
+       for the start-up time instead of precharged; a fixed bias-derived
+       level was ruled out, since the d9 windows at both supplies leave it
+       1.371 ... 1.375 V. The ADC's reference line ``vcm_adc`` is ``vcm``
+       through a resistor matched to Riso, a new port; both are 6.4 kOhm,
+       which re-centres the sampled gain. Failure notes 25 to 28.
+     - ``psrr`` of ``signoff run signoff/aaf.toml`` (slow, 105 C): 13.8 -> 21.9 dB at 1 MHz, 3.7 -> 16.3 dB at
+       9.9 MHz; ripple at CCII1's d9 at 1 MHz -11.8 -> -22.1 dB;
+       ``ccii_dc`` d9 window 53.4 mV unchanged; ``startup`` 4.81 us (slow,
+       -20 C). Both stretch rows stay open, listed with their residue.
+   * - C8
+     - A quiet ``vcm`` would fail start-up and bring back the sampler's kick.
+     - Withdrawn fix
+     - ``vcm`` stays at vdd/2 at every frequency; no filter on the
+       signal-ground divider. The 9.9 MHz path is closed at the ADC's side by
+       the matched ``vcm_adc`` line instead (C7).
+     - ``startup`` row met as C7; ``transient`` sampled gain with the
+       matched line -0.426 ... +0.145 dB.
    * - C11
      - The planted faults named for the model could not fail their rows.
      - Serious
@@ -219,9 +242,10 @@ work.
        planted slip draws M10Z's source resistor 5 % long, so the Z copy of
        M10 carries less of its signal current; the "alpha forced to 1" fault
        left the pending list.
-     - ``signoff sim signoff/aaf.toml model --corner C -j 1``: alpha DC
-       0.9973 (tt), 0.9973 (slow), 0.9972 (fast); ``f0_error_pct`` +0.17,
-       -0.73, +0.26 %. With the slip applied to a copy and the layout rebuilt,
-       alpha DC 0.9798 at tt (row missed) while ``f0_error_pct`` stays
-       +0.19 %, as the finding foresaw. Closed; the pole row stays open
-       (21.5 MHz at tt, 18.3 MHz at slow).
+     - ``model`` bench of ``signoff run signoff/aaf.toml`` (``make test``):
+       alpha DC 0.9973 (tt), 0.9973 (slow), 0.9972 (fast); ``f0_error_pct``
+       +0.21, -0.72, +0.27 %. In the same run's fault check (the slip applied
+       to a copy, the layout rebuilt) alpha DC reads 0.9798, 0.9797, 0.9798
+       and the row fails, while ``f0_error_pct`` stays +0.20, -0.72,
+       +0.27 %, as the finding foresaw. Closed; the pole row stays open
+       (21.6 MHz at tt, 18.3 MHz at slow).

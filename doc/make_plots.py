@@ -35,8 +35,8 @@ SIZE_IN = (6.4, 4.0)
 DPI = 100
 MAX_BYTES = 80_000
 
-# printed figures carry six significant digits
-PRINTED_RTOL = 2e-6
+# printed figures carry six significant digits: half a unit of the sixth is at most 5e-6 of the value
+PRINTED_RTOL = 5e-6
 
 
 class InputError(Exception):

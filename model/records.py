@@ -35,12 +35,15 @@ def commit():
     return f"{head or 'unknown'}{' with local changes' if dirty else ''}"
 
 
-def record(corner, status, date):
+def record(corner, status, now):
     folder = os.path.join(RUN, corner)
     log_path = os.path.join(folder, "command.log")
     log = open(log_path).read() if os.path.isfile(log_path) else ""
+    # the run's date is that of its log; the record's own, if there is none
+    date = stamp(os.path.getmtime(log_path)) if log else now
     lines = [f"# Model sweeps at {corner}", "",
-             f"Run on {date} (UTC) at commit {commit()} by `make sweeps`, which ran", "",
+             "*Written by model/records.py (`make sweeps`) from the run folder below.*", "",
+             f"Run ended {date} (UTC) at commit {commit()} by `make sweeps`, which ran", "",
              f"    {COMMAND}", "",
              f"and exited with status {status} (over the three corners). Run folder: `{folder}`.", ""]
     needed = ["codes.txt", "step.txt", "held_spectrum.txt", f"ccii_{corner}.lib"]
@@ -71,9 +74,13 @@ def record(corner, status, date):
     return "\n".join(lines) + "\n", True
 
 
+def stamp(seconds):
+    return datetime.datetime.fromtimestamp(seconds, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+
+
 def main():
     status = int(sys.argv[1])
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    date = stamp(datetime.datetime.now(datetime.timezone.utc).timestamp())
     os.makedirs("doc/records", exist_ok=True)
     ok_all = True
     for corner in ("tt", "slow", "fast"):

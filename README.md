@@ -25,45 +25,59 @@ With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The
 
 ## Results
 
-Every figure below is from `signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2` with the conveyor extracted from its layout, at the corners tt (1.8 V), slow (ss, 1.62 V, res and cap high) and fast (ff, 1.98 V, res and cap low), each at -20 and 105 C unless the row says otherwise. The Monte Carlo row is from `signoff sim signoff/aaf.toml mc --corner slow -j 6`. The CI run (`signoff run`) judges the same rows again.
+Every figure below is from the last `signoff run signoff/aaf.toml` (run by `make test`, the CI job) with the conveyor extracted from its layout, at the corners tt (1.8 V), slow (ss, 1.62 V, res and cap high) and fast (ff, 1.98 V, res and cap low), each at -20 and 105 C unless the row says otherwise; the same figures print from `signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2`. The Monte Carlo rows are 100 samples at slow, -20 C. The datasheet's table (`doc/datasheet.md`, written by `make datasheet`) gives min, typical and max of each.
 
 | Row | Limit | tt | Worst over corners | Status |
 |---|---|---|---|---|
-| Gain at 10 kHz | -0.5 ... +0.2 dB | -0.19 dB (105 C) | -0.20 dB (slow, 105 C) | met |
-| f0 error after one trim at 27 C | +/-3.5 % | +0.83 % (code 13) | -1.37 % (slow, code 4) | met |
-| f0 error with the 27 C code, over temperature | +/-15 % | +3.7 / -4.5 % (-20 / 105 C) | -6.8 % (slow, 105 C) | met |
-| f0 error at code 13 before trim (reported) | none | +0.83 % | -21.0 ... +33.9 % (slow ... fast) | reported |
+| Gain at 10 kHz | -0.5 ... +0.2 dB | -0.17 / -0.19 dB (-20 / 105 C) | -0.20 dB (slow, 105 C) | met |
+| f0 error after one trim at 27 C | +/-3.5 % | -0.99 % (code 14) | -0.99 % (tt); -0.98 % (slow, code 4) | met |
+| f0 error with the 27 C code, over temperature | +/-15 % | +1.8 / -6.2 % (-20 / 105 C) | -6.4 % (slow, 105 C) | met |
+| f0 error at code 13 before trim (reported) | none | +1.2 % | -20.7 ... +34.3 % (slow ... fast) | reported |
 | Passband peaking | 0.5 dB | 0 dB | 0 dB | met |
-| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -48.1 dBc (-20 C) | -45.1 dBc (slow, -20 C) | met |
-| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.08 dB (27 C) | +0.12 dB (fast, -20 C), -0.45 dB (slow, 105 C) | met |
+| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -49.4 dBc (-20 C) | -45.3 dBc (slow, -20 C) | met |
+| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.06 dB (27 C) | -0.43 dB (slow, 105 C), +0.14 dB (fast, -20 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
-| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -16.5 mV | met |
-| Phase margin, signal-ground buffer | 55 deg | 73.4 deg (-20 C) | 69.1 deg (fast, -20 C) | met |
+| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -18.5 mV | met |
+| Phase margin, signal-ground buffer | 55 deg | 78.8 deg (105 C) | 73.1 deg (fast, 105 C) | met |
 | Phase margin, worst conveyor loop | 45 deg | 51.2 deg (105 C) | 50.3 deg (fast, 105 C) | met |
-| Bias settled after a 0 to 1.62 V ramp | 5 us | 4.36 us (-20 C) | 4.90 us (slow, -20 C) | met |
+| Bias settled after a 0 to 1.62 V ramp | 5 us | 4.42 us (-20 C) | 4.81 us (slow, -20 C) | met |
 | Supply current at 1.8 V, 27 C | 600 uA | 300.1 uA | | met |
-| Model f0 against transistors | +/-3 % | | | open, model not built |
-| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 322 uV (105 C) | 322 uV (tt, 105 C) | open |
-| Supply rejection at 1 MHz (stretch) | 30 dB | 14.2 dB (105 C) | 13.8 dB (slow, 105 C) | open |
+| Model f0 against transistors, same corner and code | +/-3 % | +0.21 % | -0.72 % (slow) | met |
+| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 323 uV (105 C) | 323 uV (tt, 105 C) | open |
+| Supply rejection at 1 MHz (stretch) | 30 dB | 22.2 dB (105 C) | 21.9 dB (slow, 105 C) | open |
 
-The project's own rows, from the same runs:
+The project's own rows, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Fitted Q of the filter | 0.67 ... 0.75 | 0.730 (slow, -20 C); 0.705 at fast | met |
+| Fitted Q of the filter | 0.67 ... 0.75 | 0.731 (slow, -20 C); 0.705 at fast | met |
 | Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -73.2 mV (slow, -20 C) | open |
 | Drain of M9 inside its window | 0 mV | 53.4 mV (slow, 105 C) | met |
 | Y-current change of the input conveyor over the swing | 25 nA | 33.1 nA (slow, -20 C) | open |
 | Held THD of the ADC sampler model alone, slow | -60 dBc | -92.6 dBc | met |
-| Phase margin of the level-shift servo | 55 deg | 62.1 deg (fast, -20 C) | met |
-| Supply rejection at 9.9 MHz (stretch) | 30 dB | 3.7 dB (slow, 105 C) | open |
-| -90 degree crossing at the chosen code (reported) | none | 1.57 MHz at tt, 27 C, where the fitted pole frequency is 2.02 MHz | reported |
+| Phase margin of the level-shift servo | 55 deg | 63.2 deg (fast, -20 C) | met |
+| Fitted alpha of CCII1 and CCII2 at DC (model bench) | 0.99 ... 1.01 | 0.9972 (fast) | met |
+| Fitted alpha pole of CCII1 and CCII2 (model bench) | 60 MHz | 18.3 MHz (slow) | open |
+| Supply rejection at 9.9 MHz (stretch) | 30 dB | 16.3 dB (slow, 105 C) | open |
+| -90 degree crossing at the chosen code (reported) | none | 1.54 MHz at tt, 27 C, where the fitted pole frequency is 1.98 MHz | reported |
 
 The drawn conveyor alone (`signoff run signoff/ccii.toml`): 223.1 x 119.1 um, DRC clean in KLayout's deck and Magic's full rules, LVS matched, and its X offset from Y within +/-10 mV at every corner.
 
+## The conveyor's model
+
+`model/ccii.va` is a continuous-time Verilog-A CCII+ (OpenVAF): beta with one pole, the X port as rx + s lx, alpha with one pole, the Z port's R and C and the Y port's G and C. The `model` bench (a command bench of `signoff/aaf.toml`) runs the conveyor's block bench (`benches/ccii_ac.sp`, the extracted conveyor at each instance's bias and load), fits it with `model/fit.py`, writes one parameter file per corner, and runs the filter on three model conveyors with the kit's resistors and capacitors at the code that the transistor filter chose at 27 C. From the same `signoff run`:
+
+| Corner | Code | f0 transistors / model (MHz) | Q transistors / model | -3 dB transistors / model (MHz) | f0 error |
+|---|---|---|---|---|---|
+| tt, 27 C | 14 | 1.980 / 1.984 | 0.716 / 0.706 | 1.977 / 1.957 | +0.21 % |
+| slow, -20 C | 4 | 2.040 / 2.025 | 0.731 / 0.722 | 2.085 / 2.050 | -0.72 % |
+| fast, 105 C | 29 | 1.899 / 1.904 | 0.705 / 0.694 | 1.856 / 1.839 | +0.27 % |
+
+The X port's inductance (about 45 uH on CCII1 and CCII2) and the Y port's capacitance (0.16 to 0.20 pF, which adds to C1 and C2) are what the model needs to land within 1 %; alpha's and beta's poles set its Q. The model carries no offset, slew, swing limit, noise or mismatch. `make sweeps` runs every trim code, steps of 200 mV and a held record of 5000 samples on the model filter at each corner, with records in `doc/records/` and the parameter files in `model/params/`. The planted slip `tests/faults/m10z_copy_short.patch` (M10Z's source resistor drawn 5 % long) takes the fitted alpha to 0.980 at every corner in the fault check of the same run, which the alpha row catches, while the model and the transistors still agree on f0 (design review, finding C11).
+
 Per block at tt, 27 C (`idle` bench, split from the top cell's own wiring): bias 27.0 uA, signal-ground buffer 87.4 uA, CCII1 49.2 uA, CCII2 49.3 uA, CCII3 87.2 uA.
 
-f0 is the pole frequency of a biquad fitted to the response from 1 kHz to 5 MHz, so zeros from the X ports and the conveyors' lag do not move it; the -90 degree crossing falls about 22 % lower (design review, finding R2). The crossings of the ranges (slow transistors with low passives and the reverse, fast transistors at low supply) are recorded in `doc/crossings.md`; start-up misses its 5 us there at fast transistors with high passives, -20 C (5.33 us).
+f0 is the pole frequency of a biquad fitted to the response from 1 kHz to 5 MHz, so zeros from the X ports and the conveyors' lag do not move it; the -90 degree crossing falls about 22 % lower (design review, finding R2). The crossings of the ranges (slow transistors with low passives and the reverse, fast transistors at low supply) are recorded in `doc/crossings.md`; start-up misses its 5 us there at fast transistors with high passives, -20 C (5.31 us with the filtered servo reference).
 
 Rows marked open stand in `signoff/pending` with their reason and best figure. The signoff verdict of this version is therefore not PASS.
 

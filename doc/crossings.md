@@ -38,3 +38,5 @@ Misses are in bold. The locked rows hold at every crossing except start-up at ff
 The g window and the Y-current change are open at the sign-off corners too and stay on the pending list. Both grow where the bias current is high against the transistors' speed (ss with low resistors), since the gate of M9 then sits higher above X.
 
 The trim reaches codes 3 and 30 at the crossings against 4 and 29 at the sign-off corners, so the array's range covers them with one code to spare at each end.
+
+After the servo's reference was filtered (2.8 pF on the 10/13 tap), start-up at ff_rc_high, -20 C read 5.31 us (`signoff sim benches/crossings.toml startup --corner ff_rc_high -j 2`, extracted conveyor); the other crossings were not run again.
