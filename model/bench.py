@@ -98,12 +98,16 @@ def print_fits(fits):
     io.figure("alpha_pole_mhz", min(fits[n]["falpha"] for n in SIGNAL_Z) / 1e6)
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+def run_context():
+    """Run folder, header, cells and a name of the corner, from signoff's environment."""
     where = (f"{os.environ['SIGNOFF_CORNER']} ({os.environ['SIGNOFF_PROCESS']}, "
              f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C)")
+    return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+            open(os.environ["SIGNOFF_NETLIST"]).read(), where)
+
+
+def main():
+    folder, header, cells, where = run_context()
     osdi = compile_model(folder)
     code, (freq_t, h_t) = transistor_trim(folder, header, cells)
     fits, parameters = fit_at_corner(folder, header, cells, where)

@@ -3,7 +3,7 @@ import os
 
 import numpy as np
 
-from measure import io, response, spectrum, spice, trim
+from measure import io, spectrum, spice, trim
 from model import bench
 
 FS = 10e6
@@ -81,12 +81,7 @@ def step_record(t, vin, hp, hn, vcm, grid=5e-9):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    cells = open(os.environ["SIGNOFF_NETLIST"]).read()
-    corner = os.environ["SIGNOFF_CORNER"]
-    where = (f"{corner} ({os.environ['SIGNOFF_PROCESS']}, {os.environ['SIGNOFF_VDD']} V, "
-             f"{os.environ['SIGNOFF_TEMP']} C)")
+    folder, header, cells, where = bench.run_context()
     osdi = bench.compile_model(folder)
     first = [f"pre_osdi {osdi}"]
     code, _ = bench.transistor_trim(folder, header, cells)

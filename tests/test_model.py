@@ -60,23 +60,25 @@ def test_missing_table_fails(tmp_path):
         fit.fit_folder(tmp_path / "b")
 
 
-def test_garbled_table_fails(tmp_path):
+def edited_blocks(tmp_path, name, edit):
+    """A copy of the known-answer block tables with one table's lines edited."""
     shutil.copytree(BLOCKS, tmp_path / "b")
-    path = tmp_path / "b" / "alpha_c3"
-    lines = path.read_text().splitlines()
-    lines[10] = lines[10].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    path = tmp_path / "b" / name
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    return tmp_path / "b"
+
+
+def test_garbled_table_fails(tmp_path):
+    def garble(lines):
+        lines[10] = lines[10].replace("e", "x", 1)
+        return lines
     with pytest.raises(ValueError):
-        fit.fit_folder(tmp_path / "b")
+        fit.fit_folder(edited_blocks(tmp_path, "alpha_c3", garble))
 
 
 def test_tables_on_other_frequencies_fail(tmp_path):
-    shutil.copytree(BLOCKS, tmp_path / "b")
-    path = tmp_path / "b" / "beta_c1"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(ValueError):
-        fit.fit_folder(tmp_path / "b")
+        fit.fit_folder(edited_blocks(tmp_path, "beta_c1", lambda lines: lines[:-1]))
 
 
 def test_model_top_replaces_each_conveyor_and_its_d9_network():
