@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 
 import make_plots  # noqa: E402
+from measure import io  # noqa: E402
 
 DATASHEET = "doc/datasheet.md"
 CONFIGS = ("signoff/aaf.limits.toml", "signoff/aaf.toml")
@@ -117,7 +118,7 @@ def model_table(root):
             text = open(path).read()
         except OSError:
             raise DatasheetError(f"{path}: missing; the model bench did not run at {corner}") from None
-        f = {m.group(1): float(m.group(2)) for m in re.finditer(r"^([a-z0-9_]+) = (\S+)$", text, re.MULTILINE)}
+        f = io.printed_figures(text)
         missing = [k for k in MODEL_FIGURES if k not in f]
         if missing:
             raise DatasheetError(f"{path}: no {', '.join(missing)}")

@@ -1,4 +1,6 @@
 """Reading the tables that the benches write with wrdata."""
+import re
+
 import numpy as np
 
 
@@ -27,6 +29,16 @@ def read_table(path, columns):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: a value is not finite")
     return table
+
+
+def printed_figures(text):
+    """Figures that a bench printed as name = number, by name."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^([a-z0-9_]+) = (\S+)$", line.strip())
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
 
 
 def figure(name, value, unit_scale=1.0):

@@ -79,9 +79,14 @@ def replace_instance(lines, instance, new_line):
     return out
 
 
+def trim_bits(code):
+    """Levels of the trim pins t0..t4 for a code (t4 the MSB)."""
+    return [(code >> n) & 1 for n in range(5)]
+
+
 def filter_fixture(code, cell="aaf", ports=(), source_ac=False, sampler_args=""):
     """Bench lines around the top cell: supply, 1 kOhm source at vcm, trim pins, ADC sampler."""
-    bits = [(code >> n) & 1 for n in range(5)]
+    bits = trim_bits(code)
     lines = ["Vdd vdd 0 {vdd}", "Vsig sp vcm dc 0" + (" ac 1" if source_ac else ""), "Rsrc sp in 1k"]
     lines += [f"Et{n} t{n} 0 vdd 0 {b}" for n, b in enumerate(bits)]
     lines.append(" ".join(["Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0", *ports, cell]))

@@ -11,22 +11,29 @@ def _record(samples, minimum=16):
     return x
 
 
-def tone(samples, fs, f_fund, harmonics=9):
-    """Fundamental amplitude and THD (dBc) of a coherently sampled record.
-
-    The record must hold a whole number of periods of f_fund, so no window is
-    used. Harmonics that alias onto DC or onto the fundamental are not counted.
-    """
+def _coherent(samples, fs, f_fund):
+    """One-sided magnitudes of a record that holds whole periods of f_fund, and its bin."""
     x = _record(samples)
     n = x.size
     cycles = f_fund * n / fs
     k = int(round(cycles))
     if k < 1 or abs(cycles - k) > 1e-6 or 2 * k >= n:
         raise ValueError(f"record of {n} samples at {fs} Hz is not coherent with {f_fund} Hz")
-    spectrum = np.abs(np.fft.rfft(x - x.mean())) * 2.0 / n
-    fundamental = spectrum[k]
-    if fundamental <= 0:
+    magnitude = np.abs(np.fft.rfft(x - x.mean())) * 2.0 / n
+    if magnitude[k] <= 0:
         raise ValueError("no fundamental in the record")
+    return magnitude, k
+
+
+def tone(samples, fs, f_fund, harmonics=9):
+    """Fundamental amplitude and THD (dBc) of a coherently sampled record.
+
+    The record must hold a whole number of periods of f_fund, so no window is
+    used. Harmonics that alias onto DC or onto the fundamental are not counted.
+    """
+    spectrum, k = _coherent(samples, fs, f_fund)
+    n = np.asarray(samples).size
+    fundamental = spectrum[k]
     power = 0.0
     for h in range(2, harmonics + 1):
         b = (h * k) % n
@@ -57,14 +64,8 @@ def held_spectrum(samples, fs, f_fund):
     The spurious-free range is the fundamental over the largest other bin,
     DC left out. No window is used, as in tone().
     """
-    x = _record(samples)
-    n = x.size
-    k = int(round(f_fund * n / fs))
-    if k < 1 or abs(f_fund * n / fs - k) > 1e-6 or 2 * k >= n:
-        raise ValueError(f"record of {n} samples at {fs} Hz is not coherent with {f_fund} Hz")
-    magnitude = np.abs(np.fft.rfft(x - x.mean())) * 2.0 / n
-    if magnitude[k] <= 0:
-        raise ValueError("no fundamental in the record")
+    magnitude, k = _coherent(samples, fs, f_fund)
+    n = np.asarray(samples).size
     dbc = 20.0 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[k])
     others = np.delete(dbc[1:], k - 1)
     return np.arange(magnitude.size) * fs / n, dbc, float(-others.max())

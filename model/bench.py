@@ -36,7 +36,7 @@ def model_top(top):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(header, cells, parameters, code, analysis, source=None, sampler_args=""):
+def model_deck(header, cells, parameters, code, analysis, source=None):
     """The filter on model conveyors at one code, with the kit's R and C and the sampler.
 
     source, when given, replaces the fixture's signal source line.
@@ -45,15 +45,19 @@ def model_deck(header, cells, parameters, code, analysis, source=None, sampler_a
     sampler = open("benches/lib/adc_sampler.spice").read()
     text = [f"aaf on model conveyors, code {code}", f".include {header}", f".include {parameters}",
             cells, sampler, model_top(top)]
-    fixture = netlist.filter_fixture(code, "aaf_model", source_ac=True, sampler_args=sampler_args)
+    fixture = netlist.filter_fixture(code, "aaf_model", source_ac=True)
     if source:
         fixture = netlist.replace_instance(fixture, "Vsig", source)
     text += fixture + [".control"] + analysis + [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 
-AC_MODEL = ["ac dec 20 1k 20meg", "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))",
-            "wrdata ac_model h"]
+def ac_lines(table):
+    """The filter's response from in to the ADC's reading, written as a table."""
+    return ["ac dec 20 1k 20meg", "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))", f"wrdata {table} h"]
+
+
+AC_MODEL = ac_lines("ac_model")
 
 
 def filter_figures(freq, h):

@@ -1,12 +1,13 @@
 """Records of the model sweeps in doc/records/, failures too (make sweeps)."""
 import datetime
 import os
-import re
 import shutil
 import subprocess
 import sys
 
 import numpy as np
+
+from measure import io
 
 RUN = "build/sweeps/run/spec/model_sweeps"
 COMMAND = "signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run"
@@ -17,15 +18,6 @@ transistors or kit devices around the model conveyors (the trim arrays'
 switches and junctions, the poly resistors, the bias and signal-ground
 buffer, the ADC sampler), never from the conveyors themselves; the transistor
 filter's own THD is the transient bench's row."""
-
-
-def figures(log):
-    out = {}
-    for line in log.splitlines():
-        m = re.match(r"^([a-z0-9_]+) = (\S+)$", line.strip())
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
 
 
 def commit():
@@ -48,7 +40,7 @@ def record(corner, status, now):
              f"and exited with status {status} (over the three corners). Run folder: `{folder}`.", ""]
     needed = ["codes.txt", "step.txt", "held_spectrum.txt", f"ccii_{corner}.lib"]
     missing = [n for n in needed if not os.path.isfile(os.path.join(folder, n))]
-    f = figures(log)
+    f = io.printed_figures(log)
     if missing or "sfdr_db" not in f:
         tail = "\n".join(log.splitlines()[-20:]) or "(no command log)"
         lines += ["**The run failed**; missing: " + (", ".join(missing) or "none") + ". Last lines of its log:", "",

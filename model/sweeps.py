@@ -3,7 +3,7 @@ import os
 
 import numpy as np
 
-from measure import io, spectrum, spice, trim
+from measure import io, netlist, spectrum, spice, trim
 from model import bench
 
 FS = 10e6
@@ -22,10 +22,8 @@ SETTLE_SHARE = 1e-3
 def code_sweep_analysis():
     lines = []
     for code in trim.CODES:
-        bits = [(code >> n) & 1 for n in range(5)]
-        lines += [f"alter et{n} gain = {b}" for n, b in enumerate(bits)]
-        lines += ["ac dec 20 1k 20meg", "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))",
-                  f"wrdata ac_c{code} h", "destroy"]
+        lines += [f"alter et{n} gain = {b}" for n, b in enumerate(netlist.trim_bits(code))]
+        lines += bench.ac_lines(f"ac_c{code}") + ["destroy"]
     return ["set wr_singlescale"] + lines
 
 
@@ -53,7 +51,7 @@ def held(t, hp, hn, instants):
     return spectrum.sample_at(t, hp - hn, instants)
 
 
-def step_settling(t, vin, vcm, out, hp, hn):
+def step_settling(t, hp, hn):
     """Settling of the held samples after each step to 0.1 % of the step, in ns."""
     times = []
     for i, at in enumerate(STEP_AT):
@@ -110,7 +108,7 @@ def main():
     work = spice.run(folder, "step", bench.model_deck(header, cells, parameters, code,
                                                       transient(STEP_END), source=step_source()), first=first)
     t, vin, vcm, out, hp, hn = io.read_table(os.path.join(work, "tran.dat"), 6).T
-    settle = step_settling(t, vin, vcm, out, hp, hn)
+    settle = step_settling(t, hp, hn)
     for i, ns in enumerate(settle, 1):
         io.figure(f"settle_step{i}_ns", ns)
     io.figure("settle_ns", max(settle))
