@@ -37,7 +37,7 @@ foreach tag run 27
     alter et2 gain = $&b2
     alter et3 gain = $&b3
     alter et4 gain = $&b4
-    ac dec 20 1k 20meg
+    ac dec 20 1k 25meg
     let h = (v(hp) - v(hn)) / (v(in) - v(vcm))
     wrdata ac_{$tag}_c$code h
     destroy

@@ -7,7 +7,7 @@ Vdd vdd 0 dc {vdd} ac 1
 Vsig sp vcm dc 0 ac 0
 Rsrc sp in 1k
 
-* nominal trim code 13
+* trim pins, set to the code chosen at 27 C
 Et0 t0 0 vdd 0 1
 Et1 t1 0 vdd 0 0
 Et2 t2 0 vdd 0 1

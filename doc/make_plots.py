@@ -34,6 +34,7 @@ COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
 SIZE_IN = (6.4, 4.0)
 DPI = 100
 MAX_BYTES = 80_000
+MAX_LAYOUT_PX = 1000
 
 # printed figures carry six significant digits: half a unit of the sixth is at most 5e-6 of the value
 PRINTED_RTOL = 5e-6
@@ -348,7 +349,10 @@ def check_layout_png(path):
         raise InputError(f"{path}: cannot read ({error.strerror})") from None
     if len(head) < 24 or head[:8] != b"\x89PNG\r\n\x1a\n" or head[12:16] != b"IHDR":
         raise InputError(f"{path}: not a PNG")
-    return int.from_bytes(head[16:20], "big"), int.from_bytes(head[20:24], "big")
+    width, height = int.from_bytes(head[16:20], "big"), int.from_bytes(head[20:24], "big")
+    if width > MAX_LAYOUT_PX:
+        raise InputError(f"{path}: {width} px wide, more than {MAX_LAYOUT_PX}; run `make layout-png`")
+    return width, height
 
 
 def model_inputs(root):

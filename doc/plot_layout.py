@@ -23,7 +23,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1600):
+def main(gds, png, width=800):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.max_hier()

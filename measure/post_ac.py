@@ -3,6 +3,9 @@ import os
 
 from measure import io, response, trim
 
+# bands that fold onto 0-2 MHz at 10 MS/s
+ALIAS_BANDS = {"atten_8_12_db": (8e6, 12e6), "atten_18_22_db": (18e6, 22e6)}
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -19,6 +22,8 @@ def main():
     io.figure("q", q)
     io.figure("f3db_mhz", response.f3db(freq, h) / 1e6)
     io.figure("f90_mhz", response.phase_crossing(freq, h, -90.0) / 1e6)
+    for name, band in ALIAS_BANDS.items():
+        io.figure(name, response.attenuation_db(freq, h, band))
 
 
 if __name__ == "__main__":

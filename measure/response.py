@@ -84,3 +84,18 @@ def f3db(freq, h):
         raise ValueError("response never falls 3 dB inside the sweep")
     i = below[0]
     return float(np.exp(np.interp(-3.0, [m[i], m[i - 1]], [np.log(f[i]), np.log(f[i - 1])])))
+
+
+def attenuation_db(freq, h, band, reference=1e4):
+    """Least attenuation over a band, in dB below |H| at the reference frequency.
+
+    The band's edges are interpolated on a log axis, so a coarse sweep still
+    sees them.
+    """
+    f, h = _response(freq, h, 2)
+    low, high = band
+    if not (f[0] <= reference <= f[-1] and f[0] <= low < high <= f[-1]):
+        raise ValueError(f"band {low}-{high} Hz or reference {reference} Hz lies outside the sweep")
+    inside = (f > low) & (f < high)
+    points = [gain_db(f, h, low), gain_db(f, h, high)] + list(20 * np.log10(np.abs(h[inside])))
+    return float(gain_db(f, h, reference) - max(points))

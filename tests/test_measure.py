@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from measure import io, loop, netlist, noise_rank, offset_rank, response, settle, spectrum
+from measure import io, loop, netlist, noise_rank, offset_rank, post_stopband, response, settle, spectrum, trimmed
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))
@@ -272,3 +272,61 @@ def test_held_spectrum_refuses_incoherent_record():
     t, x = table("sine_harmonics.txt", 2).T
     with pytest.raises(ValueError):
         spectrum.held_spectrum(x[:-7], 10e6, 100e3)
+
+
+def test_attenuation_of_first_order_low_pass_is_its_low_edge():
+    f = np.logspace(3, np.log10(25e6), 200)
+    h = 1 / (1 + 1j * f / 1e6)
+    expected = 10 * math.log10(1 + 8.0 ** 2) - 10 * math.log10(1 + 0.01 ** 2)
+    assert response.attenuation_db(f, h, (8e6, 12e6)) == pytest.approx(expected, abs=0.02)
+
+
+def test_attenuation_takes_the_band_maximum_in_both_orders():
+    f = np.logspace(3, np.log10(25e6), 200)
+    falling = 1 / (1 + 1j * f / 1e6)
+    rising = 0.1 * (1 + 1j * f / 1e6)
+    assert response.attenuation_db(f, falling, (8e6, 12e6)) == pytest.approx(18.13, abs=0.02)
+    # a rising response: its worst lies at the band's high edge, above the reference
+    assert response.attenuation_db(f, rising, (8e6, 12e6)) == pytest.approx(-21.6, abs=0.05)
+
+
+def test_attenuation_refuses_a_band_outside_the_sweep():
+    f = np.logspace(3, 7.3, 100)
+    h = 1 / (1 + 1j * f / 1e6)
+    with pytest.raises(ValueError):
+        response.attenuation_db(f, h, (18e6, 22e6))
+
+
+def test_trimmed_deck_sets_the_code_and_refuses_a_missing_pin():
+    deck = "\n".join(["title"] + [f"Et{n} t{n} 0 vdd 0 0" for n in range(5)] + [".end"])
+    lines = trimmed.at_code(deck, 22).splitlines()
+    assert [line.split()[-1] for line in lines[1:6]] == ["0", "1", "1", "0", "1"]
+    with pytest.raises(ValueError):
+        trimmed.at_code("title\nEt0 t0 0 vdd 0 0\n.end\n", 3)
+
+
+def test_stopband_alias_and_worst_error():
+    assert post_stopband.alias(8e6) == pytest.approx(2e6)
+    assert post_stopband.alias(1.6e6) == pytest.approx(1.6e6)
+    assert post_stopband.alias(18e6) == pytest.approx(2e6)
+    assert post_stopband.worst([0.2, -0.7]) == -0.7
+    assert post_stopband.worst([-0.7, 0.9]) == 0.9
+
+
+def test_stopband_held_level_of_a_known_record():
+    t = np.arange(0, 26e-6, 1e-9)
+    vin = 0.2 * np.sin(2 * np.pi * 8e6 * t)
+    held = 0.02 * np.sin(2 * np.pi * 8e6 * t) + 0.001 * np.sin(2 * np.pi * 3 * 8e6 * t)
+    table_ = np.column_stack([t, vin + 0.9, np.full_like(t, 0.9), held + 0.9, np.full_like(t, 0.9)])
+    level, spur = post_stopband.held_level(table_, 8e6)
+    assert level == pytest.approx(-20.0, abs=0.05)
+    assert spur == pytest.approx(20 * math.log10(0.001 / 0.2), abs=0.1)
+
+
+def test_stopband_small_signal_point_and_refusals():
+    point = np.array([[8e6, 0.06, -0.02]])
+    assert post_stopband.small_signal_db(point, 8e6) == pytest.approx(20 * math.log10(math.hypot(0.06, 0.02)))
+    with pytest.raises(ValueError):
+        post_stopband.small_signal_db(point, 1.6e6)
+    with pytest.raises(ValueError):
+        post_stopband.small_signal_db(np.vstack([point, point]), 8e6)

@@ -181,6 +181,18 @@ def test_layout_png_garbled_fails(tmp_path):
         make_plots.check_layout_png(str(tmp_path / "none.png"))
 
 
+def png_head(width, height):
+    return b"\x89PNG\r\n\x1a\n" + b"\x00\x00\x00\x0dIHDR" + width.to_bytes(4, "big") + height.to_bytes(4, "big")
+
+
+def test_layout_png_size_and_width_limit(tmp_path):
+    (tmp_path / "small.png").write_bytes(png_head(800, 427))
+    assert make_plots.check_layout_png(str(tmp_path / "small.png")) == (800, 427)
+    (tmp_path / "wide.png").write_bytes(png_head(1600, 853))
+    with pytest.raises(InputError, match="1600 px wide"):
+        make_plots.check_layout_png(str(tmp_path / "wide.png"))
+
+
 def test_main_fails_without_a_run(tmp_path, capsys):
     assert make_plots.main(["--transistor-only"], root=str(tmp_path)) == 1
     assert "report.json: cannot read" in capsys.readouterr().err

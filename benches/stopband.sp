@@ -1,0 +1,41 @@
+aaf full-scale stopband tones into the ADC sampler
+.include circuit/aaf.spice
+.include benches/lib/adc_sampler.spice
+
+* supply, 400 mVpp tone 1 kOhm from vcm
+Vdd vdd 0 {vdd}
+Vsig sp vcm dc 0 ac 1 sin(0 0.2 8meg)
+Rsrc sp in 1k
+
+* trim pins, set to the code chosen at 27 C
+Et0 t0 0 vdd 0 1
+Et1 t1 0 vdd 0 0
+Et2 t2 0 vdd 0 1
+Et3 t3 0 vdd 0 1
+Et4 t4 0 vdd 0 0
+
+Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0 aaf
+Xadc out vcm_adc hp hn vdd 0 adc_sampler
+
+.control
+* small-signal response at both tones
+ac lin 1 8meg 8meg
+let h = (v(hp) - v(hn)) / (v(in) - v(vcm))
+wrdata ac_8m h
+destroy
+ac lin 1 1.6meg 1.6meg
+let h = (v(hp) - v(hn)) / (v(in) - v(vcm))
+wrdata ac_1m6 h
+destroy
+
+* held record of each tone
+save v(in) v(vcm) v(hp) v(hn)
+set wr_singlescale
+tran 1n 25.1u 0 1n
+wrdata tran_8m v(in) v(vcm) v(hp) v(hn)
+destroy
+alter @vsig[sin] = [ 0 0.2 1.6meg ]
+tran 1n 25.1u 0 1n
+wrdata tran_1m6 v(in) v(vcm) v(hp) v(hn)
+.endc
+.end

@@ -1,0 +1,76 @@
+"""Benches of the trimmed filter: trim search at 27 C, then the bench's deck at that code."""
+import argparse
+import importlib
+import os
+import sys
+
+from measure import io, netlist, spice, trim
+
+TRIM_TEMP = 27
+
+
+def search_deck(header, cells):
+    """Every code's response at 27 C, written as ac_27_cN, as the ac bench writes it."""
+    lines = ["aaf trim search at 27 C", f".include {header}", cells,
+             ".include circuit/aaf.spice", ".include benches/lib/adc_sampler.spice"]
+    lines += netlist.filter_fixture(0, source_ac=True)
+    lines += [".control", f"option temp={TRIM_TEMP}"]
+    for code in trim.CODES:
+        lines += [f"alter et{n} gain = {bit}" for n, bit in enumerate(netlist.trim_bits(code))]
+        lines += ["ac dec 20 1k 20meg", "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))",
+                  f"wrdata ac_27_c{code} h", "destroy"]
+    lines += [".endc", ".end"]
+    return spice.inline_includes("\n".join(lines) + "\n")
+
+
+def choose(folder, header, cells):
+    """The code whose pole frequency at 27 C lies nearest 2 MHz."""
+    print("trimmed: every code at 27 C", flush=True)
+    work = spice.run(folder, "trim", search_deck(header, cells))
+    code, f0 = trim.choose_code(trim.sweep(work, "27"))
+    print(f"trimmed: code {code}, f0 {trim.error_pct(f0[code]):+.2f} % at 27 C", flush=True)
+    return code
+
+
+def at_code(deck, code):
+    """A bench deck with its trim pins Et0..Et4 set to a code; raises if a pin line is missing."""
+    lines = deck.splitlines()
+    for n, bit in enumerate(netlist.trim_bits(code)):
+        lines = netlist.replace_instance(lines, f"Et{n}", f"Et{n} t{n} 0 vdd 0 {bit}")
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(deck_path, post, folder, header, cells):
+    """The deck at the chosen code; its printed figures, then the post script's."""
+    code = choose(folder, header, cells)
+    io.figure("code", code)
+    name = os.path.splitext(os.path.basename(deck_path))[0]
+    text = spice.with_header(at_code(open(deck_path).read(), code), header, cells)
+    print(f"trimmed: {deck_path} at code {code}", flush=True)
+    work = spice.run(folder, name, text)
+    printed = io.printed_figures(open(os.path.join(work, f"{name}.log")).read())
+    for figure, value in printed.items():
+        io.figure(figure, value)
+    if post:
+        os.environ["SIGNOFF_DIR"] = work
+        importlib.import_module(post).main()
+    elif not printed:
+        raise RuntimeError(f"{deck_path} printed no figure")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--post", help="module whose main() reads the run folder")
+    args = parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+    except KeyError as missing:
+        sys.exit(f"trimmed: {missing} is not set; run through signoff")
+    run_bench(args.deck, args.post, folder, header, cells)
+
+
+if __name__ == "__main__":
+    main()
