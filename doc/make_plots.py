@@ -13,7 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import io, response, trim  # noqa: E402
+from measure import io, post_transient, response, spectrum, trim  # noqa: E402
 
 CONFIG = "signoff/aaf.toml"
 LIMITS = "signoff/aaf.limits.toml"
@@ -355,10 +355,33 @@ def check_layout_png(path):
     return width, height
 
 
+def gather_held(root, rows, values_path):
+    """The transistor filter's held samples where the THD row reads its worst, and their spectrum."""
+    thd = row_values(rows, "thd", values_path)
+    where = max(thd, key=lambda place: max(thd[place]))
+    worst = max(thd[where])
+    folder_name = run_folder(where)
+    relative = f"{SIGNOFF_DIR}/spec/transient/{folder_name}/transient/tran.dat"
+    print(f"make_plots: reading the held samples in {relative}", flush=True)
+    table = _table(_path(root, relative), 6)
+    t, vin, vcm, out, hp, hn = table.T
+    try:
+        instants = post_transient.FIRST_READ + np.arange(post_transient.SAMPLES) / post_transient.FS
+        held = spectrum.sample_at(t, hp - hn, instants)
+        _, thd_db = spectrum.tone(held, post_transient.FS, post_transient.F_TONE)
+        freq, dbc, free = spectrum.held_spectrum(held, post_transient.FS, post_transient.F_TONE)
+    except ValueError as error:
+        raise InputError(f"{relative}: {error}") from None
+    if abs(thd_db - worst) > 1e-3:
+        raise InputError(f"{relative}: THD {thd_db:.4f} dBc disagrees with values.csv ({worst:.4f}); "
+                         f"the folder is not that run's")
+    return {"where": where, "file": relative, "freq": freq, "dbc": dbc, "thd": thd_db, "free": free}
+
+
 def model_inputs(root):
     """Files of the model plots, by plot."""
     return {
-        "held_spectrum": _path(root, f"{SWEEP_DIR}/{HELD_CORNER}/held_spectrum.txt"),
+        "model_held_spectrum": _path(root, f"{SWEEP_DIR}/{HELD_CORNER}/held_spectrum.txt"),
         "model_step": _path(root, f"{SWEEP_DIR}/{STEP_CORNER}/step.txt"),
     }
 
@@ -462,13 +485,13 @@ def draw_mc(root, samples, bounds):
     _save(fig, root, "mc_offset_f0.png")
 
 
-def draw_held_spectrum(root, freq, magnitude):
+def draw_held_spectrum(root, freq, magnitude, name):
     fig, axes = _new_figure()
     axes.plot(freq / 1e6, magnitude, color="tab:blue", linewidth=1)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("magnitude (dBc)")
     axes.grid(True, linewidth=0.3)
-    _save(fig, root, "held_spectrum.png")
+    _save(fig, root, name)
 
 
 def draw_step(root, time, vin, vout):
@@ -550,8 +573,18 @@ def sweep_header(path):
     return first.lstrip("# ").split(":")[0].strip()
 
 
-def caption_held(relative, header):
+def caption_held_transistor(held, corners):
+    name, temp = held["where"].split(" temp=")
     return ("held_spectrum.png",
+            f"Spectrum of {post_transient.SAMPLES} held samples (hp - hn) of a 400 mVpp, 100 kHz tone into the "
+            f"ADC sampler, where the THD row reads its worst: {corner_label(name, corners[name])}, {temp} C, "
+            f"at the code chosen at {TRIM_TEMP} C. THD {held['thd']:.1f} dBc, spurious-free range "
+            f"{held['free']:.1f} dB. Transistor level, the same netlist as the ac bench. "
+            f"From `{RUN}`, bench transient, file `{held['file']}`.")
+
+
+def caption_held(relative, header):
+    return ("model_held_spectrum.png",
             f"Spectrum of 5000 held samples (hp - hn) of a 400 mVpp, 100 kHz tone: {header}. "
             f"From the model, three model conveyors fitted to the extracted conveyor at that corner, "
             f"with the kit's resistors and capacitors, the trim arrays, bias and buffer as transistors "
@@ -611,6 +644,7 @@ def main(argv=None, root=ROOT):
         corners, bounds = read_limits(_path(root, LIMITS))
         data = gather_trim(root, rows, values_path, corners)
         samples = gather_mc(root, rows, values_path, corners)
+        held = gather_held(root, rows, values_path)
         layout_size = check_layout_png(_path(root, LAYOUT_PNG))
 
         # read the model's sweeps that exist
@@ -626,9 +660,10 @@ def main(argv=None, root=ROOT):
                 missing.append(f"{name}.png, from the model: `{relative}` is missing.")
             else:
                 print(f"make_plots: reading {relative}", flush=True)
-                model[name] = read_held_spectrum(path) if name == "held_spectrum" else read_step(path)
+                model[name] = read_held_spectrum(path) if name == "model_held_spectrum" else read_step(path)
 
         captions = captions_transistor(data, samples, layout_size, bounds)
+        captions.append(caption_held_transistor(held, corners))
     except InputError as error:
         print(f"make_plots: error: {error}", file=sys.stderr)
         return 1
@@ -639,11 +674,12 @@ def main(argv=None, root=ROOT):
         draw_response(root, data)
         draw_trim(root, data, bounds["f0_trimmed"])
         draw_mc(root, samples, bounds)
+        draw_held_spectrum(root, held["freq"], held["dbc"], "held_spectrum.png")
         files = model_inputs(root)
-        if "held_spectrum" in model:
-            draw_held_spectrum(root, *model["held_spectrum"])
-            captions.append(caption_held(os.path.relpath(files["held_spectrum"], root),
-                                         sweep_header(files["held_spectrum"])))
+        if "model_held_spectrum" in model:
+            draw_held_spectrum(root, *model["model_held_spectrum"], "model_held_spectrum.png")
+            captions.append(caption_held(os.path.relpath(files["model_held_spectrum"], root),
+                                         sweep_header(files["model_held_spectrum"])))
         if "model_step" in model:
             draw_step(root, *model["model_step"])
             captions.append(caption_step(os.path.relpath(files["model_step"], root),

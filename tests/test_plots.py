@@ -64,11 +64,52 @@ def test_step_missing_or_unordered_fails(tmp_path):
 
 def test_model_inputs_named_per_corner(tmp_path):
     files = make_plots.model_inputs(str(tmp_path))
-    assert files["held_spectrum"].endswith(os.path.join("build", "sweeps", "slow", "held_spectrum.txt"))
+    assert files["model_held_spectrum"].endswith(os.path.join("build", "sweeps", "slow", "held_spectrum.txt"))
     assert files["model_step"].endswith(os.path.join("build", "sweeps", "tt", "step.txt"))
 
 
 # sign-off run
+
+def held_run(tmp_path, h2_places):
+    """A values.csv with THD at two places, and each place's transient record with a known H2."""
+    fs, n = 10e6, 60_000
+    t = np.arange(n) * 1e-9
+    lines = ["row,where,value,unit,netlist"]
+    for where, h2 in h2_places.items():
+        held = 0.2 * np.sin(2 * np.pi * 1e5 * t) + 0.2 * h2 * np.sin(2 * np.pi * 2e5 * t)
+        folder = tmp_path / "build/signoff/aaf/spec/transient" / make_plots.run_folder(where) / "transient"
+        folder.mkdir(parents=True)
+        zeros = np.zeros_like(t)
+        np.savetxt(folder / "tran.dat", np.column_stack([t, zeros, zeros, zeros, held + 0.9, zeros + 0.9]))
+        lines.append(f"thd,{where},{20 * np.log10(h2):.6f},dBc,schematic")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return make_plots.read_values(str(path)), str(path)
+
+
+def test_held_spectrum_of_the_worst_thd_in_both_orders(tmp_path):
+    for order in ({"slow temp=-20": 0.01, "tt temp=105": 0.001}, {"tt temp=105": 0.001, "slow temp=-20": 0.01}):
+        root = tmp_path / str(len(list(tmp_path.iterdir())))
+        root.mkdir()
+        rows, values = held_run(root, order)
+        held = make_plots.gather_held(str(root), rows, values)
+        assert held["where"] == "slow temp=-20"
+        assert held["thd"] == pytest.approx(-40.0, abs=1e-3)
+        others = np.where(held["freq"] == 1e5, -np.inf, held["dbc"])
+        others[0] = -np.inf
+        assert held["freq"][np.argmax(others)] == pytest.approx(2e5)
+        assert held["free"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_held_spectrum_of_another_run_fails(tmp_path):
+    rows, values = held_run(tmp_path, {"slow temp=-20": 0.01})
+    text = open(values).read().replace("-40.000000", "-45.000000")
+    open(values, "w").write(text)
+    with pytest.raises(InputError, match="disagrees"):
+        make_plots.gather_held(str(tmp_path), make_plots.read_values(values), values)
+    os.remove(tmp_path / "build/signoff/aaf/spec/transient/slow_temp_-20/transient/tran.dat")
+    with pytest.raises(InputError, match="cannot read"):
+        make_plots.gather_held(str(tmp_path), rows, values)
 
 def sweep_folder(tmp_path):
     folder = tmp_path / "tt_temp_27"
