@@ -6,7 +6,7 @@ CONFIGS := signoff/ccii.toml signoff/aaf.toml
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 
-.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank sweeps plots plots-transistor datasheet clean layout layout-png
+.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank noise-budget sweeps plots plots-transistor datasheet clean layout layout-png
 
 # main job: the filter at the typical corner
 tt:
@@ -45,6 +45,10 @@ offset-rank:
 
 noise-rank:
 	$(PYTHON) -m measure.noise_rank --corner tt --temp 105
+
+# output noise in three parts at the code trimmed at 27 C, and the passive floor
+noise-budget:
+	$(PYTHON) -m measure.noise_budget --corner tt --temp 105
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

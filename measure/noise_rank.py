@@ -13,15 +13,19 @@ CODE = 13
 BAND = (1e3, 2e6)
 
 
-def deck(model_lines):
-    """The noise bench: sampler in track, code 13, noise integrated per device."""
+def deck(model_lines, code=CODE, top=None, extra=()):
+    """The noise bench: sampler in track, noise integrated per device.
+
+    top replaces the top cell's lines and extra adds subcircuits, for design-aid variants.
+    """
     cells = []
     for cell in offset_rank.CELLS:
         cells += netlist.subckt(open(f"circuit/{cell}.spice").read(), cell)
-    top = netlist.subckt(open("circuit/aaf.spice").read(), "aaf")
+    if top is None:
+        top = netlist.subckt(open("circuit/aaf.spice").read(), "aaf")
     sampler = open("benches/lib/adc_sampler.spice").read()
-    text = ["noise ranking", *model_lines, *cells, *top, sampler]
-    text += netlist.filter_fixture(CODE, source_ac=True)
+    text = ["noise ranking", *model_lines, *cells, *extra, *top, sampler]
+    text += netlist.filter_fixture(code, source_ac=True)
     text += [".control", "set numdgt=8",
              f"noise v(hp, hn) vsig dec 20 {BAND[0]:g} {BAND[1]:g} 1",
              "setplot noise2", "print all", ".endc", ".end"]

@@ -6,7 +6,8 @@ import os
 import numpy as np
 import pytest
 
-from measure import io, loop, netlist, noise_rank, offset_rank, post_stopband, response, settle, spectrum, trimmed
+from measure import (io, loop, netlist, noise_budget, noise_rank, offset_rank, post_stopband, response, settle,
+                     spectrum, trimmed)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))
@@ -330,3 +331,34 @@ def test_stopband_small_signal_point_and_refusals():
         post_stopband.small_signal_db(point, 1.6e6)
     with pytest.raises(ValueError):
         post_stopband.small_signal_db(np.vstack([point, point]), 8e6)
+
+
+def test_noise_budget_assigns_each_conveyor_by_node():
+    assert noise_budget.part("xc1.xm10z") == ("a", "xc1")
+    assert noise_budget.part("xc2.xm1") == ("a", "xc2")
+    assert noise_budget.part("xc1.xm1") == ("b", "xc1")
+    assert noise_budget.part("xc3.xm10") == ("b", "xc3")
+    assert noise_budget.part("xc3.xm9") == ("b", "xc3")
+    assert noise_budget.part("xbias.xmpr") == ("a", "bias")
+    assert noise_budget.part("xca1.xs4") == ("c", "top")
+    assert noise_budget.part("rsrc") == ("c", "top")
+    with pytest.raises(ValueError):
+        noise_budget.part("xc4.xm10")
+
+
+def test_noise_budget_groups_and_sorts_in_both_orders():
+    rows = [("xc1.xm3", 3e-6), ("xc1.xm10", 4e-6), ("xr2a", 1e-6), ("xc2.xm5", 2e-6)]
+    for order in (rows, rows[::-1]):
+        parts = noise_budget.budget(order)
+        assert parts["a"] == {"xc1": [("xc1.xm10", 4e-6), ("xc1.xm3", 3e-6)]}
+        assert parts["b"] == {"xc2": [("xc2.xm5", 2e-6)]}
+        assert noise_budget.rss(v for _, v in parts["a"]["xc1"]) == pytest.approx(5e-6)
+
+
+def test_noise_budget_reads_bench_level_sources_only():
+    text = "\n".join(["onoise_total = 5.0e-06", "onoise_total_rsrc = 3.0e-06",
+                      "onoise_total_rsrc_thermal = 3.0e-06", "onoise_total_r.xdut.xr1.rbody = 4.0e-06"])
+    assert noise_budget.plain_sources(text) == {"rsrc": pytest.approx(3e-6)}
+    with pytest.raises(ValueError):
+        noise_budget.plain_sources("onoise_total_rsrc = garbled\n")
+
