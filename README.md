@@ -90,6 +90,7 @@ make tt      # the filter at tt: f0 and trim code, gain, THD and supply current
 make test    # measurement tests, then the whole sign-off (the CI job)
 make offset-rank   # each device's share of the offset at slow, -20 C (design aid)
 make noise-rank    # each device's output noise at tt, 105 C (design aid)
+make noise-budget  # output noise in its three parts at the trimmed code, and the passive floor (design aid)
 make sweeps        # on the model filter at tt, slow, fast: every trim code, steps, a held record
 make plots         # the datasheet's plots from the last signoff run and the sweeps
 make datasheet     # the datasheet's tables from the last signoff run and signoff/pending
