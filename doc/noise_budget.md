@@ -67,7 +67,7 @@ Lowering the impedance level by k divides (a) and the R1 and R2 share of (c) by 
 | Class-AB peak from X1 and X2 at slow, -20 C, with 30 % margin, against about twice M10's idle current | a full-scale tone near f0 needs 0.245 V / R2 from X1 and 0.1 V / R1 from X2 |
 | Capacitor current returned through `vcm` against the buffer's 65 uA class-A sink | the sum of the X1 and X2 peaks |
 
-With today's circuit the schematic reads, at tt: CCII2's X port 105 Ohm and 32.3 uH, 420 Ohm or 2.53 % of R1, and CCII3's 88 Ohm and 23.7 uH, 311 Ohm or 1.87 % (`signoff sim signoff/aaf.toml model --corner tt -j 2`). The alias attenuation at code 14 is 24.3 and 32.9 dB at -20 C, 26.2 and 33.8 dB at 105 C (`python3 -m measure.alias` on the ac run at tt). M10 of CCII1 idles at 11.8 uA at slow, -20 C (operating point of the noise deck), so X1 sources about 23.5 uA there, and the full-scale tone near f0 needs 12.2 uA x 1.3 = 15.9 uA at k = 2 with R2 at its typical value, and 23.9 uA at k = 3. The class-AB law therefore bounds k near 2.9 with today's CCII1 current.
+With today's circuit the schematic reads, at tt: CCII2's X port 105 Ohm and 32.3 uH, 420 Ohm or 2.53 % of R1, and CCII3's 88 Ohm and 23.7 uH, 311 Ohm or 1.87 % (`signoff sim signoff/aaf.toml model --corner tt -j 2`). The alias attenuation at code 14 is 24.3 and 32.9 dB at -20 C, 26.2 and 33.8 dB at 105 C (`python3 -m measure.alias` on the ac run at tt). M10 of CCII1 idles at 11.8 uA at slow, -20 C (an ngspice `op` of the noise ranking's deck at code 14, run by hand and not a make target), so X1 sources about 23.5 uA there, and the full-scale tone near f0 needs 12.2 uA x 1.3 = 15.9 uA at k = 2 with R2 at its typical value, and 23.9 uA at k = 3. The class-AB law therefore bounds k near 2.9 with today's CCII1 current.
 
 ## Attempts
 
