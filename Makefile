@@ -6,7 +6,7 @@ CONFIGS := signoff/ccii.toml signoff/aaf.toml
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 
-.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank noise-budget sweeps plots plots-transistor datasheet clean layout layout-png
+.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank noise-budget sweeps plots plots-transistor datasheet clean layout layout-png psrr-rank
 
 # main job: the filter at the typical corner
 tt:
@@ -39,7 +39,7 @@ crossings: layout
 			--out build/crossings/$$corner-$$bench | tee build/crossings/$$corner-$$bench.log; \
 	done; done
 
-# design aids, not CI checks: offset share and output noise of each device
+# design aids, not CI checks: offset share, output noise and supply ripple of each device
 offset-rank:
 	$(PYTHON) -m measure.offset_rank --corner slow
 
@@ -49,6 +49,11 @@ noise-rank:
 # output noise in three parts at the code trimmed at 27 C, and the passive floor
 noise-budget:
 	$(PYTHON) -m measure.noise_budget --corner tt --temp 105
+
+# held ripple with each block's, then each device's, vdd connection quiet
+psrr-rank:
+	$(PYTHON) -m measure.psrr_rank --corner slow --temp 105
+	$(PYTHON) -m measure.psrr_rank --corner tt --temp 105
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -362,3 +362,67 @@ def test_noise_budget_reads_bench_level_sources_only():
     with pytest.raises(ValueError):
         noise_budget.plain_sources("onoise_total_rsrc = garbled\n")
 
+
+def test_psrr_rank_moves_every_vdd_terminal_body_included():
+    from measure import psrr_rank
+    lines = [".subckt cell a b vdd vss", "XM1 a b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1",
+             "XM2 a b vss vss sky130_fd_pr__nfet_01v8 W=2 L=1", "XM3 a b a vdd sky130_fd_pr__pfet_01v8 W=8 L=1",
+             "XR1 vdd a vss sky130_fd_pr__res_high_po w=0.35 l=10", "XC1 b vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+             ".ends cell"]
+    out, moved = psrr_rank.split_cell(lines, "cell", "cell__x1")
+    assert moved == ["xm1", "xm3", "xr1", "xc1"]
+    assert out[0] == ".subckt cell__x1 a b vdd vss"
+    assert "XM1 a b vdd__xm1 vdd__xm1 sky130_fd_pr__pfet_01v8 W=8 L=1" in out
+    assert "XM3 a b a vdd__xm3 sky130_fd_pr__pfet_01v8 W=8 L=1" in out
+    assert "XM2 a b vss vss sky130_fd_pr__nfet_01v8 W=2 L=1" in out
+    assert "XC1 b vdd__xc1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5" in out
+    assert "v_xr1 vdd__xr1 vss dc {vdd} ac 1" in out
+    with pytest.raises(ValueError):
+        psrr_rank.split_cell([line for line in lines if "vdd" not in line.split()[1:5]] + [".ends cell"],
+                             "cell", "cell__x1")
+
+
+def test_psrr_rank_groups_extracted_fingers_and_wires():
+    from measure import psrr_rank
+    lines = [".subckt ccii d9 ib vdd vss", "X9 vdd ib d9 vdd sky130_fd_pr__pfet_01v8 w=8 l=8",
+             "X40 d9 ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8", "X0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8",
+             "Cw17 d9 vdd 3.7e-14", ".ends ccii"]
+    out, moved = psrr_rank.split_cell(lines, "ccii", "ccii__xc1", group=True)
+    assert moved == ["pfet_01v8__d9__ib", "pfet_01v8__vdd", "c__d9"]
+    assert "X40 d9 ib vdd__pfet_01v8__d9__ib vdd__pfet_01v8__d9__ib sky130_fd_pr__pfet_01v8 w=8 l=8" in out
+    assert sum(line.startswith("v_pfet_01v8__d9__ib ") for line in out) == 1
+    assert "Cw17 d9 vdd__c__d9 3.7e-14" in out
+
+
+PSRR_CASES = ["case full 0 0.1 0", "case full 1 0 0.2", "case block:bias 0 0.05 0", "case block:bias 1 0 0.4",
+              "case block:ccii1 0 0.2 0", "case block:ccii1 1 0 0.1"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_psrr_rank_reads_and_ranks_in_either_order(order):
+    from measure import psrr_rank
+    results = psrr_rank.parse("\n".join(["noise before", *PSRR_CASES[::order]]), ["full", "block:bias", "block:ccii1"])
+    assert results["block:bias"] == (0.05, 0.4j)
+    rows = psrr_rank.rank(results, "block:")
+    assert [row[0] for row in rows] == ["bias", "ccii1"]
+    quiet, change, own = rows[0][1][0]
+    assert quiet == pytest.approx(-26.02, abs=0.01)
+    assert change == pytest.approx(-6.02, abs=0.01)
+    assert own == pytest.approx(-26.02, abs=0.01)
+    assert rows[0][1][1][1] == pytest.approx(6.02, abs=0.01)
+    assert [row[0] for row in psrr_rank.rank(results, "block:", sort=1)] == ["ccii1", "bias"]
+
+
+def test_psrr_rank_refuses_missing_and_garbled_cases():
+    from measure import psrr_rank
+    names = ["full", "block:bias", "block:ccii1"]
+    with pytest.raises(ValueError):
+        psrr_rank.parse("\n".join(PSRR_CASES[:-1]), names)
+    with pytest.raises(ValueError):
+        psrr_rank.parse("\n".join(PSRR_CASES + ["case full 0 0.1"]), names)
+    with pytest.raises(ValueError):
+        psrr_rank.parse("\n".join(PSRR_CASES[:-1] + ["case block:ccii1 1 0 nan"]), names)
+    with pytest.raises(ValueError):
+        psrr_rank.parse("\n".join(PSRR_CASES[:-1] + ["case block:ccii1 1 0 0.1x"]), names)
+    with pytest.raises(ValueError):
+        psrr_rank.parse("\n".join(PSRR_CASES + ["case full 0 0.1 0"]), names)
