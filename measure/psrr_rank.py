@@ -124,11 +124,11 @@ def fixture():
     return lines + [f"{SAMPLER} vdd_adc 0 dc {{vdd}} ac 1", f"{TRIM} vdd_trim 0 dc {{vdd}} ac 1"]
 
 
-def probe(case):
-    """Control lines: the held ripple at each frequency, printed as one case line each."""
+def probe(case, node="v(hp) - v(hn)"):
+    """Control lines: the held ripple (or node) at each frequency, printed as one case line each."""
     lines = []
     for n, freq in enumerate(FREQS):
-        lines += [f"ac lin 1 {freq:g} {freq:g}", "let h = v(hp) - v(hn)",
+        lines += [f"ac lin 1 {freq:g} {freq:g}", f"let h = {node}",
                   "let hr = real(h)", "let hi = imag(h)", f'echo "case {case} {n} $&hr $&hi" >> {RESULTS}']
     return lines
 
@@ -147,20 +147,28 @@ def deck(model_lines, cases, extracted=None):
 
 
 def reference_deck(model_lines, extracted=None):
-    """The unsplit filter on the psrr bench's fixture, to check the split."""
+    """The unsplit filter on the psrr bench's fixture, to check the split.
+
+    It also reads the ripple on vcm, and the held ripple from a source in
+    series with the buffer's output alone (the filter's response to vcm).
+    """
     cells = [line for lines in load_cells(extracted).values() for line in lines]
     top = netlist.subckt(open("circuit/aaf.spice").read(), "aaf")
+    top = netlist.reroute_instance(top, "Xbuf", "vcm_buf", nodes={1: "vcm_b", 2: "vcm_b"})
+    top.insert(-1, "Vvcm_inj vcm vcm_b dc 0 ac 0")
     sampler = open("benches/lib/adc_sampler.spice").read()
     lines = [line.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 dc {vdd} ac 1") for line in netlist.filter_fixture(CODE)]
     text = ["supply rejection, unsplit", *model_lines, *cells, *top, sampler, *lines]
-    return "\n".join(text + [".control", "set numdgt=12", *probe("unsplit"), ".endc", ".end"]) + "\n"
+    text += [".control", "set numdgt=12", *probe("unsplit"), *probe("vcm", "v(vcm)"),
+             "alter vdd acmag = 0", "alter v.xdut.vvcm_inj acmag = 1", *probe("from_vcm")]
+    return "\n".join(text + [".endc", ".end"]) + "\n"
 
 
-def cases_of(sources):
-    """Cases in order: every block, then every device, then all quiet."""
+def cases_of(sources, devices=True):
+    """Cases in order: every block, then every device (unless devices is False), then all quiet."""
     cases = {f"block:{block}": quiet for block, quiet in sources.items()}
     for block, quiet in sources.items():
-        if len(quiet) > 1:
+        if devices and len(quiet) > 1:
             cases.update({f"device:{block}:{source.split('.')[-1].removeprefix('v_')}": [source]
                           for source in quiet})
     cases["all"] = [source for quiet in sources.values() for source in quiet]
@@ -230,16 +238,22 @@ def table(rows, heading, top=None):
 
 def report(results, where, view, top):
     full, unsplit, quiet = results["full"], results["unsplit"], results["all"]
+    vcm, from_vcm = results["vcm"], results["from_vcm"]
     out = [f"Held ripple v(hp) - v(hn) at {where}, {view}: {db(full[0]):.2f} dB at 1 MHz, "
            f"{db(full[1]):.2f} dB at 9.9 MHz (psrr {-db(full[0]):.1f} / {-db(full[1]):.1f} dB); "
            f"unsplit {db(unsplit[0]):.2f} / {db(unsplit[1]):.2f} dB; "
            f"every source quiet {db(quiet[0]):.1f} / {db(quiet[1]):.1f} dB.", "",
+           f"vcm carries {db(vcm[0]):.1f} / {db(vcm[1]):.1f} dB of the ripple, {db(vcm[0] - 0.5):.1f} / "
+           f"{db(vcm[1] - 0.5):.1f} dB away from vdd/2; the held reading takes {db(from_vcm[0]):.1f} / "
+           f"{db(from_vcm[1]):.1f} dB of a ripple on vcm alone (a source in series with the buffer's output).", "",
            "Each block's vdd connection quiet (ranked at 1 MHz):", "",
            table(rank(results, "block:"), "Block"),
            f"Each device's vdd connection quiet, ranked at 1 MHz (top {top}):", "",
            table(rank(results, "device:"), "Device", top),
            f"Ranked at 9.9 MHz (top {top}):", "",
            table(rank(results, "device:", sort=1), "Device", top)]
+    if not any(name.startswith("device:") for name in results):
+        out = out[:-6]
     return "\n".join(out)
 
 
@@ -258,6 +272,7 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--top", type=int, default=15)
     parser.add_argument("--out", default="build/psrr_rank")
+    parser.add_argument("--blocks", action="store_true", help="blocks only, no device cases")
     parser.add_argument("--extracted", help="netlist holding the extracted ccii subcircuit "
                         "(a signoff run folder's cells.spice); its devices are grouped by model and nodes")
     args = parser.parse_args()
@@ -267,7 +282,7 @@ def main():
     vdd = entry["vdd"]
     models = offset_rank.models(entry, temp, vdd)
     _, _, sources = circuit(args.extracted)
-    cases = cases_of(sources)
+    cases = cases_of(sources, devices=not args.blocks)
     folder = os.path.abspath(os.path.join(args.out, f"{args.corner}_{temp:g}"))
     stdout = ""
     print(f"psrr_rank: {len(cases)} cases at {args.corner}, {vdd:g} V, {temp:g} C in {folder}",
@@ -284,7 +299,7 @@ def main():
                 os.remove(os.path.join(work, RESULTS))
             spice.run(folder, name, text)
             stdout += open(os.path.join(work, RESULTS)).read()
-        results = parse(stdout, ["full", "unsplit", *cases])
+        results = parse(stdout, ["full", "unsplit", "vcm", "from_vcm", *cases])
         check(results)
     except (ValueError, RuntimeError) as error:
         sys.exit(f"psrr_rank: {error}")
