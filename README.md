@@ -91,6 +91,7 @@ make test    # measurement tests, then the whole sign-off (the CI job)
 make offset-rank   # each device's share of the offset at slow, -20 C (design aid)
 make noise-rank    # each device's output noise at tt, 105 C (design aid)
 make noise-budget  # output noise in its three parts at the trimmed code, and the passive floor (design aid)
+make psrr-rank     # held supply ripple with each block's, then each device's, vdd connection quiet, at slow and tt, 105 C (design aid)
 make sweeps        # on the model filter at tt, slow, fast: every trim code, steps, a held record
 make plots         # the datasheet's plots from the last signoff run and the sweeps
 make datasheet     # the datasheet's tables from the last signoff run and signoff/pending
@@ -134,4 +135,4 @@ The code is found once at 27 C and then held over temperature. The table is from
 | `measure/` | Python measurement code: THD from held samples, the biquad fit and trim search, loop gain from two probe runs, settling time, and the scripts that print each bench's figures |
 | `tests/` | pytest tests on known-answer cases in `tests/cases/` (written by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | `aaf.toml`, the locked `aaf.limits.toml` it includes, `ccii.toml` for the drawn conveyor, and the open list `pending` |
-| `doc/` | the datasheet (`datasheet.md`, its tables written by `make datasheet`), its plots (`doc/plots/`, by `make plots`), the model's sweep records (`doc/records/`), the design review, the offset and noise rankings, the crossings, the layout picture, and one note for each design failure met |
+| `doc/` | the datasheet (`datasheet.md`, its tables written by `make datasheet`), its plots (`doc/plots/`, by `make plots`), the model's sweep records (`doc/records/`), the design review, the offset, noise and supply-rejection rankings, the crossings, the layout picture, and one note for each design failure met |
