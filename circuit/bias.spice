@@ -27,6 +27,12 @@ XMO2 ib2 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 XMO3 ib3 n1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
 XMO4 ibuf n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 
+* CCII3's ib line to vss, 6.1 pF: its pfet gates lag the supply near
+* 9.9 MHz, and the ripple current they pass moves X3 with vcm's
+* half-supply ripple, which X3 otherwise follows late; a cancellation,
+* so size it again on the psrr bench after any conveyor or R, C change
+XCI3 ib3 vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+
 * replica of the conveyor level shifter
 * same as conveyor
 XMPR d_r vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8

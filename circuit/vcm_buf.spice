@@ -42,5 +42,8 @@ XCC xz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * output load, 4 pF: C1 and C2 float with A and B at high frequency,
 * so in hold the buffer would see little more than wiring
-XCL out vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* split to vdd and vss as the tap, so that above the loop's bandwidth
+* out leans to vdd/2 rather than to M6's source
+XCLU vdd out sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCLL out vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends vcm_buf

@@ -72,3 +72,7 @@ Each figure is from `signoff sim signoff/aaf.toml psrr --corner CORNER -j 2` wit
 | Buffer's 4 pF load split to vdd and vss | 21.9 / 17.1 | 22.2 / 18.1 | 22.5 / 19.7 | The buffer's load split to vdd and vss |
 | and 5.0 pF on ib1, 8.0 pF on ib3, to vss | 27.5 / 26.8 | 26.6 / 33.9 | 25.9 / 25.2 | Bias-line capacitors against start-up |
 | and 6.1 pF on ib3 alone | 21.1 / 24.6 | 21.5 / 29.5 | 22.0 / 30.6 | CCII3's bias line alone |
+
+## After the kept changes
+
+Schematic, `python3 -m measure.psrr_rank --corner slow --temp 105` with the buffer's split load and 6.1 pF on ib3: -23.98 dB at 1 MHz and -29.42 dB at 9.9 MHz (the psrr bench with the conveyor extracted: -21.14 and -24.63 dB). At 1 MHz the list still starts with vcm_buf's XM3 (-12.81 dB) and XCFU (-7.76 dB), which C8 rules out, then CCII1's XRS17 (-12.33 dB), the bias's XMPS (-5.36 dB) and CCII1's XMB3 (-3.76 dB). At 9.9 MHz the buffer made quiet now raises the ripple by 9.12 dB, since the capacitor on ib3 cancels against `vcm`'s ripple. CCII1's MLSP and MLSD (-7.47 and -5.22 dB) and the bias's XMPS and XMCA (-3.91 and -3.81 dB) lead there. None of these was tried.
