@@ -16,8 +16,8 @@ Xc1 y1 xp1 z1 ib1 vls d9_1 vdd 0 ccii
 Vx1 xp1 x1 dc 0
 XRz1 d9_1 cz1 0 sky130_fd_pr__res_high_po w=0.35 l=8.6
 XCc1 cz1 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XR2a x1 r2m 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
-XR2b r2m h1 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR2a x1 r2m 0 sky130_fd_pr__res_high_po w=0.69 l=20.12
+XR2b r2m h1 0 sky130_fd_pr__res_high_po w=0.69 l=20.12
 Cw_x1 x1 0 30f
 Vh1 h1 vcm dc 0 ac 0
 Vz1 z1 vcm dc 0 ac 0
@@ -27,9 +27,9 @@ Vy2 sy2 vcm dc 0 ac 0
 Ry2 sy2 y2 1k
 Xc2 y2 xp2 z2 ib2 vls d9_2 vdd 0 ccii
 Vx2 xp2 x2 dc 0
-XRz2 d9_2 cz2 0 sky130_fd_pr__res_high_po w=0.35 l=8.6
-XCc2 cz2 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XR1 x2 h2 0 sky130_fd_pr__res_high_po w=0.69 l=34.11
+XRz2 d9_2 cz2 0 sky130_fd_pr__res_high_po w=0.35 l=28
+XCc2 cz2 0 sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+XR1 x2 h2 0 sky130_fd_pr__res_high_po w=0.69 l=17.20
 Cw_x2 x2 0 30f
 Vh2 h2 vcm dc 0 ac 0
 Vz2 z2 vcm dc 0 ac 0
@@ -39,11 +39,11 @@ Vy3 sy3 vcm dc 0 ac 0
 Ry3 sy3 y3 1k
 Xc3 y3 xp3 z3 ib3 vls d9_3 vdd 0 ccii
 Vx3 xp3 x3 dc 0
-XRz3 d9_3 cz3 0 sky130_fd_pr__res_high_po w=0.35 l=8.6
+XRz3 d9_3 cz3 0 sky130_fd_pr__res_high_po w=0.35 l=12.9
 XCc3 cz3 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XR1_3 x3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=34.11
-XR2a_3 x3 r2m3 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
-XR2b_3 r2m3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR1_3 x3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=17.20
+XR2a_3 x3 r2m3 0 sky130_fd_pr__res_high_po w=0.69 l=20.12
+XR2b_3 r2m3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRiso x3 out 0 sky130_fd_pr__res_high_po w=0.69 l=12.30
 Cw_x3 x3 0 50f
 Cw_out out 0 100f

@@ -10,23 +10,26 @@ Xc1 in x1 a ib1 vls d9_1 vdd vss ccii
 * d9 compensation, 0.29 pF with an 8 kOhm zero
 XRz1 d9_1 cz1 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 XCc1 cz1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XR2a x1 r2m vss sky130_fd_pr__res_high_po w=0.69 l=41.35
-XR2b r2m x3 vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+XR2a x1 r2m vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XR2b r2m x3 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 Xca1 a vcm t0 t1 t2 t3 t4 vss cap_array
 
 * second conveyor, R1 and C2
 Xc2 a x2 b ib2 vls d9_2 vdd vss ccii
-XRz2 d9_2 cz2 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
-XCc2 cz2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* R1 16.5 kOhm, not 20: Q 0.64 with ideal conveyors, and the
+* 0.09 pF with a 26 kOhm zero: less d9 capacitance, so the X port's
+* inductance stays within 3 % of R1 at half the impedance level
+XRz2 d9_2 cz2 vss sky130_fd_pr__res_high_po w=0.35 l=28
+XCc2 cz2 vss sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+* R1 8.6 kOhm, not 10: Q 0.64 with ideal conveyors, and the
 * conveyors' residual lag lifts it to 0.70-0.73 at every corner
-XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=34.11
+XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=17.20
 Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
 
 * output conveyor; its Z current is not used
 Xc3 b x3 vss ib3 vls d9_3 vdd vss ccii
 * 0.8 pF: the sampler's kick settles within track
-XRz3 d9_3 cz3 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
+* 12 kOhm zero: loop gain near 20 MHz for the upper alias band
+XRz3 d9_3 cz3 vss sky130_fd_pr__res_high_po w=0.35 l=12.9
 XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * 6.4 kOhm to the ADC pin: the sampler's kick reaches X3 as a bounded

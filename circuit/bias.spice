@@ -48,8 +48,9 @@ XRSD4 rsd3 ds vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XMNS ds ds vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
 XMNK fb_r ds vss vss sky130_fd_pr__nfet_01v8 W=8 L=4
 * half of M10, degenerated to match fb of CCII1 and CCII2
-XM10R fb_r fb_r s10r vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2
-XRS10R s10r vss vss sky130_fd_pr__res_high_po w=1.41 l=30.3
+* lvt 8/1, its resistor 1.15 x longer with RS10's
+XM10R fb_r fb_r s10r vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2
+XRS10R s10r vss vss sky130_fd_pr__res_high_po w=1.41 l=34.85
 * 12 uA feed, 4.8 x MP1
 XMPF fb_r p vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=2 nf=8
 

@@ -29,11 +29,13 @@ XM3 d9 ib vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=8 nf=16 ad=18.6 as=20.9 pd=133
 * follower, weak inversion, 8 x M5
 XM9 d9 g x x sky130_fd_pr__nfet_01v8_lvt W=192 L=0.5 nf=16 ad=27.8 as=27.8 pd=206 ps=206
 * FVF shunt, carries I3 + I11 at idle
-* 5k degeneration, gm*R near 1.5: the Z copy matches by the resistor,
-* since gate area on fb costs the follower's phase margin; more
+* 5.8k degeneration, gm*R near 1.5: the Z copy matches by the resistor,
+* since gate area on fb costs the X port's inductance; more
 * degeneration lowers gm at X too and raises the filter's Q
-XM10 n10 fb s10 vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
-XRS10 s10 vss vss sky130_fd_pr__res_high_po w=2.85 l=44
+* lvt at L=1: half the gate capacitance on fb of 16/2, and about a
+* third of its flicker noise into Z
+XM10 n10 fb s10 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
+XRS10 s10 vss vss sky130_fd_pr__res_high_po w=2.85 l=50.6
 * M10 cascode, Vds equal to M10Z
 * lvt gives M10 back the drain room that its degeneration takes
 XM10C x ncas n10 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
@@ -45,23 +47,26 @@ XRLS1 d9 rm1 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XRLS2 rm1 rm2 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XRLS3 rm2 rm3 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XRLS4 rm3 fb vss sky130_fd_pr__res_high_po w=0.35 l=88.6
-* sink reference: the same pfet, resistor and diode drop as d9,
-* so its Vsd, and so its current, equals MLSP's
+* sink reference: the same pfet as MLSP; three resistors, since the
+* sink's degeneration lifts nls above fb, so the two Vsd stay close
 XMLSD nlr vls vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8
 XRLD1 nlr rd1 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
 XRLD2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
-XRLD3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=88.6
-XRLD4 rd3 nls vss sky130_fd_pr__res_high_po w=0.35 l=88.6
-* long sink pair: low gm/Id at about 1 uA, 4 x area
-XMLSN nls nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=16
-XMLSM fb nls vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=17.2 ps=17.2
-* RLS bypass, 0.5 pF MIM: a gate cap is off at ss, -20 C
-XCB fb d9 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XRLD3 rd2 nls vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+* long sink pair, 82k degeneration: it sinks 1.7 uA, and its noise
+* current goes one to one into Z
+XMLSN nls nls sln vss sky130_fd_pr__nfet_01v8 W=8 L=20
+XRLN sln vss vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+XMLSM fb nls slm vss sky130_fd_pr__nfet_01v8 W=8 L=20 ad=2.32 as=2.32 pd=17.2 ps=17.2
+XRLM slm vss vss sky130_fd_pr__res_high_po w=0.35 l=88.6
+* RLS bypass, 1 pF MIM: a gate cap is off at ss, -20 C
+* larger than fb's 0.2 pF, so d9 carries less of fb's capacitance
+XCB fb d9 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * class-AB: I15 = I4 - I10/4
 * degenerated as M10, four times the resistor
-XM12 h1 fb s12 vss sky130_fd_pr__nfet_01v8 W=4 L=2
-XRS12 s12 vss vss sky130_fd_pr__res_high_po w=0.69 l=42.5
+XM12 h1 fb s12 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1
+XRS12 s12 vss vss sky130_fd_pr__res_high_po w=0.69 l=48.9
 * I4 reference, sets M11 idle
 XMI4 h1 ib vdd vdd sky130_fd_pr__pfet_01v8 W=8.5 L=2 nf=5
 * I15 diode, short L for speed
@@ -86,7 +91,7 @@ XM11Z n11z p17 s11z vdd sky130_fd_pr__pfet_01v8 W=12 L=1.5 nf=2
 XRS11Z vdd s11z vss sky130_fd_pr__res_high_po w=1.41 l=66
 XM11ZC z pcas n11z vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2
 * Z: copy of M10
-XM10Z n10z fb s10z vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2
-XRS10Z s10z vss vss sky130_fd_pr__res_high_po w=2.85 l=44
+XM10Z n10z fb s10z vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2
+XRS10Z s10z vss vss sky130_fd_pr__res_high_po w=2.85 l=50.6
 XM10ZC z ncas n10z vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=2.32 pd=18.4 ps=18.4
 .ends ccii
