@@ -27,13 +27,13 @@ set devices {
     MB6   nfet    pcas  nb    vss   2     2    1
     M1C   nfet    y     ncas  n1    4     1    1
     M1    nfet    n1    nb    vss   4.13  2    1
-    M10   nfet    n10   fb    s10   16    2    2
-    M10Z  nfet    n10z  fb    s10z  16    2    2
+    M10   nlvt    n10   fb    s10   16    1    2
+    M10Z  nlvt    n10z  fb    s10z  16    1    2
     M10C  nlvt    x     ncas  n10   16    0.5  2
     M10ZC nlvt    z     ncas  n10z  16    0.5  2
-    MLSN  nfet    nls   nls   vss   8     16   2
-    MLSM  nfet    fb    nls   vss   8     16   2
-    M12   nfet    h1    fb    s12   4     2    1
+    MLSN  nfet    nls   nls   sln   8     20   2
+    MLSM  nfet    fb    nls   slm   8     20   2
+    M12   nlvt    h1    fb    s12   4     1    1
     M15   nfet    h1    h1    vss   1     0.35 1
     M16   nfet    p17   h1    vss   2     0.35 1
     M5    nlvt    g     g     y     24    0.5  2
@@ -50,15 +50,16 @@ set resistors {
     RLS2  rm1  rm2   0.35  88.6
     RLD2  rd1  rd2   0.35  88.6
     RLS3  rm3  rm2   0.35  88.6
-    RLD3  rd3  rd2   0.35  88.6
+    RLD3  nls  rd2   0.35  88.6
     RLS4  rm3  fb    0.35  88.6
-    RLD4  rd3  nls   0.35  88.6
-    RS10  vss  s10   2.85  44
-    RS10Z vss  s10z  2.85  44
+    RLN   vss  sln   0.35  88.6
+    RLM   vss  slm   0.35  88.6
+    RS10  vss  s10   2.85  50.6
+    RS10Z vss  s10z  2.85  50.6
     RS11  vdd  s11   1.41  66
     RS11Z vdd  s11z  1.41  66
     RS17  vdd  s17   0.69  66
-    RS12  vss  s12   0.69  42.5
+    RS12  vss  s12   0.69  48.9
 }
 
 # MIM capacitors over the resistor column: top plate (capm) first; the
@@ -67,7 +68,7 @@ set resistors {
 # name  top  bottom  W  L
 set capacitors {
     XCG   g    y     34    34
-    XCB   fb   d9    15.6  15.6
+    XCB   fb   d9    22.2  22.2
 }
 
 # rows, bottom to top: single devices or matched pairs {A B},
