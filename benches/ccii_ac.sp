@@ -29,7 +29,7 @@ Xc2 y2 xp2 z2 ib2 vls d9_2 vdd 0 ccii
 Vx2 xp2 x2 dc 0
 XRz2 d9_2 cz2 0 sky130_fd_pr__res_high_po w=0.35 l=28
 XCc2 cz2 0 sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
-XR1 x2 h2 0 sky130_fd_pr__res_high_po w=0.69 l=17.20
+XR1 x2 h2 0 sky130_fd_pr__res_high_po w=0.69 l=15.80
 Cw_x2 x2 0 30f
 Vh2 h2 vcm dc 0 ac 0
 Vz2 z2 vcm dc 0 ac 0
@@ -40,8 +40,8 @@ Ry3 sy3 y3 1k
 Xc3 y3 xp3 z3 ib3 vls d9_3 vdd 0 ccii
 Vx3 xp3 x3 dc 0
 XRz3 d9_3 cz3 0 sky130_fd_pr__res_high_po w=0.35 l=12.9
-XCc3 cz3 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XR1_3 x3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=17.20
+XCc3 cz3 0 sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+XR1_3 x3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=15.80
 XR2a_3 x3 r2m3 0 sky130_fd_pr__res_high_po w=0.69 l=20.12
 XR2b_3 r2m3 h3 0 sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRiso x3 out 0 sky130_fd_pr__res_high_po w=0.69 l=12.30

@@ -20,17 +20,18 @@ Xc2 a x2 b ib2 vls d9_2 vdd vss ccii
 * inductance stays within 3 % of R1 at half the impedance level
 XRz2 d9_2 cz2 vss sky130_fd_pr__res_high_po w=0.35 l=28
 XCc2 cz2 vss sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
-* R1 8.6 kOhm, not 10: Q 0.64 with ideal conveyors, and the
-* conveyors' residual lag lifts it to 0.70-0.73 at every corner
-XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=17.20
+* R1 7.9 kOhm, not 10: Q 0.63 with ideal conveyors, and the
+* conveyors' residual lag, extracted, lifts it to 0.69-0.72
+XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=15.80
 Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
 
 * output conveyor; its Z current is not used
 Xc3 b x3 vss ib3 vls d9_3 vdd vss ccii
-* 0.8 pF: the sampler's kick settles within track
-* 12 kOhm zero: loop gain near 20 MHz for the upper alias band
+* 1.6 pF with a 12 kOhm zero: the sampler's kick settles within
+* track, and d9 holds still near 20 MHz, where X3's impedance sets
+* the upper alias band
 XRz3 d9_3 cz3 vss sky130_fd_pr__res_high_po w=0.35 l=12.9
-XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
 * 6.4 kOhm to the ADC pin: the sampler's kick reaches X3 as a bounded
 * current instead of a step, so the loop nodes stay clean (tau 13 ns);

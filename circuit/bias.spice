@@ -24,14 +24,10 @@ XMS3 p s vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 * output sinks, unit = MN1, long L
 XMO1 ib1 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 XMO2 ib2 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
-XMO3 ib3 n1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
+* CCII3 at 1.25 units: its gm9 sets X3's impedance near 20 MHz, where
+* the input passes to the output through R2; more starves M3 at fast
+XMO3 ib3 n1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 nf=5
 XMO4 ibuf n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
-
-* CCII3's ib line to vss, 6.1 pF: its pfet gates lag the supply near
-* 9.9 MHz, and the ripple current they pass moves X3 with vcm's
-* half-supply ripple, which X3 otherwise follows late; a cancellation,
-* so size it again on the psrr bench after any conveyor or R, C change
-XCI3 ib3 vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * replica of the conveyor level shifter
 * same as conveyor
@@ -76,11 +72,12 @@ XRD13 r12 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XCF vref vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * servo OTA, symmetric, split-tail degenerated
-* 1.1 uA per side
-XMT1 ta n1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4
-XMT2 tb n1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4
+* 2.2 uA per side: vls slews into place before the filter's own
+* start-up ends; the doubled degeneration keeps gm, so the margin holds
+XMT1 ta n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
+XMT2 tb n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
 * halves gm, no DC drop
-XRDG ta tb vss sky130_fd_pr__res_high_po w=0.35 l=150
+XRDG ta tb vss sky130_fd_pr__res_high_po w=0.35 l=300
 * long pair: high VGS, low gm/Id
 XM1 oa vref ta vss sky130_fd_pr__nfet_01v8 W=1 L=4
 XM2 ob d_r tb vss sky130_fd_pr__nfet_01v8 W=1 L=4

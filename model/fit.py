@@ -1,12 +1,17 @@
 """Fit of the conveyor model to its block benches.
 
-Each transfer is fitted as its value at the low end of the band and one
-pole, or one series or shunt element, taken from the imaginary part by least
-squares over the band, so the lag near f0 is what the model keeps:
+alpha is the follower loop's closed-loop response, a pole pair with some
+peaking; beta carries a doublet near f0 (the level shifter's bypass takes
+over from its diode) and a far pole. Both are fitted by linear least squares
+on h0/h over the band up to four times f0, with h0 the value at its low end.
+The X port is matched to its value at f0, where its real part is well above
+its DC value. The Y and Z ports take their DC values and a capacitance from
+the imaginary part:
 
-    1/h(jw) = (1 + jw/wp) / h0      ->  wp from Im(h0/h) = w/wp
-    z(jw)   = r + jw l              ->  l  from Im(z) = w l
-    y(jw)   = g + jw c              ->  c  from Im(y) = w c
+    h0/alpha = 1 + s/(wa qa) + s^2/wa^2
+    h0/beta  = (1 + s/wp)(1 + s/wb) / (1 + s/wz)
+    z(jw0)   = r + jw0 l             ->  r and l from z at f0
+    y(jw)    = g + jw c              ->  c  from Im(y) = w c
 """
 import os
 
@@ -16,9 +21,14 @@ from measure import io
 
 # band of the fits: the low end gives the DC values, the top is twice f0
 BAND = (1e3, 4e6)
+# alpha and beta up to four times f0, where the loop's pair shows
+LOOP_BAND = (1e3, 8e6)
+F0 = 2e6
+# a response with no s^2 term (or a pair of lower Q) is kept as its one pole: a pair of this Q
+Q_ONE_POLE = 0.01
 INSTANCES = (1, 2, 3)
 # names in the model card, in the order of model/ccii.va
-PARAMETERS = ("beta0", "fbeta", "rx", "lx", "alpha0", "falpha", "rz", "cz", "cy", "gy")
+PARAMETERS = ("beta0", "fbeta", "fbz", "fbp", "rx", "lx", "alpha0", "falpha", "qalpha", "rz", "cz", "cy", "gy")
 
 
 def _band(freq, values, band):
@@ -33,23 +43,60 @@ def _slope(w, im):
     return float(np.sum(w * im) / np.sum(w * w))
 
 
-def single_pole(freq, h, band=BAND):
-    """h0 and pole frequency of h = h0 / (1 + jf/fp)."""
-    f, h = _band(freq, h, band)
+def _least_squares(columns, rhs):
+    """Real coefficients k of columns @ k = rhs, both parts of the complex equations."""
+    rows = np.vstack([columns.real, columns.imag])
+    coef, *_ = np.linalg.lstsq(rows, np.concatenate([rhs.real, rhs.imag]), rcond=None)
+    return coef
+
+
+def _low_end(h):
     h0 = float(h[0].real)
     if h0 <= 0:
         raise ValueError(f"low-frequency value {h0:g} is not positive")
-    inv_wp = _slope(2 * np.pi * f, (h0 / h).imag)
-    if inv_wp <= 0:
+    return h0
+
+
+def pole_pair(freq, h, band=LOOP_BAND):
+    """h0, natural frequency and Q of h = h0 / (1 + s/(wa qa) + s^2/wa^2)."""
+    f, h = _band(freq, h, band)
+    h0 = _low_end(h)
+    s = 2j * np.pi * f
+    a1, a2 = _least_squares(np.column_stack([s, s * s]), h0 / h - 1)
+    if a1 <= 0:
         raise ValueError("the response leads: no pole to fit")
-    return h0, 1.0 / (2 * np.pi * inv_wp)
+    a2 = max(a2, (Q_ONE_POLE * a1) ** 2)
+    return h0, float(1 / (2 * np.pi * np.sqrt(a2))), float(np.sqrt(a2) / a1)
 
 
-def series_rl(freq, z, band=BAND):
-    """r and l of z = r + jwl."""
-    f, z = _band(freq, z, band)
-    r = float(z[0].real)
-    lx = _slope(2 * np.pi * f, z.imag)
+def doublet_pole(freq, h, band=LOOP_BAND):
+    """h0, fz, fp and fb of h = h0 (1 + s/wz) / ((1 + s/wp)(1 + s/wb)), fp the lower pole."""
+    f, h = _band(freq, h, band)
+    h0 = _low_end(h)
+    s = 2j * np.pi * f
+    b = h0 / h
+    tz, tsum, tprod = _least_squares(np.column_stack([-b * s, s, s * s]), b - 1)
+    disc = tsum * tsum - 4 * tprod
+    if tz <= 0 or tsum <= 0 or tprod <= 0 or disc < 0:
+        raise ValueError(f"no doublet and real pole pair fits (tz {tz:g}, sum {tsum:g}, product {tprod:g})")
+    tp = (tsum + np.sqrt(disc)) / 2
+    tb = tprod / tp
+    return h0, float(1 / (2 * np.pi * tz)), float(1 / (2 * np.pi * tp)), float(1 / (2 * np.pi * tb))
+
+
+def at_f0(freq, h, f0=F0):
+    """A response's complex value at f0, interpolated; raises outside the sweep."""
+    f = np.asarray(freq, dtype=float)
+    if not f[0] <= f0 <= f[-1]:
+        raise ValueError(f"{f0:g} Hz lies outside the sweep")
+    return complex(np.interp(f0, f, h.real), np.interp(f0, f, h.imag))
+
+
+def series_rl(freq, z, f0=F0):
+    """r and l of z = r + jwl through z's value at f0."""
+    value = at_f0(freq, z, f0)
+    r = value.real
+    lx = value.imag / (2 * np.pi * f0)
     if r <= 0 or lx < 0:
         raise ValueError(f"X port r = {r:g} Ohm, l = {lx:g} H is not passive")
     return r, lx
@@ -94,14 +141,15 @@ def fit_instance(r):
     rx, lx = series_rl(f, r["x_imp"])
     # beta behind the X port: add back the drop of the load current on it
     beta = r["beta_loaded"] + r["x_imp"] * r["x_out"]
-    beta0, fbeta = single_pole(f, beta)
-    alpha0, falpha = single_pole(f, r["alpha"])
+    beta0, fbz, fbp, fbeta = doublet_pole(f, beta)
+    alpha0, falpha, qalpha = pole_pair(f, r["alpha"])
     gz, cz = shunt_gc(f, r["z_adm"])
     gy, cy = shunt_gc(f, r["y_adm"])
     if gz <= 0:
         raise ValueError(f"Z port conductance {gz:g} S is not positive")
-    return {"beta0": beta0, "fbeta": fbeta, "rx": rx, "lx": lx, "alpha0": alpha0,
-            "falpha": falpha, "rz": 1.0 / gz, "cz": cz, "cy": cy, "gy": gy}
+    return {"beta0": beta0, "fbeta": fbeta, "fbz": fbz, "fbp": fbp, "rx": rx, "lx": lx, "alpha0": alpha0,
+            "falpha": falpha, "qalpha": qalpha, "rz": 1.0 / gz, "cz": cz, "cy": cy, "gy": gy,
+            "beta_dc": float(beta[0].real), "alpha_dc": float(r["alpha"][0].real), "rx_dc": float(r["x_imp"][0].real)}
 
 
 def fit_folder(folder):

@@ -22,15 +22,43 @@ def test_fit_recovers_every_parameter():
 def test_beta_is_taken_behind_the_x_port():
     # the bench's beta is loaded by rx + s lx into 40 kOhm; the fit adds the drop back
     r = fit.read_instance(BLOCKS, 1)
-    loaded = fit.single_pole(r["freq"], r["beta_loaded"])
+    loaded = fit.doublet_pole(r["freq"], r["beta_loaded"])
     assert loaded[0] < ANSWERS["1"]["beta0"] * (1 - 1e-3)
     assert fit.fit_instance(r)["beta0"] == pytest.approx(ANSWERS["1"]["beta0"], rel=1e-4)
 
 
-def test_single_pole_refuses_a_lead():
+def test_pole_pair_refuses_a_lead_and_keeps_a_lone_pole():
     r = fit.read_instance(BLOCKS, 2)
     with pytest.raises(ValueError):
-        fit.single_pole(r["freq"], r["alpha"].conj())
+        fit.pole_pair(r["freq"], r["alpha"].conj())
+    f = r["freq"]
+    one_pole = 0.99 / (1 + 1j * f / 30e6)
+    h0, fa, qa = fit.pole_pair(f, one_pole)
+    # the pair's s coefficient is the lone pole's
+    assert qa == pytest.approx(fit.Q_ONE_POLE)
+    assert fa * qa == pytest.approx(30e6, rel=1e-3)
+    assert h0 == pytest.approx(0.99, rel=1e-4)
+
+
+def test_doublet_refuses_a_response_without_one():
+    r = fit.read_instance(BLOCKS, 1)
+    with pytest.raises(ValueError):
+        fit.doublet_pole(r["freq"], r["beta_loaded"].conj())
+
+
+def test_x_port_at_f0_refuses_a_sweep_short_of_f0():
+    r = fit.read_instance(BLOCKS, 1)
+    short = r["freq"] < 1e6
+    with pytest.raises(ValueError):
+        fit.series_rl(r["freq"][short], r["x_imp"][short])
+
+
+def test_dc_values_kept_beside_the_parameters():
+    fits = fit.fit_folder(BLOCKS)
+    for n, expected in ANSWERS.items():
+        # one pole far above 1 kHz: the DC value is the pole's h0
+        assert fits[int(n)]["alpha_dc"] == pytest.approx(expected["alpha0"], rel=1e-3)
+        assert fits[int(n)]["rx_dc"] == pytest.approx(expected["rx"], rel=1e-3)
 
 
 def test_parameter_file_round_trip(tmp_path):

@@ -85,30 +85,31 @@ with open(os.path.join(here, "plot_step_garbled.txt"), "w") as handle:
         handle.write(" ".join(f"{value:.12e}" for value in (row[:2] if number == 10 else row)) + "\n")
 print("wrote plot_step_garbled.txt")
 
-# block bench of three model conveyors, single poles and set ports
+# block bench of three model conveyors: beta's doublet and far pole, alpha's pole pair, set ports
 os.makedirs(os.path.join(here, "model_blocks"), exist_ok=True)
 f = np.logspace(3, 8, 51)
 s = 2j * np.pi * f
 load = 40e3
 answers["model_blocks"] = {}
-for n, (beta0, fbeta, rx, lx, alpha0, falpha, rz, cz, cy, gy) in enumerate([
-        (0.982, 90e6, 105.0, 45e-6, 0.997, 21e6, 56e6, 46e-15, 165e-15, 50e-9),
-        (0.975, 60e6, 120.0, 30e-6, 1.004, 35e6, 20e6, 80e-15, 120e-15, 10e-9),
-        (0.990, 150e6, 88.0, 10e-6, 0.990, 15e6, 40e6, 40e-15, 200e-15, 85e-9)], 1):
-    beta = beta0 / (1 + s / (2 * np.pi * fbeta))
+for n, (beta0, fbeta, fbz, fbp, rx, lx, alpha0, falpha, qalpha, rz, cz, cy, gy) in enumerate([
+        (0.982, 250e6, 2.1e6, 2.0e6, 105.0, 45e-6, 0.997, 24e6, 1.15, 56e6, 46e-15, 165e-15, 50e-9),
+        (0.975, 60e6, 1.6e6, 1.55e6, 120.0, 30e-6, 1.004, 35e6, 1.4, 20e6, 80e-15, 120e-15, 10e-9),
+        (0.990, 150e6, 5.0e6, 4.8e6, 88.0, 10e-6, 0.990, 60e6, 0.35, 40e6, 40e-15, 200e-15, 85e-9)], 1):
+    beta = beta0 * (1 + s / (2 * np.pi * fbz)) / ((1 + s / (2 * np.pi * fbp)) * (1 + s / (2 * np.pi * fbeta)))
     z_x = rx + s * lx
     # beta as the bench sees it, behind z_x into the load
     beta_loaded = beta * load / (load + z_x)
     x_out = beta_loaded / load
     y_adm = gy + s * cy
-    alpha = alpha0 / (1 + s / (2 * np.pi * falpha))
+    alpha = alpha0 / (1 + s / (2 * np.pi * falpha * qalpha) + (s / (2 * np.pi * falpha)) ** 2)
     z_adm = 1 / rz + s * cz
     cols = lambda *vs: np.column_stack([f] + [c for v in vs for c in (v.real, v.imag)])
     save(f"model_blocks/beta_c{n}", cols(beta_loaded, y_adm, x_out), "freq, beta re/im, Y admittance re/im, X current per Y volt re/im")
     save(f"model_blocks/alpha_c{n}", cols(alpha, z_x), "freq, alpha re/im, X impedance re/im")
     save(f"model_blocks/zport_c{n}", cols(z_adm), "freq, Z admittance re/im")
-    answers["model_blocks"][str(n)] = {"beta0": beta0, "fbeta": fbeta, "rx": rx, "lx": lx, "alpha0": alpha0,
-                                       "falpha": falpha, "rz": rz, "cz": cz, "cy": cy, "gy": gy}
+    answers["model_blocks"][str(n)] = {"beta0": beta0, "fbeta": fbeta, "fbz": fbz, "fbp": fbp, "rx": rx, "lx": lx,
+                                       "alpha0": alpha0, "falpha": falpha, "qalpha": qalpha, "rz": rz, "cz": cz,
+                                       "cy": cy, "gy": gy}
 
 with open(os.path.join(here, "answers.json"), "w") as handle:
     json.dump(answers, handle, indent=1, sort_keys=True)

@@ -14,4 +14,6 @@ The other rows read as before: ac gain -0.20 dB and Q 0.705 to 0.731 at worst ov
 
 **Cause.** The capacitor makes CCII3's pfet gates lag the supply near 9.9 MHz, and the ripple current that they then pass moves X3 with `vcm`, which X3 otherwise follows late. At 1 MHz the same current adds to the residue: 0.8 dB lower at slow, 105 C (21.1 against 21.9 dB). It is a cancellation of the filter's response to `vcm`, so its best value moves with the conveyors and with the filter's impedance level.
 
-**Status.** Kept, with both rows still open: 9.9 MHz from 16.3 to 24.6 dB at worst (slow, 105 C), 1 MHz from 21.9 to 21.1 dB. The capacitor is to be resized with `make psrr-rank` and the psrr bench after any change to the conveyors or to R1, R2, C1 and C2.
+**Status.** Kept at first, with both rows still open: 9.9 MHz from 16.3 to 24.6 dB at worst (slow, 105 C), 1 MHz from 21.9 to 21.1 dB. The capacitor is to be resized with `make psrr-rank` and the psrr bench after any change to the conveyors or to R1, R2, C1 and C2.
+
+Taken out again at half the impedance level: with the capacitor, start-up read 5.02 us at slow, -20 C against the specification's 5 us (`signoff run signoff/aaf.toml`, conveyor extracted, CCII3 at its old current), and the supply-rejection rows, which gate nothing, do not outweigh a binding row. The buffer's split load stays.
