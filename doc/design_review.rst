@@ -249,3 +249,104 @@ model; their figures are from the same commands after that work.
        and the row fails, while ``f0_error_pct`` stays +0.20, -0.72,
        +0.27 %, as the finding foresaw. Closed; the pole row stays open
        (21.6 MHz at tt, 18.3 MHz at slow).
+
+Review of the brief as built
+----------------------------
+
+Held on the landed version with the conveyor model and the datasheet. The
+figures in this table are from the whole ``signoff run signoff/aaf.toml``
+of the version that closes them (conveyor extracted, every other block
+schematic), worst over tt, slow and fast at -20 and 105 C, unless the row
+names another command. E4, E7 and E8 belong to the drawing of the other
+blocks, and E12 to the fourth-order cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - E1
+     - The conveyors' current noise through R2 sets the output noise, six
+       times the passive floor: 322.7 uV at tt, 105 C against the stretch
+       row's 120 uV.
+     - Stretch row
+     - A noise budget in three parts (``make noise-budget``,
+       doc/noise_budget.md), then half the impedance level (R2 20 kOhm,
+       R1 7.9 kOhm, arrays doubled and re-centred) with less capacitance on
+       d9 (lvt fb gates at L = 1, 1 pF XCB, a smaller d9 capacitor on
+       CCII2) and a quieter Z path (more degeneration on M10 and M10Z, a
+       degenerated level-shift sink). Six recorded attempts, failure notes
+       29 to 31 and 38 to 41.
+     - ``noise`` 154.7 uV at tt, 105 C and 160.8 uV at slow, 105 C. Open,
+       listed as ``noise_stretch`` with the budget's parts: current into A
+       and B 133 uV, followers 51 uV, passive floor 38 uV (schematic).
+   * - E2
+     - The supply path left after the filtered reference was not traced.
+     - Stretch row
+     - ``make psrr-rank`` (doc/psrr_ranking.md) moves each block's and
+       each device's vdd connection, body included, onto a quiet supply in
+       a copy. The filter passes the half-supply ripple that ``vcm``
+       carries by design at about -19 dB, and the bias and each conveyor
+       bring nearly the whole ripple and cancel. The buffer's load is split
+       to vdd and vss; a bias-line capacitor that reached 24.6 dB at
+       9.9 MHz was taken out again for start-up. Notes 32 to 34.
+     - ``psrr`` 22.7 dB at 1 MHz and 16.5 dB at 9.9 MHz (slow, 105 C),
+       against 21.9 and 16.3 dB before. Open, listed.
+   * - E3
+     - THD at slow, -20 C, -45.3 dBc, was put on CCII1's follower at its g
+       window.
+     - Moderate
+     - Traced on development decks (note 35): X1 carries a third of the
+       held second harmonic, and the sampler's kick, which reaches node B
+       through M9's gate capacitance and XCG, the rest. The g window is
+       M9's own VGS; dynamic-threshold followers closed it only at -20 C,
+       and native followers are outside the specification's device list.
+       Half the impedance level doubles the capacitance at B, which halves
+       the kick there.
+     - ``transient`` -46.4 dBc at slow, -20 C (row -40 dBc; plan -50).
+       ``ccii_dc`` g window -82.5 mV there: open, listed with its attempts.
+   * - E5
+     - The datasheet's held spectrum was the model's.
+     - Minor
+     - ``make plots`` draws the transistor filter's held samples where the
+       THD row reads its worst, from the sign-off run's transient, and
+       checks the THD against the run's values; the model's spectrum is
+       drawn apart as model_held_spectrum.png.
+     - doc/plots/held_spectrum.png and its caption. Closed.
+   * - E6
+     - The transient, noise and supply-rejection benches ran at code 13.
+     - Moderate
+     - Each runs through ``measure/trimmed.py``: a trim search at 27 C,
+       then its deck at that code, which it prints.
+     - ``transient``, ``noise``, ``psrr`` and ``stopband`` print
+       ``code``: 3, 13 and 28 at slow, tt and fast, as ``ac``. Closed.
+   * - E9
+     - The class-AB peak current does not grow with the impedance level.
+     - Serious
+     - The level was taken to two, not four (the peak near f0 at slow,
+       -20 C needs about 16 uA against about 23 uA available, estimated in
+       doc/noise_budget.md from an operating point run by hand), and the
+       ``stopband`` bench drives 400 mVpp at 8 MHz and at 1.6 MHz at slow,
+       -20 C into the sampler, with the project row ``stopband_level`` on
+       the held tone against the small-signal response (within 1 dB).
+     - ``stopband`` level error 0.66 dB at 8 MHz and 0.13 dB at 1.6 MHz;
+       the largest other held bin is 34.5 dB below the 1.6 MHz input tone.
+       Met.
+   * - E10
+     - The noise plan left out the followers' own voltage noise.
+     - Moderate
+     - Its own part (b) in the budget, ranked by device.
+     - ``make noise-budget`` (tt, 105 C, schematic): 51.2 uV against the
+       plan's 60 uV. Met.
+   * - E11
+     - The X port passes the input to the output in the stopband.
+     - Serious
+     - Project rows ``alias_8_12`` (23 dB) and ``alias_18_22`` (30 dB) on
+       the ac bench at the chosen code; CCII3 at 1.25 units of current with
+       1.6 pF on its d9 for the upper band (note 41).
+     - ``ac`` 25.0 dB over 8-12 MHz (slow, -20 C) and 30.7 dB over
+       18-22 MHz (fast, -20 C). Met.

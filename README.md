@@ -7,7 +7,7 @@ Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_0
 ## Block diagram
 
 ```
-            R2 = 40k                       R1 = 16.5k
+            R2 = 20k                       R1 = 7.9k
  in ──Y1[CCII1]X1──/\/\──┐      A ──Y2[CCII2]X2──/\/\──┐
            Z1 ──► A      │               Z2 ──► B      │
        A ──C1 (trim)── vcm       B ──C2 (trim)── vcm   │
@@ -16,12 +16,12 @@ Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_0
                                B ──Y3[CCII3]X3─────────┘    vcm ──6.4k── vcm_adc ──► (2 pF each side)
                                          Z3 ──► vss
 
- each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1 and CCII2, 0.8 pF on CCII3)
+ each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1, 0.09 pF on CCII2, 1.6 pF on CCII3)
  vdd ── bias (beta multiplier, start-up, level-shift servo with a filtered reference) ──► ib1 ib2 ib3 ibuf vls
  vdd ── vcm_buf (vdd/2 divider, two-stage Miller follower) ──► vcm
 ```
 
-With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 8.6 kOhm rather than 10 kOhm, with R2 at 20 kOhm: Q would be 0.64 with ideal conveyors and is 0.70 to 0.73 with these (design review, finding C3). The output is `out - vcm`. The ADC samples `out` and `vcm_adc` on two matching capacitors, so its reading is the difference of the two held values. `vcm_adc` is `vcm` through a second 6.4 kOhm resistor of the same size, placed beside Riso, so both sides of the sampler see the same RC and supply ripple on `vcm` cancels near 10 MHz, where it aliases into the passband. The level-shift servo compares the replica's drain with a 10/13 tap of vdd that a 2.8 pF capacitor filters at 265 kHz, so each conveyor's d9 holds its DC level while the supply ripples at 1 MHz.
+With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The conveyors' residual lag (about 0.13 rad at 2 MHz over alpha1, alpha2, beta2 and beta3) subtracts from 1/Q, so R1 is 7.9 kOhm rather than 10 kOhm, with R2 at 20 kOhm: Q would be 0.63 with ideal conveyors and is about 0.69 to 0.72 with these, extracted (design review, finding C3). The output is `out - vcm`. The ADC samples `out` and `vcm_adc` on two matching capacitors, so its reading is the difference of the two held values. `vcm_adc` is `vcm` through a second 6.4 kOhm resistor of the same size, placed beside Riso, so both sides of the sampler see the same RC and supply ripple on `vcm` cancels near 10 MHz, where it aliases into the passband. The level-shift servo compares the replica's drain with a 10/13 tap of vdd that a 2.8 pF capacitor filters at 265 kHz, so each conveyor's d9 holds its DC level while the supply ripples at 1 MHz.
 
 ## Results
 
@@ -29,57 +29,66 @@ Every figure below is from the last `signoff run signoff/aaf.toml` (run by `make
 
 | Row | Limit | tt | Worst over corners | Status |
 |---|---|---|---|---|
-| Gain at 10 kHz | -0.5 ... +0.2 dB | -0.17 / -0.19 dB (-20 / 105 C) | -0.20 dB (slow, 105 C) | met |
-| f0 error after one trim at 27 C | +/-3.5 % | -0.99 % (code 14) | -0.99 % (tt); -0.98 % (slow, code 4) | met |
-| f0 error with the 27 C code, over temperature | +/-15 % | +1.8 / -6.2 % (-20 / 105 C) | -6.4 % (slow, 105 C) | met |
-| f0 error at code 13 before trim (reported) | none | +1.2 % | -20.7 ... +34.3 % (slow ... fast) | reported |
+| Gain at 10 kHz | -0.5 ... +0.2 dB | -0.16 / -0.18 dB (-20 / 105 C) | -0.19 dB (slow, 105 C) | met |
+| f0 error after one trim at 27 C | +/-3.5 % | +0.03 % (code 13) | +0.82 % (slow, code 3) | met |
+| f0 error with the 27 C code, over temperature | +/-15 % | +2.8 / -5.8 % (-20 / 105 C) | -5.8 % (tt, 105 C) | met |
+| f0 error at code 13 before trim (reported) | none | +0.03 % | -21.2 ... +31.7 % (slow ... fast) | reported |
 | Passband peaking | 0.5 dB | 0 dB | 0 dB | met |
-| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -49.4 dBc (-20 C) | -45.3 dBc (slow, -20 C) | met |
-| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.06 dB (27 C) | -0.43 dB (slow, 105 C), +0.14 dB (fast, -20 C) | met |
+| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -51.9 dBc (-20 C) | -46.4 dBc (slow, -20 C) | met |
+| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.21 dB (27 C) | -0.45 dB (slow, 105 C), -0.11 dB (fast, -20 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
-| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -18.5 mV | met |
-| Phase margin, signal-ground buffer | 55 deg | 78.8 deg (105 C) | 73.1 deg (fast, 105 C) | met |
-| Phase margin, worst conveyor loop | 45 deg | 51.2 deg (105 C) | 50.3 deg (fast, 105 C) | met |
-| Bias settled after a 0 to 1.62 V ramp | 5 us | 4.42 us (-20 C) | 4.81 us (slow, -20 C) | met |
-| Supply current at 1.8 V, 27 C | 600 uA | 300.1 uA | | met |
-| Model f0 against transistors, same corner and code | +/-3 % | +0.21 % | -0.72 % (slow) | met |
-| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 323 uV (105 C) | 323 uV (tt, 105 C) | open |
-| Supply rejection at 1 MHz (stretch) | 30 dB | 22.2 dB (105 C) | 21.9 dB (slow, 105 C) | open |
+| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -15.4 mV | met |
+| Phase margin, signal-ground buffer | 55 deg | 76.8 deg (105 C) | 71.5 deg (fast, 105 C) | met |
+| Phase margin, worst conveyor loop | 45 deg | 52.4 deg (105 C) | 52.3 deg (fast, -20 C) | met |
+| Bias settled after a 0 to 1.62 V ramp | 5 us | 4.35 us (-20 C) | 4.88 us (slow, -20 C) | met |
+| Supply current at 1.8 V, 27 C | 600 uA | 326.0 uA | | met |
+| Model f0 against transistors, same corner and code | +/-3 % | +1.61 % | +1.61 % (tt) | met |
+| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 154.7 uV (105 C) | 160.8 uV (slow, 105 C) | open |
+| Supply rejection at 1 MHz (stretch) | 30 dB | 24.6 dB (105 C) | 22.7 dB (slow, 105 C) | open |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Fitted Q of the filter | 0.67 ... 0.75 | 0.731 (slow, -20 C); 0.705 at fast | met |
-| Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -73.2 mV (slow, -20 C) | open |
-| Drain of M9 inside its window | 0 mV | 53.4 mV (slow, 105 C) | met |
+| Fitted Q of the filter | 0.67 ... 0.75 | 0.697 (fast, -20 C); 0.719 at slow | met |
+| Least attenuation over 8 to 12 MHz at the chosen code | 23 dB | 25.0 dB (slow, -20 C) | met |
+| Least attenuation over 18 to 22 MHz at the chosen code | 30 dB | 30.7 dB (fast, -20 C) | met |
+| Held level of 400 mVpp at 8 MHz and 1.6 MHz against the small-signal response, slow, -20 C | +/-1 dB | +0.66 dB (8 MHz) | met |
+| Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -82.5 mV (slow, -20 C) | open |
+| Drain of M9 inside its window | 0 mV | 56.7 mV (slow, 105 C) | met |
 | Y-current change of the input conveyor over the swing | 25 nA | 33.1 nA (slow, -20 C) | open |
 | Held THD of the ADC sampler model alone, slow | -60 dBc | -92.6 dBc | met |
-| Phase margin of the level-shift servo | 55 deg | 63.2 deg (fast, -20 C) | met |
-| Fitted alpha of CCII1 and CCII2 at DC (model bench) | 0.99 ... 1.01 | 0.9972 (fast) | met |
-| Fitted alpha pole of CCII1 and CCII2 (model bench) | 60 MHz | 18.3 MHz (slow) | open |
-| Supply rejection at 9.9 MHz (stretch) | 30 dB | 16.3 dB (slow, 105 C) | open |
-| -90 degree crossing at the chosen code (reported) | none | 1.54 MHz at tt, 27 C, where the fitted pole frequency is 1.98 MHz | reported |
+| Phase margin of the level-shift servo | 55 deg | 74.9 deg (fast, -20 C) | met |
+| Fitted alpha of CCII1 and CCII2 at DC (model bench) | 0.99 ... 1.01 | 0.9971 (fast) | met |
+| Fitted alpha pole pair of CCII1 and CCII2 (model bench) | 60 MHz | 21.1 MHz (slow) | open |
+| Supply rejection at 9.9 MHz (stretch) | 30 dB | 16.5 dB (slow, 105 C) | open |
+| -90 degree crossing at the chosen code (reported) | none | 1.60 MHz at tt, 27 C, where the fitted pole frequency is 2.00 MHz | reported |
 
-The drawn conveyor alone (`signoff run signoff/ccii.toml`): 223.1 x 119.1 um, DRC clean in KLayout's deck and Magic's full rules, LVS matched, and its X offset from Y within +/-10 mV at every corner.
+These figures are from the `signoff run signoff/aaf.toml` of this version's circuits; the transient, noise, supply-rejection and stopband benches each find their own trim code at 27 C before they run, as the ac and Monte Carlo benches do. The drawn conveyor alone (`signoff run signoff/ccii.toml`): 224.6 x 122.3 um, DRC clean in KLayout's deck and Magic's full rules, LVS matched (52 devices), and its X offset from Y within +/-10 mV at every corner (4.61 mV at worst, fast, 105 C).
 
 ## The conveyor's model
 
-`model/ccii.va` is a continuous-time Verilog-A CCII+ (OpenVAF): beta with one pole, the X port as rx + s lx, alpha with one pole, the Z port's R and C and the Y port's G and C. The `model` bench (a command bench of `signoff/aaf.toml`) runs the conveyor's block bench (`benches/ccii_ac.sp`, the extracted conveyor at each instance's bias and load), fits it with `model/fit.py`, writes one parameter file per corner, and runs the filter on three model conveyors with the kit's resistors and capacitors at the code that the transistor filter chose at 27 C. From the same `signoff run`:
+`model/ccii.va` is a continuous-time Verilog-A CCII+ (OpenVAF): beta with a doublet and a far pole, the X port as rx + s lx taken at 2 MHz, alpha as a pole pair (the follower loop's closed-loop response), the Z port's R and C and the Y port's C. The `model` bench (a command bench of `signoff/aaf.toml`) runs the conveyor's block bench (`benches/ccii_ac.sp`, the extracted conveyor at each instance's bias and load), fits it with `model/fit.py`, writes one parameter file per corner, and runs the filter on three model conveyors with the kit's resistors and capacitors at the code that the transistor filter chose at 27 C. From the same `signoff run`:
 
 | Corner | Code | f0 transistors / model (MHz) | Q transistors / model | -3 dB transistors / model (MHz) | f0 error |
 |---|---|---|---|---|---|
-| tt, 27 C | 14 | 1.980 / 1.984 | 0.716 / 0.706 | 1.977 / 1.957 | +0.21 % |
-| slow, -20 C | 4 | 2.040 / 2.025 | 0.731 / 0.722 | 2.085 / 2.050 | -0.72 % |
-| fast, 105 C | 29 | 1.899 / 1.904 | 0.705 / 0.694 | 1.856 / 1.839 | +0.27 % |
+| tt, 27 C | 13 | 2.001 / 2.033 | 0.706 / 0.692 | 1.946 / 1.931 | +1.61 % |
+| slow, -20 C | 3 | 2.077 / 2.107 | 0.719 / 0.705 | 2.060 / 2.046 | +1.45 % |
+| fast, 105 C | 28 | 1.890 / 1.919 | 0.699 / 0.685 | 1.806 / 1.803 | +1.53 % |
 
-The X port's inductance (about 45 uH on CCII1 and CCII2) and the Y port's capacitance (0.16 to 0.20 pF, which adds to C1 and C2) are what the model needs to land within 1 %; alpha's and beta's poles set its Q. The model carries no offset, slew, swing limit, noise or mismatch. `make sweeps` runs every trim code, steps of 200 mV and a held record of 5000 samples on the model filter at each corner, with records in `doc/records/` and the parameter files in `model/params/`. The planted slip `tests/faults/m10z_copy_short.patch` (M10Z's source resistor drawn 5 % long) takes the fitted alpha to 0.980 at every corner in the fault check of the same run, which the alpha row catches, while the model and the transistors still agree on f0 (design review, finding C11).
+At half the impedance level the X port weighs twice as much against R1 and R2, and the one-pole model read +3.5 % (failure note 42): the X port's real part near f0 (CCII2 at tt: 182 Ohm at 2 MHz against 103 Ohm at DC), alpha's peaking (a pole pair near 24 MHz with Q about 1.2 to 1.4) and beta's doublet near 2 MHz are what it needs to land within 2 %. The Y port's capacitance (about 0.2 pF) adds to C1 and C2. The model carries no offset, slew, swing limit, noise or mismatch. `make sweeps` runs every trim code, steps of 200 mV and a held record of 5000 samples on the model filter at each corner, with records in `doc/records/` and the parameter files in `model/params/`. The planted slip `tests/faults/m10z_copy_short.patch` (M10Z's source resistor drawn 5 % long) takes the fitted alpha to 0.980 at every corner in the fault check of the same run, which the alpha row catches, while the model and the transistors still agree on f0 (design review, finding C11).
 
-Per block at tt, 27 C (`idle` bench, split from the top cell's own wiring): bias 27.0 uA, signal-ground buffer 87.4 uA, CCII1 49.2 uA, CCII2 49.3 uA, CCII3 87.2 uA.
+Per block at tt, 27 C (`idle` bench, split from the top cell's own wiring): bias 34.7 uA, signal-ground buffer 87.4 uA, CCII1 49.2 uA, CCII2 49.3 uA, CCII3 105.4 uA.
 
-f0 is the pole frequency of a biquad fitted to the response from 1 kHz to 5 MHz, so zeros from the X ports and the conveyors' lag do not move it; the -90 degree crossing falls about 22 % lower (design review, finding R2). The crossings of the ranges (slow transistors with low passives and the reverse, fast transistors at low supply) are recorded in `doc/crossings.md`; start-up misses its 5 us there at fast transistors with high passives, -20 C (5.31 us with the filtered servo reference).
+f0 is the pole frequency of a biquad fitted to the response from 1 kHz to 5 MHz, so zeros from the X ports and the conveyors' lag do not move it; the -90 degree crossing falls about 22 % lower (design review, finding R2). The crossings of the ranges (slow transistors with low passives and the reverse, fast transistors at low supply) are recorded in `doc/crossings.md`; start-up missed its 5 us there at fast transistors with high passives, -20 C (5.31 us with the filtered servo reference, before half the impedance level; not run again).
 
 Rows marked open stand in `signoff/pending` with their reason and best figure. The signoff verdict of this version is therefore not PASS.
+
+## Impedance level
+
+The specification names R1 = 20 kOhm, R2 = 40 kOhm and C1 = C2 = 2.81 pF. This version runs at half that impedance level: R2 is 20 kOhm, R1 is 7.9 kOhm (10 kOhm less the lag correction of finding C3), and each capacitor is about 5.9 pF at the typical code. f0 and Q do not depend on the level, but the noise currents of the conveyors' Z paths reach the output through R2 and R1, so they fall by half, and so do the R2 terms of offset and of supply ripple. The output noise at tt, 105 C fell from 323 uV to 154.7 uV (`noise` bench, conveyor extracted); `make noise-budget` splits it into its parts (doc/noise_budget.md).
+
+The level is bounded by what does not scale with it: the X port's impedance against R1 (CCII2: 182 Ohm and 26.3 uH at 2 MHz at tt, 378 Ohm or 4.8 % of R1 against the plan's 3 %, from `c2_rx_ohm` and `c2_lx_uh` of the `model` bench; Q stays within its row through R1), the input that reaches the output through X3's impedance over R2 in the stopband (the alias rows, 30.7 dB at worst over 18-22 MHz), the class-AB peak current from X1 for a full-scale tone (the `stopband` bench holds its level to 0.66 dB of the small-signal response at slow, -20 C), and the MIM area. To hold the upper alias band, CCII3 runs at 1.25 units of bias current with 1.6 pF on its d9, so the supply current rose from 300 to 326 uA at tt. The attempts are in doc/failures, notes 29 to 31 and 38 to 41.
 
 ## Use
 
@@ -103,15 +112,15 @@ The project needs the `signoff` command, the project's sign-off tool, which judg
 
 ## Trim
 
-The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked for three. Three pins of about 5.5 % cannot hold f0 within 3.5 % at the slow and fast corners, because resistor and capacitor spread and the conveyors' lag together move f0 by -21 % to +34 % at the nominal code (design review, finding D6). The same code drives C1 and C2, so Q does not move with it. Each step adds 136 fF to a fixed 4.12 pF; a pin at vdd switches its weight in. The array is centred on the schematic conveyor's capacitance at A and B, at codes 3, 12 and 26 at slow, tt and fast (`signoff sim signoff/aaf.toml ac --corner CORNER -j 2`, schematic); the codes in the table below are from the extracted conveyor at the full impedance level.
+The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked for three. Three pins of about 5.5 % cannot hold f0 within 3.5 % at the slow and fast corners, because resistor and capacitor spread and the conveyors' lag together move f0 by -21 % to +34 % at the nominal code (design review, finding D6). The same code drives C1 and C2, so Q does not move with it. Each step adds 136 fF to a fixed 4.12 pF; a pin at vdd switches its weight in.
 
-| Corner | Code chosen at 27 C | f0 at code 13 |
-|---|---|---|
-| slow | 4 | -20.7 % |
-| tt | 14 | +1.2 % |
-| fast | 29 | +34.3 % |
+| Corner | Code chosen at 27 C | f0 error at that code | f0 at code 13 |
+|---|---|---|---|
+| slow | 3 | +0.82 % | -21.2 % |
+| tt | 13 | +0.03 % | +0.03 % |
+| fast | 28 | -0.10 % | +31.7 % |
 
-The code is found once at 27 C and then held over temperature. The table is from `signoff sim signoff/aaf.toml ac --corner CORNER -j 2` with the conveyor extracted. At tt, code 14 reads -1.0 % and code 13 +1.2 %, so the search picks either one as the last few tenths of a percent move.
+The code is found once at 27 C and then held over temperature. The table is from the ac bench of the last `signoff run signoff/aaf.toml`, conveyor extracted. The codes stay three or more from either end.
 
 ## Ports
 

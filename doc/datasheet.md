@@ -7,7 +7,7 @@ This page tells you how to connect it, trim it and read it, and what it does ove
 ## Block diagram
 
 ```
-            R2 = 40k                       R1 = 16.5k
+            R2 = 20k                       R1 = 7.9k
  in ──Y1[CCII1]X1──/\/\──┐      A ──Y2[CCII2]X2──/\/\──┐
            Z1 ──► A      │               Z2 ──► B      │
        A ──C1 (trim)── vcm       B ──C2 (trim)── vcm   │
@@ -16,7 +16,7 @@ This page tells you how to connect it, trim it and read it, and what it does ove
                                B ──Y3[CCII3]X3─────────┘    vcm ──6.4k── vcm_adc ──► (2 pF each side)
                                          Z3 ──► vss
 
- each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1 and CCII2, 0.8 pF on CCII3)
+ each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1, 0.09 pF on CCII2, 1.6 pF on CCII3)
  vdd ── bias (beta multiplier, start-up, level-shift servo with a filtered reference) ──► ib1 ib2 ib3 ibuf vls
  vdd ── vcm_buf (vdd/2 divider, two-stage Miller follower) ──► vcm
 ```
@@ -25,7 +25,7 @@ The filter is the voltage-mode universal biquad of three CCII+ current conveyors
 
     f0 = 1 / (2 pi sqrt(R1 R2) C),    Q = sqrt(R1 C2 / (R2 C1)).
 
-R1 is 16.5 kOhm, not the 20 kOhm of an ideal Butterworth, because the conveyors' lag at 2 MHz (alpha of CCII1 and CCII2, beta of CCII2 and CCII3, about 0.13 rad in all) lowers the damping; with it, Q lands at 0.705 to 0.731 (row q of the last `signoff run signoff/aaf.toml`, conveyor extracted).
+The filter runs at half the specification's impedance level (R2 20 kOhm rather than 40, C1 and C2 about 5.9 pF rather than 2.81), which halves the conveyors' current noise at the output. R1 is 7.9 kOhm, not the 10 kOhm of an ideal Butterworth at that level, because the conveyors' lag at 2 MHz (alpha of CCII1 and CCII2, beta of CCII2 and CCII3) lowers the damping; with it, Q lands at 0.697 to 0.719 (row q of the last `signoff run signoff/aaf.toml`, conveyor extracted).
 
 ## Ports
 
@@ -89,11 +89,11 @@ Min and max are over the corners and temperatures that each row names (the opera
 
 ## Trim procedure (27 C)
 
-1. Power up and wait 6 us for the bias and the signal ground to settle: start-up takes at most 4.81 us at the signed-off corners (row startup) and 5.31 us where fast transistors meet high resistors and capacitors at -20 C (`signoff sim benches/crossings.toml startup --corner ff_rc_high`).
+1. Power up and wait 6 us for the bias and the signal ground to settle: start-up takes at most 4.88 us at the signed-off corners (row startup). Where fast transistors meet high resistors and capacitors at -20 C it read 5.31 us on the version before half the impedance level (`signoff sim benches/crossings.toml startup --corner ff_rc_high`), and was not run again.
 2. At 27 C, apply each trim code in turn and measure the pole frequency of the response from `in` to the ADC's reading, for example with a swept tone or a chirp captured by the ADC. Fit a biquad to the response from 1 kHz to 5 MHz; the -90 degree crossing is not the pole frequency, since the X ports and the conveyors' lag add zeros that pull it about 22 % lower.
 3. Keep the code whose pole frequency lies nearest 2 MHz, and hold it over temperature. Raising the code lowers f0 by 2.9 % a step at code 0 and by 1.5 % at code 31 (the model filter's sweep of every code, `make sweeps`, records in doc/records/).
 
-The fixed part of each array is 2.04 pF and each step adds 68 fF. The same code drives C1 and C2, so Q does not move with it. The codes that the transistor filter chooses are tt 14, slow 4 and fast 29 (the last `signoff run signoff/aaf.toml`, bench ac, conveyor extracted); the spread before trim is -20.7 % to +34.3 % at code 13. At tt, codes 13 and 14 lie +1.2 % and -1.0 % from 2 MHz, so either may come out of the search as the last tenths of a percent move.
+The fixed part of each array is 4.12 pF and each step adds 136 fF. The same code drives C1 and C2, so Q does not move with it. The codes that the transistor filter chooses are tt 13, slow 3 and fast 28 (the last `signoff run signoff/aaf.toml`, bench ac, conveyor extracted); the spread before trim is -21.2 % to +31.7 % at code 13.
 
 ![f0 against trim code](plots/f0_trim.png)
 
@@ -114,11 +114,13 @@ The fixed part of each array is 2.04 pF and each step adds 68 fF. The same code 
 
 `model/ccii.va` is a continuous-time Verilog-A CCII+ (compile it with OpenVAF and load it with `pre_osdi`) that carries what the filter sees of each conveyor:
 
-    V(x) = vmid + beta0 / (1 + s/(2 pi fbeta)) (V(y) - vmid) + (rx + s lx) I(x)
-    I(z) = alpha0 / (1 + s/(2 pi falpha)) I(x) + (V(z) - vmid) / rz + s cz V(z)
-    I(y) = gy (V(y) - vmid) + s cy V(y)
+    V(x) = vmid + beta(s) (V(y) - vmid) + (rx + s lx) I(x)
+    I(z) = alpha(s) I(x) + (V(z) - vmid) / rz + s cz V(z)
+    I(y) = s cy V(y)
+    beta(s)  = beta0 (1 + s/(2 pi fbz)) / ((1 + s/(2 pi fbp)) (1 + s/(2 pi fbeta)))
+    alpha(s) = alpha0 / (1 + s/(2 pi falpha qalpha) + (s/(2 pi falpha))^2)
 
-It is fitted at each corner from the extracted conveyor's block bench (`benches/ccii_ac.sp`, each instance at its own bias and load) by `model/fit.py`: the DC values from 1 kHz, each pole, inductance and capacitance by least squares on the imaginary part up to 4 MHz, so the lag near f0 is what the model keeps, and beta taken behind the X port. `make sweeps` leaves the parameter files in `model/params/`. The X port is inductive (lx 45 uH for CCII1 and CCII2 at tt, since the follower's loop gain falls with frequency), and the Y port carries 0.16 to 0.20 pF, which adds to C1 and C2; both matter to f0 (the `model` bench of the last `signoff run`, fitted to the extracted conveyor). The model has no offset, no slew or swing limit, no noise and no mismatch.
+It is fitted at each corner from the extracted conveyor's block bench (`benches/ccii_ac.sp`, each instance at its own bias and load) by `model/fit.py`. alpha is the follower loop's closed-loop response, a pole pair near 21 to 27 MHz with Q about 1.2 to 1.4 for CCII1 and CCII2; beta carries a doublet near 2 MHz, where the level shifter's bypass capacitor takes over from its diode, and a far pole; both are fitted by linear least squares up to 8 MHz, with beta taken behind the X port. The X port (rx and lx) is matched to its impedance at 2 MHz, where its real part is about 1.8 times its DC value (CCII2 at tt: 182 against 103 Ohm, lx 26.3 uH). The Y port carries about 0.2 pF, which adds to C1 and C2. Each of these matters to f0 at half the impedance level (doc/failures, note 42). `make sweeps` leaves the parameter files in `model/params/`. The model has no offset, no slew or swing limit, no noise and no mismatch.
 
 The filter on three model conveyors, with the kit's resistors and capacitors at the code the transistors chose, against the transistor filter at the same corner:
 
@@ -132,7 +134,7 @@ The filter on three model conveyors, with the kit's resistors and capacitors at 
 | fast | 29 | 1.899 | 1.904 | +0.27 | 0.705 | 0.694 | 1.856 | 1.839 | 0.9972 | 24.6 |
 <!-- end model -->
 
-Sweeps and long records on the model (`make sweeps`, records in doc/records/ with their date and command): every trim code's f0, Q and -3 dB frequency, steps of 200 mV with their settling to 0.1 %, and a held record of 5000 samples for THD and spurious-free range.
+Sweeps and long records on the model (`make sweeps`, records in doc/records/ with their date and command): every trim code's f0, Q and -3 dB frequency, steps of 200 mV with their settling to 0.1 %, and a held record of 5000 samples for THD and spurious-free range. The records and the table below are from the version before half the impedance level, with the one-pole model; `make sweeps` has not been run on this version (it stopped at its 30-minute limit beside the whole sign-off), and the row stands in the pending list.
 
 | Model filter, chosen code | tt, 27 C | slow, -20 C | fast, 105 C |
 |---|---|---|---|
@@ -140,15 +142,11 @@ Sweeps and long records on the model (`make sweeps`, records in doc/records/ wit
 | THD of the held record, 400 mVpp at 100 kHz | -82.9 dBc | -76.9 dBc | -91.4 dBc |
 | Spurious-free range of the held record | 85.1 dB | 77.5 dB | 92.4 dB |
 
-The held samples are read every 100 ns, so the settling times are whole reads after the step. The model's THD is that of the trim arrays' switches and junctions, the poly resistors, the bias, the buffer and the sampler around linear conveyors; the transistor filter's own THD is the row in the table above (-45.3 dBc at worst).
-
-![Model step response](plots/model_step.png)
-
-*The ADC's held reading after a 200 mV step and back, tt, code 14: the model filter, from `make sweeps` (`signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run`).*
+The held samples are read every 100 ns, so the settling times are whole reads after the step. The model's THD is that of the trim arrays' switches and junctions, the poly resistors, the bias, the buffer and the sampler around linear conveyors; the transistor filter's own THD is the row in the table above (-46.4 dBc at worst).
 
 ![Held spectrum](plots/held_spectrum.png)
 
-*Spectrum of 5000 held samples of a 400 mVpp, 100 kHz tone at slow, -20 C, code 4: the model filter, from `make sweeps`; the model carries no conveyor distortion.*
+*Spectrum of the held samples of a 400 mVpp, 100 kHz tone where the THD row reads its worst (slow, -20 C): transistors, conveyor extracted, from the last `signoff run signoff/aaf.toml`, bench transient. Its full caption is in doc/plots/captions.md.*
 
 ## Mismatch
 
@@ -158,7 +156,7 @@ The held samples are read every 100 ns, so the settling times are whole reads af
 
 ## Layout
 
-The conveyor is drawn in Magic from the kit's device generators by a short Tcl script (`layout/ccii.tcl`, `make layout`): 223.1 x 119.1 um (26,557 um2), DRC clean in KLayout's deck and Magic's full rules, LVS matched (48 devices, 8 ports), and extracted with its wiring capacitance (`signoff run signoff/ccii.toml`). Its pins, labelled on metal: y, x, z, ib, vls, d9, vdd, vss. The matching: the level-shift pairs MLSP/MLSD and MLSN/MLSM in common centroid, M10 with M10Z in common centroid with their source resistors side by side, M3 with M3Z and M11 with M11Z interdigitated with dummies, each pair in one orientation. The bias, the signal-ground buffer, the trim arrays and the top cell are not drawn yet.
+The conveyor is drawn in Magic from the kit's device generators by a short Tcl script (`layout/ccii.tcl`, `make layout`): 224.6 x 122.3 um (27,439 um2), DRC clean in KLayout's deck and Magic's full rules, LVS matched (52 devices, 8 ports), and extracted with its wiring capacitance (`signoff run signoff/ccii.toml`). Its pins, labelled on metal: y, x, z, ib, vls, d9, vdd, vss. The matching: the level-shift pairs MLSP/MLSD and MLSN/MLSM (with their source resistors) in common centroid, M10 with M10Z in common centroid with their source resistors side by side, M3 with M3Z and M11 with M11Z interdigitated with dummies, each pair in one orientation. The bias, the signal-ground buffer, the trim arrays and the top cell are not drawn yet.
 
 ![Conveyor layout](ccii_layout.png)
 

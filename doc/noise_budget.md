@@ -63,15 +63,15 @@ Lowering the impedance level by k divides (a) and the R1 and R2 share of (c) by 
 | Bound | How to read it |
 |---|---|
 | X port of CCII2 and CCII3, \|rx + j w Lx\| at 2 MHz within 3 % of R1 | `signoff sim signoff/aaf.toml model --corner CORNER -j 2` prints `c2_rx_ohm`, `c2_lx_uh`, `c3_rx_ohm`, `c3_lx_uh` |
-| Alias attenuation, 23 dB over 8-12 MHz and 30 dB over 18-22 MHz at the chosen code | `signoff sim signoff/aaf.toml ac --corner CORNER -j 2 --out RUN`, then `python3 -m measure.alias RUN` |
+| Alias attenuation, 23 dB over 8-12 MHz and 30 dB over 18-22 MHz at the chosen code | `signoff sim signoff/aaf.toml ac --corner CORNER -j 2` prints `atten_8_12_db` and `atten_18_22_db`, below the gain at 10 kHz |
 | Class-AB peak from X1 and X2 at slow, -20 C, with 30 % margin, against about twice M10's idle current | a full-scale tone near f0 needs 0.245 V / R2 from X1 and 0.1 V / R1 from X2 |
 | Capacitor current returned through `vcm` against the buffer's 65 uA class-A sink | the sum of the X1 and X2 peaks |
 
-With today's circuit the schematic reads, at tt: CCII2's X port 105 Ohm and 32.3 uH, 420 Ohm or 2.53 % of R1, and CCII3's 88 Ohm and 23.7 uH, 311 Ohm or 1.87 % (`signoff sim signoff/aaf.toml model --corner tt -j 2`). The alias attenuation at code 14 is 24.3 and 32.9 dB at -20 C, 26.2 and 33.8 dB at 105 C (`python3 -m measure.alias` on the ac run at tt). M10 of CCII1 idles at 11.8 uA at slow, -20 C (an ngspice `op` of the noise ranking's deck at code 14, run by hand and not a make target), so X1 sources about 23.5 uA there, and the full-scale tone near f0 needs 12.2 uA x 1.3 = 15.9 uA at k = 2 with R2 at its typical value, and 23.9 uA at k = 3. The class-AB law therefore bounds k near 2.9 with today's CCII1 current.
+With today's circuit the schematic reads, at tt: CCII2's X port 105 Ohm and 32.3 uH, 420 Ohm or 2.53 % of R1, and CCII3's 88 Ohm and 23.7 uH, 311 Ohm or 1.87 % (`signoff sim signoff/aaf.toml model --corner tt -j 2`). The alias attenuation at code 14 is 24.3 and 32.9 dB at -20 C, 26.2 and 33.8 dB at 105 C (read below 0 dB from the ac run's tables at tt by a development script that the ac bench's own figures have replaced; the bench reads them below the gain at 10 kHz, about 0.17 dB less). M10 of CCII1 idles at 11.8 uA at slow, -20 C (an ngspice `op` of the noise ranking's deck at code 14, run by hand and not a make target), so X1 sources about 23.5 uA there, and the full-scale tone near f0 needs 12.2 uA x 1.3 = 15.9 uA at k = 2 with R2 at its typical value, and 23.9 uA at k = 3. The class-AB law therefore bounds k near 2.9 with today's CCII1 current.
 
 ## Attempts
 
-Each attempt's figures are from the commands above on the schematic conveyor. The failure notes on the impedance level and on the faster conveyors keep their causes.
+Each attempt's figures are from the commands above on the schematic conveyor; the alias figures were read below 0 dB by the development script named above. The failure notes on the impedance level and on the faster conveyors keep their causes.
 
 | Attempt | Change | Noise, tt 105 C | (a) / (b) / passives | X port CCII2 / CCII3, tt | Alias, worst at tt | Q at tt |
 |---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The noise bench reads 147.1 uV at tt, 105 C (`signoff sim signoff/aaf.toml noise
 | Bound | Reads |
 |---|---|
 | CCII2's X port at 2 MHz, of R1 at each corner (model) | 2.72, 2.79 and 2.76 % at tt, slow and fast |
-| Alias attenuation at the 27 C code (ac, then `python3 -m measure.alias`) | at least 25.5 dB over 8-12 MHz and 30.3 dB over 18-22 MHz (fast, -20 C) |
+| Alias attenuation at the 27 C code (ac tables, development script, below 0 dB) | at least 25.5 dB over 8-12 MHz and 30.3 dB over 18-22 MHz (fast, -20 C) |
 | Q (ac) | 0.706 to 0.721 |
 | Codes (ac) | 12, 3 and 26 at tt, slow and fast |
 | Follower loops (stability) | 55.2 deg at worst; the servo 56.7 deg at fast, -20 C, against 60.7 deg at the full level |

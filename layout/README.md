@@ -4,11 +4,11 @@
 
 ## Structure
 
-The cell is 223.1 x 119.1 um (26,557 um², the area figure of `signoff run signoff/ccii.toml -j 2`). Four rows of devices stand right of a column of resistors, and the two MIM capacitors lie over that column.
+The cell is 224.6 x 122.3 um (27,439 um², the area figure of `signoff run signoff/ccii.toml`). Four rows of devices stand right of a column of resistors, and the two MIM capacitors lie over that column.
 
 - **Devices.** One table holds every device's type, terminals, total W, L and finger count as in the schematic; the resistor and MIM tables hold their ends and sizes. Each device, pair or resistor array is generated into its own cell and placed by its bounding box.
 - **Rows.** The nfets stand in the bottom row and the pfets in the three rows above, abutting with 0.5 um between guard rings. The bottom row holds the follower's deep n-well, M10/M10Z with their cascodes, MLSN/MLSM, the class-AB chain's nfets and the bias nfets. The second row holds M7, MLSP/MLSD, MI4, M17, M11/M11Z with their cascodes, M3ZC and MB0, and the top two rows hold one half of M3/M3Z each with MB1, MB5 and MB3 at their ends. Gates are contacted at the bottom only, so source and drain stripes rise in metal1 to the channel above their row and gate pads fall to the channel below.
-- **Column.** The resistors stand left of the rows in arrays of one size, with their ends on metal1: the level-shift chains (eight of 0.35 x 88.6 um), RS10 and RS10Z (2.85 x 44 um), RS11 and RS11Z (1.41 x 66 um), RS17 (0.69 x 66 um) and RS12 (0.69 x 42.5 um). Tops rise to the channel above the top row and bottoms fall to the channel below the bottom row. XCG (34 x 34 um, g over y) lies over the column's foot and is wired down, and XCB (15.6 x 15.6 um, fb over d9) lies over its head and is wired up. Their plates and stubs are metal3 and metal4, clear of the resistors' metal1 ends.
+- **Column.** The resistors stand left of the rows in arrays of one size, with their ends on metal1: the level-shift chains and the sink pair's source resistors (nine of 0.35 x 88.6 um: four on the d9 side, three on the reference side, RLN and RLM), RS10 and RS10Z (2.85 x 50.6 um), RS11 and RS11Z (1.41 x 66 um), RS17 (0.69 x 66 um) and RS12 (0.69 x 48.9 um). Tops rise to the channel above the top row and bottoms fall to the channel below the bottom row. XCG (34 x 34 um, g over y) lies over the column's foot and is wired down, and XCB (22.2 x 22.2 um, fb over d9) lies over its head and is wired up. Their plates and stubs are metal3 and metal4, clear of the resistors' metal1 ends.
 - **Channels.** Every net a row touches has one metal2 track in the channel on that side. Metal3 trunks, placed at the median of the net's pins and clear of the MIM plates, join a net's tracks across channels. Guard rings get one contact each, wired to vdd or vss.
 - **Follower.** M5 and M9 (nfet_01v8_lvt, bodies at y and x) sit side by side in two p-well holes of one deep n-well, 1 um inside each hole. A 1.43 um n-well strip splits the holes, and the deep n-well's ring goes to vdd.
 - **Labels.** The ports `y x z ib vls d9 vdd vss` and the probed nets `g` and `fb` are labelled on metal2 in the top cell.
@@ -18,21 +18,21 @@ The cell is 223.1 x 119.1 um (26,557 um², the area figure of `signoff run signo
 | Devices | Arrangement |
 |---|---|
 | MLSP, MLSD | drains ABBA between shared sources, 16 fingers in one diffusion, common centroid |
-| MLSN, MLSM | A S B S A in one diffusion, common centroid |
+| MLSN, MLSM | one-finger units A B B A, each in its own diffusion (their sources, RLN and RLM, are apart), common centroid |
 | M10, M10Z | one-finger units A B B A, each in its own diffusion (their sources are apart), common centroid |
 | M3, M3Z | drains ABBA between shared sources, interdigitated, split over the top two rows |
 | M11, M11Z | one-finger units A B B A, each in its own diffusion, interdigitated |
 | RS10, RS10Z and RS11, RS11Z | each pair side by side in one array, same size and orientation |
-| RLS1..4, RLD1..4 | alternating in one array |
+| RLS1..4, RLD1..3, RLN, RLM | alternating in one array, the sink pair's resistors side by side |
 | M5, M9 | side by side in two p-well holes of one deep n-well, one orientation |
 
-Every transistor pair with a channel of up to 10 um (`dummy_lmax`) has a shorted dummy (all terminals on its rail) of its own diffusion at each end. MLSN and MLSM (L = 16 um) have none, because an end finger of a 16 um channel sees no edge effect worth the 18 um that each dummy would add to the bottom row.
+Every transistor pair with a channel of up to 10 um (`dummy_lmax`) has a shorted dummy (all terminals on its rail) of its own diffusion at each end. MLSN and MLSM (L = 20 um) have none, because an end finger of a 20 um channel sees no edge effect worth the 22 um that each dummy would add to the bottom row.
 
-Finger widths follow the schematic's W/nf, except MLSN and MLSM, which are split into two units of W = 4 um each for the common centroid. A unit of another width falls in another model bin and moves a mirror's ratio. An early cut that drew M3/M3Z, M10/M10Z and M11/M11Z at half the schematic's finger width raised the follower's X offset by about 1.8 mV at every corner (`signoff run signoff/ccii.toml`, extracted layout). The drawn cell's X offset is 0.16 to 4.55 mV over the three corners at -20 and 105 C, worst at fast, 105 C (`signoff run signoff/ccii.toml -j 2`, extracted layout, no mismatch).
+Finger widths follow the schematic's W/nf, except MLSN and MLSM, which are split into two units of W = 4 um each for the common centroid. A unit of another width falls in another model bin and moves a mirror's ratio. An early cut that drew M3/M3Z, M10/M10Z and M11/M11Z at half the schematic's finger width raised the follower's X offset by about 1.8 mV at every corner (`signoff run signoff/ccii.toml`, extracted layout). The drawn cell's X offset is -0.02 to 4.61 mV over the three corners at -20 and 105 C, worst at fast, 105 C (`signoff run signoff/ccii.toml`, extracted layout, no mismatch).
 
 ## Extracted capacitance
 
-Wiring capacitance on the signal nets, from the capacitance-only extraction of `signoff run signoff/ccii.toml -j 2` (extracted layout, in build/signoff/ccii/netlists/ccii.spice). Each total counts every wire capacitor on the net, to the rails and to other nets.
+Wiring capacitance on the signal nets of the cell as drawn before the half-impedance sizes (XCB 0.5 pF, nfet fb gates at L = 2); the redrawn cell's was not tabulated again. From the capacitance-only extraction of `signoff run signoff/ccii.toml -j 2` (extracted layout, in build/signoff/ccii/netlists/ccii.spice). Each total counts every wire capacitor on the net, to the rails and to other nets.
 
 | Net | Total | To vdd and vss | Largest coupling |
 |---|---|---|---|
