@@ -58,40 +58,43 @@ Min and max are over the corners and temperatures that each row names (the opera
 
 | Characteristic | Limit | Min | Typ (tt) | Max | Unit | Status | Bench, view |
 |---|---|---|---|---|---|---|---|
-| Gain at 10 kHz | -0.5 ... 0.2 | -0.203 | -0.1739 (-20 C) / -0.1922 (105 C) | -0.1678 | dB | met | ac, transistors, conveyor extracted |
-| f0 error after one trim at 27 C | -3.5 ... 3.5 | -0.9934 | -0.9934 | 0.008831 | % | met | ac, transistors, conveyor extracted |
-| f0 error with the 27 C code, across temperature | -15 ... 15 | -6.431 | 1.822 (-20 C) / -6.229 (105 C) | 2.686 | % | met | ac, transistors, conveyor extracted |
-| f0 error at the nominal code before trim (pre-trim spread, reported) | none | -20.67 | 1.183 | 34.27 | % | reported (stretch) | ac, transistors, conveyor extracted |
+| Gain at 10 kHz | -0.5 ... 0.2 | -0.1907 | -0.1646 (-20 C) / -0.1812 (105 C) | -0.1592 | dB | met | ac, transistors, conveyor extracted |
+| f0 error after one trim at 27 C | -3.5 ... 3.5 | -0.09922 | 0.02835 | 0.8197 | % | met | ac, transistors, conveyor extracted |
+| f0 error with the 27 C code, across temperature | -15 ... 15 | -5.754 | 2.756 (-20 C) / -5.754 (105 C) | 3.836 | % | met | ac, transistors, conveyor extracted |
+| f0 error at the nominal code before trim (pre-trim spread, reported) | none | -21.2 | 0.02835 | 31.72 | % | reported (stretch) | ac, transistors, conveyor extracted |
 | Passband peaking | <= 0.5 | 0 | 0 (-20 C) / 0 (105 C) | 0 | dB | met | ac, transistors, conveyor extracted |
-| THD, 400 mVpp at 100 kHz into the sampling load | <= -40 | -51.39 | -49.37 (-20 C) / -51.39 (105 C) | -45.34 | dBc | met | transient, transistors, conveyor extracted |
-| Sampled passband gain at 100 kHz, transient | -0.5 ... 0.2 | -0.4264 | -0.01299 (-20 C) / -0.1649 (105 C) | 0.1448 | dB | met | transient, transistors, conveyor extracted |
-| Sampled passband gain at 100 kHz, transient, typical alone | -0.5 ... 0.2 | -0.0601 | -0.0601 | -0.0601 | dB | met | transient, transistors, conveyor extracted |
+| THD, 400 mVpp at 100 kHz into the sampling load | <= -40 | -54.45 | -51.87 (-20 C) / -52.23 (105 C) | -46.41 | dBc | met | transient, transistors, conveyor extracted |
+| Sampled passband gain at 100 kHz, transient | -0.5 ... 0.2 | -0.4472 | -0.1872 (-20 C) / -0.2785 (105 C) | -0.1098 | dB | met | transient, transistors, conveyor extracted |
+| Sampled passband gain at 100 kHz, transient, typical alone | -0.5 ... 0.2 | -0.2135 | -0.2135 | -0.2135 | dB | met | transient, transistors, conveyor extracted |
 | Monte Carlo samples that keep gain and f0 within limits | >= 0.99 | 1 |  | 1 |  | met | mc, transistors, conveyor extracted |
-| Input-referred offset, 3 sigma | -25 ... 25 | -18.48 |  | 10.6 | mV | met | mc, transistors, conveyor extracted |
-| Phase margin of the signal-ground buffer under the filter load | >= 55 | 73.09 | 79.57 (-20 C) / 78.77 (105 C) | 84.07 | deg | met | stability, transistors, conveyor extracted |
-| Phase margin of the worst conveyor follower loop | >= 45 | 50.35 | 51.66 (-20 C) / 51.2 (105 C) | 55.52 | deg | met | stability, transistors, conveyor extracted |
-| Bias settling after a 0 to 1.62 V supply ramp in 1 us | <= 5 | 3.65 | 4.418 (-20 C) / 4.242 (105 C) | 4.814 | us | met | startup, transistors, conveyor extracted |
-| Supply current at 1.8 V, 27 C | <= 600 | 300.1 | 300.1 | 300.1 | uA | met | idle, transistors, conveyor extracted |
-| Model f0 against the transistors at the same corner and code | -3 ... 3 | -0.7249 | 0.2082 | 0.2651 | % | met | model, model and transistors, conveyor extracted |
-| Output noise 1 kHz to 2 MHz, from .noise | <= 120 | 254.3 | 265.1 (-20 C) / 322.7 (105 C) | 322.7 | uV | not met (stretch) | noise, transistors, conveyor extracted |
-| Supply rejection at 1 MHz | >= 30 | 21.92 | 22.86 (-20 C) / 22.22 (105 C) | 23.3 | dB | not met (stretch) | psrr, transistors, conveyor extracted |
-| Gate of M9 below vdd - 0.18 V over the swing plus 3 sigma offset, worst conveyor | >= 0 | -73.18 | 32.99 (-20 C) / 117.7 (105 C) | 222 | mV | not met, listed | ccii_dc, transistors, conveyor extracted |
-| Drain of M9 between X + 0.1 V and vdd - 0.15 V, worst conveyor | >= 0 | 53.44 | 134.4 (-20 C) / 107.3 (105 C) | 176.5 | mV | met | ccii_dc, transistors, conveyor extracted |
+| Input-referred offset, 3 sigma | -25 ... 25 | -15.41 |  | 11.39 | mV | met | mc, transistors, conveyor extracted |
+| Phase margin of the signal-ground buffer under the filter load | >= 55 | 71.55 | 77.16 (-20 C) / 76.8 (105 C) | 81.64 | deg | met | stability, transistors, conveyor extracted |
+| Phase margin of the worst conveyor follower loop | >= 45 | 52.29 | 52.72 (-20 C) / 52.44 (105 C) | 53.48 | deg | met | stability, transistors, conveyor extracted |
+| Bias settling after a 0 to 1.62 V supply ramp in 1 us | <= 5 | 3.539 | 4.346 (-20 C) / 4.095 (105 C) | 4.881 | us | met | startup, transistors, conveyor extracted |
+| Supply current at 1.8 V, 27 C | <= 600 | 326 | 326 | 326 | uA | met | idle, transistors, conveyor extracted |
+| Model f0 against the transistors at the same corner and code | -3 ... 3 | 1.455 | 1.614 | 1.614 | % | met | model, model and transistors, conveyor extracted |
+| Output noise 1 kHz to 2 MHz, from .noise | <= 120 | 115.9 | 124 (-20 C) / 154.7 (105 C) | 160.8 | uV | not met (stretch) | noise, transistors, conveyor extracted |
+| Supply rejection at 1 MHz | >= 30 | 22.68 | 25.8 (-20 C) / 24.61 (105 C) | 27.37 | dB | not met (stretch) | psrr, transistors, conveyor extracted |
+| Gate of M9 below vdd - 0.18 V over the swing plus 3 sigma offset, worst conveyor | >= 0 | -82.54 | 24.31 (-20 C) / 107.9 (105 C) | 211.8 | mV | not met, listed | ccii_dc, transistors, conveyor extracted |
+| Drain of M9 between X + 0.1 V and vdd - 0.15 V, worst conveyor | >= 0 | 56.72 | 129.8 (-20 C) / 98.55 (105 C) | 172.8 | mV | met | ccii_dc, transistors, conveyor extracted |
 | Change of the input conveyor's Y current over the swing | <= 25 | 20.62 | 21.62 (-20 C) / 20.62 (105 C) | 33.11 | nA | not met, listed | ccii_dc, transistors, conveyor extracted |
-| Pole Q of the biquad fitted to the response at the chosen code | 0.67 ... 0.75 | 0.7046 | 0.7168 (-20 C) / 0.7158 (105 C) | 0.7308 |  | met | ac, transistors, conveyor extracted |
+| Pole Q of the biquad fitted to the response at the chosen code | 0.67 ... 0.75 | 0.6969 | 0.7066 (-20 C) / 0.7083 (105 C) | 0.719 |  | met | ac, transistors, conveyor extracted |
 | Held THD of the bench's ADC sampler alone, ideal source, slow corner | <= -60 | -92.59 |  | -92.59 | dBc | met | sampler, bench's ADC sampler |
-| Phase margin of the level-shift servo with vls loaded by three conveyors | >= 55 | 63.17 | 67.78 (-20 C) / 74.87 (105 C) | 78.92 | deg | met | stability, transistors, conveyor extracted |
-| Fitted X-to-Z gain of CCII1 and CCII2 at DC, the one farthest from 1 (model bench) | 0.99 ... 1.01 | 0.9972 | 0.9973 | 0.9973 |  | met | model, model and transistors, conveyor extracted |
-| Fitted X-to-Z pole of CCII1 and CCII2, the lower one (model bench) | >= 60 | 18.34 | 21.55 | 24.63 | MHz | not met, listed | model, model and transistors, conveyor extracted |
-| Supply rejection at 9.9 MHz, aliased to 100 kHz by the ADC | >= 30 | 16.26 | 18.06 (-20 C) / 17.3 (105 C) | 19.92 | dB | not met (stretch) | psrr, transistors, conveyor extracted |
-| Frequency of the -90 degree crossing, for comparison with the fitted pole frequency | none | 1.513 | 1.541 | 1.587 | MHz | reported (stretch) | ac, transistors, conveyor extracted |
+| Phase margin of the level-shift servo with vls loaded by three conveyors | >= 55 | 74.91 | 77.6 (-20 C) / 81.88 (105 C) | 83.96 | deg | met | stability, transistors, conveyor extracted |
+| Fitted X-to-Z gain of CCII1 and CCII2 at DC, the one farthest from 1 (model bench) | 0.99 ... 1.01 | 0.9971 | 0.9974 | 0.9974 |  | met | model, model and transistors, conveyor extracted |
+| Fitted X-to-Z pole of CCII1 and CCII2, the lower one (model bench) | >= 60 | 21.14 | 24 | 27.45 | MHz | not met, listed | model, model and transistors, conveyor extracted |
+| Least attenuation over 8 to 12 MHz, which folds onto 0 to 2 MHz, at the chosen code | >= 23 | 25.03 | 25.59 (-20 C) / 27.18 (105 C) | 27.47 | dB | met | ac, transistors, conveyor extracted |
+| Least attenuation over 18 to 22 MHz, which folds onto 0 to 2 MHz, at the chosen code | >= 30 | 30.66 | 31.35 (-20 C) / 31.55 (105 C) | 32.2 | dB | met | ac, transistors, conveyor extracted |
+| Held level of a 400 mVpp tone at 8 MHz and 1.6 MHz against the small-signal response, the worse | -1 ... 1 | 0.6575 |  | 0.6575 | dB | met | stopband, transistors, conveyor extracted |
+| Supply rejection at 9.9 MHz, aliased to 100 kHz by the ADC | >= 30 | 16.54 | 20.98 (-20 C) / 18.42 (105 C) | 23.03 | dB | not met (stretch) | psrr, transistors, conveyor extracted |
+| Frequency of the -90 degree crossing, for comparison with the fitted pole frequency | none | 1.591 | 1.603 | 1.628 | MHz | reported (stretch) | ac, transistors, conveyor extracted |
 <!-- end characteristics -->
 
 ## Trim procedure (27 C)
 
 1. Power up and wait 6 us for the bias and the signal ground to settle: start-up takes at most 4.88 us at the signed-off corners (row startup). Where fast transistors meet high resistors and capacitors at -20 C it read 5.31 us on the version before half the impedance level (`signoff sim benches/crossings.toml startup --corner ff_rc_high`), and was not run again.
 2. At 27 C, apply each trim code in turn and measure the pole frequency of the response from `in` to the ADC's reading, for example with a swept tone or a chirp captured by the ADC. Fit a biquad to the response from 1 kHz to 5 MHz; the -90 degree crossing is not the pole frequency, since the X ports and the conveyors' lag add zeros that pull it about 22 % lower.
-3. Keep the code whose pole frequency lies nearest 2 MHz, and hold it over temperature. Raising the code lowers f0 by 2.9 % a step at code 0 and by 1.5 % at code 31 (the model filter's sweep of every code, `make sweeps`, records in doc/records/).
+3. Keep the code whose pole frequency lies nearest 2 MHz, and hold it over temperature. Raising the code lowers f0 by 2.9 % a step at code 0 and by 1.5 % at code 31 (the model filter's sweep of every code on the version before half the impedance level, `make sweeps`, records in doc/records/; the arrays' step stays about the same share of C).
 
 The fixed part of each array is 4.12 pF and each step adds 136 fF. The same code drives C1 and C2, so Q does not move with it. The codes that the transistor filter chooses are tt 13, slow 3 and fast 28 (the last `signoff run signoff/aaf.toml`, bench ac, conveyor extracted); the spread before trim is -21.2 % to +31.7 % at code 13.
 
@@ -129,9 +132,9 @@ The filter on three model conveyors, with the kit's resistors and capacitors at 
 
 | Corner | Code | f0 transistors (MHz) | f0 model (MHz) | Error (%) | Q transistors | Q model | -3 dB transistors (MHz) | -3 dB model (MHz) | alpha DC | alpha pole (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14 | 1.980 | 1.984 | +0.21 | 0.716 | 0.706 | 1.977 | 1.957 | 0.9973 | 21.6 |
-| slow | 4 | 2.040 | 2.025 | -0.72 | 0.731 | 0.722 | 2.085 | 2.050 | 0.9973 | 18.3 |
-| fast | 29 | 1.899 | 1.904 | +0.27 | 0.705 | 0.694 | 1.856 | 1.839 | 0.9972 | 24.6 |
+| tt | 13 | 2.001 | 2.033 | +1.61 | 0.706 | 0.692 | 1.946 | 1.931 | 0.9974 | 24.0 |
+| slow | 3 | 2.077 | 2.107 | +1.45 | 0.719 | 0.705 | 2.060 | 2.046 | 0.9974 | 21.1 |
+| fast | 28 | 1.890 | 1.919 | +1.53 | 0.699 | 0.685 | 1.806 | 1.803 | 0.9971 | 27.4 |
 <!-- end model -->
 
 Sweeps and long records on the model (`make sweeps`, records in doc/records/ with their date and command): every trim code's f0, Q and -3 dB frequency, steps of 200 mV with their settling to 0.1 %, and a held record of 5000 samples for THD and spurious-free range. The records and the table below are from the version before half the impedance level, with the one-pole model; `make sweeps` has not been run on this version (it stopped at its 30-minute limit beside the whole sign-off), and the row stands in the pending list.
@@ -169,18 +172,23 @@ Copied from `signoff/pending`, with each row's reason and best figure:
 <!-- begin pending -->
 *Written by `make datasheet` (doc/make_datasheet.py) from signoff/pending.*
 
-- `aaf:spec:ccii_g_window`: gate of M9 73.2 mV above vdd - 0.18 V at the top of the swing (slow, -20 C, worst conveyor, extracted); 6.7 mV at slow, 105 C; three recorded attempts (M7 at ib/4 with M9 twice as wide; M5 240/0.6 with M9 1920/0.6, which closed it at Q 1.32; L=0.75, 19 mV better at 41.7 deg); -88.6 mV at the crossing ss, res and cap low
-- `aaf:spec:ccii_y_current`: Y current of the input conveyor changes by 33.1 nA over the swing (slow, -20 C, extracted) against 25 nA, from M7 leaving saturation with the g window; two recorded attempts; 93.3 nA at the crossing ss, res and cap low
-- `noise_stretch`: stretch row: output noise 323 uVrms from 1 kHz to 2 MHz (tt, 105 C, extracted) against 120 uV; no device holds more than 9 % of the noise power on the schematic ranking
-- `psrr_stretch`: stretch row: supply rejection at 1 MHz 21.9 dB (slow, 105 C, extracted) against 30 dB; the servo's reference is filtered at 265 kHz and no longer limits it (21.8 dB with an ideal reference); the residue is the conveyors' own supply paths against the servo, not traced to devices
-- `psrr_near_nyquist_stretch`: stretch row: supply rejection at 9.9 MHz 16.3 dB (slow, 105 C, extracted) against 30 dB with the matched vcm_adc line; vcm carries -2.3 dB of the ripple there (the buffer's output stage follows vdd above its bandwidth) and out - vcm keeps -13 dB of it
-- `ccii_beta`: Y-to-X gain beta is 0.976 to 0.979 as loaded (tt, extracted, ccii_ac bench) and 0.982 behind the X port (fitted, model bench, tt) against the 0.995 budget, from M9's channel-length modulation; the gain row is met with -0.20 dB at worst over the corners
-- `aaf:spec:model_alpha_pole`: fitted X-to-Z pole of CCII1 and CCII2 is 21.6 MHz at tt and 18.3 MHz at slow (model bench, extracted conveyor; 23.2 MHz -3 dB on the ccii_ac bench) against the 60 MHz budget, since M10's degeneration for offset lowers the follower loop's gain; the Q row is met through R1
-- `ccii_gm9`: gm of M9 in CCII3 was 0.42 mS at slow, -20 C on the schematic before the Z-path degeneration against the 0.6 mS budget; the drawn cell's devices are renumbered, so the bench no longer probes it; the follower loops keep 50.3 deg at worst (fast, 105 C, extracted)
-- `ccii_m3_cascode`: M3Z has a cascode (M3ZC) that M3 lacks, so their drains sit 0.2 and 0.4 V below vdd; about 4 mV of the mean output offset and -71 nA of Z balance at tt (ccii_ac, extracted)
-- `ccii_offset_next`: the next offset shares after the Z path are CCII1's M5 (1.5 mV) and CCII2's Y pair M1 and MB2 (1.2 mV each) on the schematic ranking; not resized
-- `ccii_xcg_plate`: XCG's bottom plate sits on y and adds about 22 fF from y to the substrate in the drawn cell; the other orientation would move it to g
-- `crossing_startup_ff_rc_high`: start-up takes 5.31 us at ff, 1.62 V ramp, -20 C, res and cap high against 5 us (signoff sim benches/crossings.toml startup --corner ff_rc_high, with the filtered servo reference; 5.33 us before it); the conveyors' ib nodes carry large pfet mirror gates that the bias sinks charge after the multiplier is up
-- `cap_array_floating_plates`: a switched-out trim bit leaves its bottom plate floating on a nonlinear junction; needs complementary trim pins or a pull-down supply
-- `vcm_buf_kick`: signal-ground buffer recovers from a 0.4 pC kick in 52.5 ns at tt against a 50 ns goal, on its own bench
+- `aaf:spec:ccii_g_window`: gate of M9 82.5 mV above vdd - 0.18 V at the top of the swing plus 3 sigma (slow, -20 C) and 2.6 mV at slow, 105 C (signoff sim signoff/aaf.toml ccii_dc --corner slow -j 2, extracted); the window is M9's VGS (0.465 V lvt at slow, -20 C against 0.40 V); recorded attempts in doc/failures 15, 20, 35 and 36 (M7 at ib/4 with M9 twice as wide; M5 240/0.6 with M9 1920/0.6; L = 0.75; bodies of M5 and M9 on g; native followers, which the specification's device list excludes)
+- `aaf:spec:ccii_y_current`: Y current of the input conveyor changes by 33.1 nA over the swing (slow, -20 C) against 25 nA, from M7 leaving saturation with the g window (signoff sim signoff/aaf.toml ccii_dc --corner slow -j 2, extracted); attempts in doc/failures 9, 20 and 35
+- `aaf:spec:model_alpha_pole`: fitted X-to-Z pole pair of CCII1 and CCII2 at 21.1 MHz at slow and 24.0 MHz at tt (signoff sim signoff/aaf.toml model --corner slow -j 1, extracted) against the 60 MHz budget: the follower loop's own closed-loop pair with M10's degeneration for offset; Q, f0 and the model's f0 row are met with it
+- `noise_stretch`: stretch row: output noise 154.7 uVrms from 1 kHz to 2 MHz at tt, 105 C and 160.8 uV at slow, 105 C (signoff sim signoff/aaf.toml noise --corner slow -j 2, extracted) against 120 uV; half the impedance level took it from 323 uV; the budget (make noise-budget, schematic) puts 133 uV in current noise into A and B, led by CCII1's M3, M3Z and M10/M10Z with their resistors, 51 uV in the followers and 38 uV in the passive floor; attempts in doc/noise_budget.md and doc/failures 29 to 31 and 38 to 40
+- `psrr_stretch`: stretch row: supply rejection at 1 MHz 22.7 dB (slow, 105 C; signoff sim signoff/aaf.toml psrr --corner slow -j 2, extracted) against 30 dB; make psrr-rank shows the filter passing the half-supply ripple on vcm at about -19 dB, and the bias and each conveyor each bringing nearly the whole ripple and cancelling; attempts in doc/failures 27 and 32 to 34
+- `psrr_near_nyquist_stretch`: stretch row: supply rejection at 9.9 MHz 16.5 dB (slow, 105 C; signoff sim signoff/aaf.toml psrr --corner slow -j 2, extracted) against 30 dB; vcm's own ripple reaches the reading there; the bias-line capacitor that gave 24.6 dB cost start-up and was taken out (doc/failures 34)
+- `ccii_beta`: Y-to-X gain beta of CCII1 and CCII2 is 0.982 at DC behind the X port, with a doublet at 2.04 and 2.11 MHz (CCII1, tt) that takes it 3.4 % lower above f0 (signoff sim signoff/aaf.toml model --corner tt -j 1 prints c1_beta_dc, c1_fbp_mhz and c1_fbz_mhz), against the 0.995 budget, from M9's channel-length modulation and the level shifter's bypass; the gain row is met with -0.19 dB at worst
+- `ccii_x_port`: CCII2's X port at 2 MHz is 182 Ohm and 26.3 uH at tt, 378 Ohm or 4.8 % of R1, against the plan's 3 % (signoff sim signoff/aaf.toml model --corner tt -j 1 prints c2_rx_ohm and c2_lx_uh, both taken at 2 MHz); the fb gates' and XCB's share of d9's capacitance was cut (doc/failures 38, 39), and Q and the alias rows are met with it
+- `ccii_m3_cascode`: M3Z has a cascode (M3ZC) that M3 lacks; d9 sits about 0.2 V below vdd, so a cascode from pcas has no room and would need its own bias; not tried (doc/psrr_ranking.md)
+- `ccii_offset_next`: the next offset shares after the Z path are CCII1's M5 and CCII2's Y pair M1 and MB2 on the schematic ranking (make offset-rank); not resized
+- `ccii_xcg_plate`: XCG's bottom plate sits on y and adds about 22 fF from y to the substrate in the drawn cell (layout/README.md); the other orientation would move it to g
+- `crossing_startup_ff_rc_high`: start-up at the crossing ff, 1.62 V ramp, -20 C, res and cap high read 5.31 us before half the impedance level (signoff sim benches/crossings.toml startup --corner ff_rc_high -j 2) against 5 us; not run again on this version
+- `cap_array_floating_plates`: a switched-out trim bit leaves its bottom plate floating on a nonlinear junction; the choice between floating and tied to its own top plate is to be shown with THD and the trim steps once the capacitor pair is drawn
+- `vcm_buf_kick`: the signal-ground buffer's recovery from the sampler's 0.4 pC kick is not measured by any bench yet; the bench and its 50 ns goal come with the buffer's layout
+- `bias_layout`: the bias is simulated from its schematic: its layout, extraction, own configuration and planted layout fault are not built
+- `vcm_buf_layout`: the signal-ground buffer is simulated from its schematic: its layout, extraction, own configuration and planted layout fault are not built
+- `cap_pair_layout`: the trim arrays are simulated from their schematic: the capacitor pair's cell, layout, extraction, own configuration and planted layout fault are not built
+- `aaf4`: the fourth-order top cell, its configuration, rows, planted fault and overload bench are not built
+- `model_sweeps_records`: the model filter's sweeps, steps and long held record (doc/records, model/params, the datasheet's model step plot) are from the version before half the impedance level and the new conveyor model; make sweeps on this version stopped at its 30-minute limit when run beside the whole sign-off, and was not run again
 <!-- end pending -->
