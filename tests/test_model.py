@@ -56,7 +56,7 @@ def test_x_port_at_f0_refuses_a_sweep_short_of_f0():
 def test_dc_values_kept_beside_the_parameters():
     fits = fit.fit_folder(BLOCKS)
     for n, expected in ANSWERS.items():
-        # one pole far above 1 kHz: the DC value is the pole's h0
+        # the pole pair lies far above 1 kHz: the DC value is its h0
         assert fits[int(n)]["alpha_dc"] == pytest.approx(expected["alpha0"], rel=1e-3)
         assert fits[int(n)]["rx_dc"] == pytest.approx(expected["rx"], rel=1e-3)
 
