@@ -1,6 +1,6 @@
 # Conveyor layout
 
-`ccii.tcl` draws the CCII+ conveyor (`circuit/ccii.spice`) in Magic from the sky130A kit's device generators and writes `build/layout/ccii.gds`; `make layout` runs it in batch mode and `make layout-png` redraws `doc/ccii_layout.png`. The cell is signed off by `signoff run signoff/ccii.toml -j 2` (kind analog: DRC in KLayout and Magic, LVS by netgen, capacitance extraction, and the X-offset row from `benches/ccii_follow.sp`).
+`ccii.tcl` draws the CCII+ conveyor (`circuit/ccii.spice`) in Magic from the sky130A kit's device generators and writes `build/layout/ccii.gds`. It holds the conveyor's tables (devices, resistors, MIMs, rows, ports) and sources `rows.tcl`, the procs that the drawn blocks share: generate each device, pair and resistor array, place them in rows, wire each row's pins to metal2 tracks in the channels and join a net's tracks by metal3 trunks, label the ports. The conveyor was drawn by these procs before they moved into their own file, and its layout is the same (Magic's .mag and the extracted netlist compared line by line); `make layout` runs it in batch mode and `make layout-png` redraws `doc/ccii_layout.png`. The cell is signed off by `signoff run signoff/ccii.toml -j 2` (kind analog: DRC in KLayout and Magic, LVS by netgen, capacitance extraction, and the X-offset row from `benches/ccii_follow.sp`).
 
 ## Structure
 
