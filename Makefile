@@ -79,19 +79,25 @@ plots-transistor:
 datasheet:
 	$(PYTHON) doc/make_datasheet.py
 
-# conveyor layout: Magic with the kit's generators, then its picture
+# block layouts: Magic with the kit's generators, one script a block
+# (layout/rows.tcl holds the procs they share), then their pictures
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+BLOCKS := $(filter-out rows,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii.tcl > build/layout/magic.log 2>&1 < /dev/null
-	@grep "^ccii:" build/layout/magic.log
-	@test -s build/layout/ccii.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@for block in $(BLOCKS); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl > build/layout/$$block.log 2>&1 < /dev/null; \
+		grep "^$$block:" build/layout/$$block.log; \
+		test -s build/layout/$$block.gds || { tail -20 build/layout/$$block.log; exit 1; }; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/ccii.gds doc/ccii_layout.png
+	for block in $(BLOCKS); do \
+		$(PYTHON_EXE) doc/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build
