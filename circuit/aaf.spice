@@ -12,7 +12,6 @@ XRz1 d9_1 cz1 vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 XCc1 cz1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XR2a x1 r2m vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XR2b r2m x3 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
-Xca1 a vcm t0 t1 t2 t3 t4 vss cap_array
 
 * second conveyor, R1 and C2
 Xc2 a x2 b ib2 vls d9_2 vdd vss ccii
@@ -23,7 +22,11 @@ XCc2 cz2 vss sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
 * R1 7.9 kOhm, not 10: Q 0.63 with ideal conveyors, and the
 * conveyors' residual lag, extracted, lifts it to 0.69-0.72
 XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=15.80
-Xca2 b vcm t0 t1 t2 t3 t4 vss cap_array
+
+* C1 on A and C2 on B: one trimmed pair, units interleaved, one code;
+* bottom plates switched to vcm, a switched-out bit's tied to its own
+* top plate (doc/trim_plates.md)
+Xcap a b vcm t0 t1 t2 t3 t4 vdd vss cap_pair
 
 * output conveyor; its Z current is not used
 Xc3 b x3 vss ib3 vls d9_3 vdd vss ccii

@@ -483,11 +483,14 @@ foreach rg $resgroups {
     collect $rg $nrows 0
     set cx [expr {$cx + [bw $rg] + $column_gap}]
 }
-# capacitors over the column, at its foot and at its head
-foreach cn $capnames cy [list $col_y [expr {$coltop - [bh [lindex $capnames end]]}]] {
-    lassign [dict get $cells $cn bbox] a b c e
-    place $cn [expr {$col_x - $a}] [expr {$cy - $b}]
-    collect $cn $nrows 0
+# capacitors over the column, at its foot and at its head (a block
+# without capacitors skips this)
+if {[llength $capnames] > 0} {
+    foreach cn $capnames cy [list $col_y [expr {$coltop - [bh [lindex $capnames end]]}]] {
+        lassign [dict get $cells $cn bbox] a b c e
+        place $cn [expr {$col_x - $a}] [expr {$cy - $b}]
+        collect $cn $nrows 0
+    }
 }
 
 # trunks run over the rows at the median of their net's pins, one pitch

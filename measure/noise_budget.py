@@ -18,7 +18,7 @@ FOLLOWER = {"xm5", "xm9"}
 Y_SIDE = {"xm7", "xm1", "xm1c", "xmb1", "xmb2"}
 
 # top-cell passives, trim switches, source and sampler
-PASSIVE_TOP = re.compile(r"^(xr1|xr2a|xr2b|xriso|xrisv|xrz\d|rsrc)$|^(xca\d|xadc)\.")
+PASSIVE_TOP = re.compile(r"^(xr1|xr2a|xr2b|xriso|xrisv|xrz\d|rsrc)$|^(xcap|xadc)\.")
 
 PARTS = {
     "a": "current noise into A and B",

@@ -9,7 +9,7 @@ import tomllib
 
 from measure import netlist
 
-CELLS = ["ccii", "cap_array", "bias", "vcm_buf"]
+CELLS = ["ccii", "cap_pair", "bias", "vcm_buf"]
 LIMITS = "signoff/aaf.limits.toml"
 STEP = 1e-3
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"

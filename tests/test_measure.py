@@ -340,7 +340,7 @@ def test_noise_budget_assigns_each_conveyor_by_node():
     assert noise_budget.part("xc3.xm10") == ("b", "xc3")
     assert noise_budget.part("xc3.xm9") == ("b", "xc3")
     assert noise_budget.part("xbias.xmpr") == ("a", "bias")
-    assert noise_budget.part("xca1.xs4") == ("c", "top")
+    assert noise_budget.part("xcap.xsa4") == ("c", "top")
     assert noise_budget.part("rsrc") == ("c", "top")
     with pytest.raises(ValueError):
         noise_budget.part("xc4.xm10")

@@ -54,3 +54,52 @@ A change of W, L or finger count is a one-line edit of the device table, and a r
 - Nets probed by a bench must be in `probes`, and new ports in `ports`, so that they are labelled.
 - A row that grows wider than the others widens the cell: move devices between rows, or split a pair with `{A B k}`. The second row is the widest (182.2 um), then the third (180.3 um), the bottom row (169.8 um) and the top row (164.1 um).
 - The column takes two capacitors, one at its foot and one at its head. A third needs a place of its own, since its wiring would cross a neighbour's metal4. A capacitor wider than the resistor arrays widens the column.
+
+# Capacitor-pair layout
+
+`cap_pair.tcl` draws C1 (top plates on `a`) and C2 (on `b`) of `circuit/cap_pair.spice` as one cell and writes `build/layout/cap_pair.gds`. The switch and inverter rows come from `rows.tcl` (`set block cap_pair_sw`, a cell of their own placed at the origin); the unit array above them, its bottom-plate buses and the top-plate spines are drawn by the script itself with explicit wires. `make layout` prints `cap_pair: 199.12 x 220.17 um` (43,840 um², the area figure of `signoff run signoff/cap_pair.toml`), and the log the unit pitch (15.76 x 11.5 um, six tracks a channel). The cell is signed off by `signoff run signoff/cap_pair.toml -j 2` (DRC in KLayout and Magic, LVS, capacitance extraction, the C1/C2 ratio row from `benches/cap_pair_ratio.sp`, and the cut-wire fault).
+
+## Structure
+
+- **Units.** 110 units of the kit's cap_mim_m3_1 at the schematic's 8.10 x 8.10 um (136 fF) in a 10 x 11 array: 24 fixed units and 1 + 2 + 4 + 8 + 16 bit units for each capacitor. A ring of 46 dummy units of the same cell surrounds it; each dummy's top plate is shorted to its own bottom plate by a metal4 strap and both sit on `bot` (the extraction lists them as `bot bot` capacitors, which LVS drops).
+- **Bottom plates.** Each unit's metal3 plate reaches left into the channel beside its column, where a metal2 track for each bottom net of that column runs down to a metal3 bus under the array (one a net: `bot`, then `na0 nb0 ... na4 nb4`). A metal4 drop takes each bus to its net's track in the channel above the switch row.
+- **Top plates.** In each gap between rows, a metal4 track on `a` takes the top plates of the row below (a stub up from each unit's top contact) and a track on `b` those of the row above (a stub down); a track on `bot` lies between them. The `a` tracks end on a 2 um metal4 spine on the left, the `b` tracks on one on the right, and the spines go down to the tie switches' source tracks in the switch channel.
+- **Switches.** The bottom row holds the inverters' pfets and the tie switches' pfets; the top row, under the array, each bit's weight switches of C1 and C2 as one pair (drains A B B A between shared sources on `bot`, shorted dummies at the ends), then the tie switches' nfets and the inverters' nfets. `rows.tcl` joins the nets of the two rows' channels by its metal3 trunks.
+- **Labels.** The ports `a b bot t0 t1 t2 t3 t4 vdd vss` are labelled on metal in the top cell, in the schematic's order.
+
+## Matching
+
+The map below is the array as drawn (`build/layout/cap_pair_map.txt`, written by the script), top row first; `a` is C1, `b` C2, the digit the bit and `F` the fixed part. C1 and C2 alternate as a checkerboard of point-symmetric pairs: every unit has its partner of the same capacitor and bit at the point reflected through the array's centre. The bits are dealt to each capacitor's 27 pairs by error diffusion in scan order, so each bit is spread over the whole array, and each bit of C1 lies next to the same bit of C2.
+
+```
+b4 a4 bF aF b3 a3 b4 a4 bF aF
+a3 b3 a4 b4 aF bF a2 b2 aF bF
+bF aF b1 a1 bF aF b4 a4 bF aF
+aF bF a4 b4 a3 b3 aF bF a4 b4
+b3 a3 bF aF b4 a4 bF aF b2 a2
+b4 a4 bF aF a0 b0 aF bF a4 b4
+a2 b2 aF bF a4 b4 aF bF a3 b3
+b4 a4 bF aF b3 a3 b4 a4 bF aF
+aF bF a4 b4 aF bF a1 b1 aF bF
+bF aF b2 a2 bF aF b4 a4 b3 a3
+aF bF a4 b4 a3 b3 aF bF a4 b4
+```
+
+| Part | Units each | C1 sites (column, row from bottom left) | C2 sites | Centroid from the array's centre, C1 / C2 |
+|---|---|---|---|---|
+| bit 0 | 1 | (4,5) | (5,5) | -7.88 / +7.88 um in x (half a pitch: one unit each, a pair between them) |
+| bit 1 | 2 | (6,2) (3,8) | (7,2) (2,8) | 0 / 0 |
+| bit 2 | 4 | (3,1) (0,4) (9,6) (6,9) | (2,1) (1,4) (8,6) (7,9) | 0 / 0 |
+| bit 3 | 8 | (4,0) (9,1) (5,3) (8,4) (1,6) (4,7) (0,9) (5,10) | (5,0) (8,1) (4,3) (9,4) (0,6) (5,7) (1,9) (4,10) | 0 / 0 |
+| bit 4 | 16 | the `a4` sites of the map | the `b4` sites | 0 / 0 |
+| fixed | 24 | the `aF` sites | the `bF` sites | 0 / 0 |
+
+The wiring is made as symmetric between C1 and C2 as the units are. In each column's channel the tracks stand with `bot` in the middle, C1's bit nets on one side and C2's mirrored on the other, the sides swapped from one channel to the next; the buses of C1's and C2's bits lie side by side. An earlier order (`bot`, then C1's, then C2's nets) put C1's tracks beside `bot` in every channel and read C1/C2 - 1 = +1.08 % at code 0 at tt (failure note 54); the mirrored order reads +0.30 % at code 0, +0.31 % at code 3, -0.007 % at code 13, +0.008 % at code 28 and +0.013 % at code 31 at tt, and +0.34 % at worst (fast, code 3) (`signoff run signoff/cap_pair.toml -j 2`, extracted cell). The `bot` track between each gap's `a` and `b` tracks took the extracted coupling from `a` to `b` from 258 fF to 69 fF on the first, 14 x 9 array (failure note 53); the drawn 10 x 11 array has 63 fF; what is left is mostly each top plate beside the other capacitor's track, 0.75 um away.
+
+## Extracted capacitance
+
+From `signoff extract signoff/cap_pair.toml cap_pair` (build/extracted/cap_pair.spice), each total counting every wire capacitor on the net. `a` and `b` carry 0.78 pF each besides the units, 0.35 pF of it to `bot` (the tracks beside the shields, the top plates' fringe to their own bottom plates) and 63 fF to each other; a switched-out bit adds its bottom net's wiring besides that to `a` (bit 4 of C1: 232 fF; of C2: 231 fF; all five bits 665 fF for C1 and 655 fF for C2). Together that is about six units, so the fixed part is 24 units where the schematic alone centred the codes with 30 (failure note 55). `bot` carries 0.36 pF to `vss`, which loads `vcm`.
+
+## Resizing
+
+The device table and the rows follow `rows.tcl`'s rules. The array's size is `NC` x `NR` sites, which must hold 2 x (fixed + 31) units as point-symmetric pairs; `want` gives the pairs of each part, and the error diffusion spreads them. A new bottom net needs a place in the channel order and the bus order.
