@@ -50,12 +50,16 @@ set devices {
     PB4  pfet  nb4  t4   b    4    0.15  1
 }
 set resistors {}
-# bottom row: the inverters' pfets and the tie switches' pfets; top row,
-# under the array: each bit's weight switches of C1 and C2 as one pair
-# (shared source bot), then the tie switches' nfets and the inverters'
+# bottom row: the tie switches' pfets, smallest bit first, and the
+# inverters' pfets; top row, under the array: each bit's weight switches
+# of C1 and C2 as one pair (shared source bot) between its two tie nfets,
+# smallest bit first, then the inverters' nfets. A bit's nets stay within
+# its group, so the bit nets of C1 and C2 share short tracks only: when
+# bits are out these nets are a and b, and what couples them couples A to
+# B (failure note 53)
 set rows {
-    {IP0 IP1 IP2 IP3 IP4 PA0 PB0 PA1 PB1 PA2 PB2 PA3 PB3 PA4 PB4}
-    {{SA4 SB4} {SA3 SB3} {SA2 SB2} {SA1 SB1} {SA0 SB0} TA0 TB0 TA1 TB1 TA2 TB2 TA3 TB3 TA4 TB4 IN0 IN1 IN2 IN3 IN4}
+    {PA0 PB0 PA1 PB1 PA2 PB2 PA3 PB3 PA4 PB4 IP0 IP1 IP2 IP3 IP4}
+    {TA0 {SA0 SB0} TB0 TA1 {SA1 SB1} TB1 TA2 {SA2 SB2} TB2 TA3 {SA3 SB3} TB3 TA4 {SA4 SB4} TB4 IN0 IN1 IN2 IN3 IN4}
 }
 set ports {}
 set probes {}
@@ -172,9 +176,9 @@ set str {1100 1200}
 set btr {1280 1380}
 
 # array origin: the bottom bus field sits over the switch rows
-# buses from the switch rows up: bot, then each bit of C1 and of C2 side
-# by side
-set nets_all {bot na0 nb0 na1 nb1 na2 nb2 na3 nb3 na4 nb4}
+# buses from the switch rows up in the channels' order: C1's bits, bot,
+# C2's bits mirrored, so no bus of C1 runs beside one of C2
+set nets_all {na4 na3 na2 na1 na0 bot nb0 nb1 nb2 nb3 nb4}
 set bus_pitch 200
 set bus_w 100
 set bus_y0 [expr {$swtop + 400}]

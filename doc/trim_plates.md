@@ -62,4 +62,4 @@ Every step is positive in each version. Drawn, a switched-out bit's bottom-net w
 
 Tied, in the netlist and in the drawn cell. It takes the code-change error from 182 to 41 mV and the settling from 0.65 to 0.35 us at tt (drawn), and the disturbance on each conveyor's d9 from 215 to 47 mV, with THD unchanged and the bias lines moved by less. It costs larger steps at the major carries (4.19 against 3.29 % at tt) and ten transmission gates and five inverters. A bit's plate is also fixed at DC while out, where a floating one sits wherever leakage puts it.
 
-Break before make: the inverter flips at vdd/2, so on the rising pin the nfet tie lets go as soon as the inverted pin falls below the plate plus its threshold and the pfet tie once the pin passes vcm - |Vtp|, before the weight switch closes at vcm + Vtn; on the falling pin the weight switch opens first. `signoff sim signoff/cap_pair.toml tie` (`benches/cap_pair_tie.sp`, the MSB of the extracted cell at vcm + 0.2 V) writes the waveforms and prints how far the plate is from A after it was switched out: 8.0 mV after 0.3 us and 0.55 mV after 0.5 us at slow, below 0.1 uV at tt and fast (failure note 57: one nfet alone was in weak inversion at slow).
+Break before make: the inverter flips at vdd/2, so on the rising pin the nfet tie lets go as soon as the inverted pin falls below the plate plus its threshold and the pfet tie once the pin passes vcm - |Vtp|, before the weight switch closes at vcm + Vtn; on the falling pin the weight switch opens first. `signoff sim signoff/cap_pair.toml tie` (`benches/cap_pair_tie.sp`, the MSB of the extracted cell at vcm + 0.2 V) writes the waveforms and prints how far the plate is from A after it was switched out: 8.2 mV after 0.3 us and 0.57 mV after 0.5 us at slow, below 0.1 uV at tt and fast (failure note 57: one nfet alone was in weak inversion at slow).

@@ -62,9 +62,9 @@ A change of W, L or finger count is a one-line edit of the device table, and a r
 ## Structure
 
 - **Units.** 110 units of the kit's cap_mim_m3_1 at the schematic's 8.10 x 8.10 um (136 fF) in a 10 x 11 array: 24 fixed units and 1 + 2 + 4 + 8 + 16 bit units for each capacitor. A ring of 46 dummy units of the same cell surrounds it; each dummy's top plate is shorted to its own bottom plate by a metal4 strap and both sit on `bot` (the extraction lists them as `bot bot` capacitors, which LVS drops).
-- **Bottom plates.** Each unit's metal3 plate reaches left into the channel beside its column, where a metal2 track for each bottom net of that column runs down to a metal3 bus under the array (one a net: `bot`, then `na0 nb0 ... na4 nb4`). A metal4 drop takes each bus to its net's track in the channel above the switch row.
+- **Bottom plates.** Each unit's metal3 plate reaches left into the channel beside its column, where a metal2 track for each bottom net of that column runs down to a metal3 bus under the array (one a net, from the switch row up: `na4 ... na0 bot nb0 ... nb4`). A metal4 drop takes each bus to its net's track in the channel above the switch row.
 - **Top plates.** In each gap between rows, a metal4 track on `a` takes the top plates of the row below (a stub up from each unit's top contact) and a track on `b` those of the row above (a stub down); a track on `bot` lies between them. The `a` tracks end on a 2 um metal4 spine on the left, the `b` tracks on one on the right, and the spines go down to the tie switches' source tracks in the switch channel.
-- **Switches.** The bottom row holds the inverters' pfets and the tie switches' pfets; the top row, under the array, each bit's weight switches of C1 and C2 as one pair (drains A B B A between shared sources on `bot`, shorted dummies at the ends), then the tie switches' nfets and the inverters' nfets. `rows.tcl` joins the nets of the two rows' channels by its metal3 trunks.
+- **Switches.** The bottom row holds the tie switches' pfets and the inverters' pfets; the top row, under the array, each bit's weight switches of C1 and C2 as one pair (drains A B B A between shared sources on `bot`, shorted dummies at the ends) between that bit's two tie nfets, smallest bit first, then the inverters' nfets. `rows.tcl` joins the nets of the two rows' channels by its metal3 trunks.
 - **Labels.** The ports `a b bot t0 t1 t2 t3 t4 vdd vss` are labelled on metal in the top cell, in the schematic's order.
 
 ## Matching
@@ -94,11 +94,11 @@ aF bF a4 b4 a3 b3 aF bF a4 b4
 | bit 4 | 16 | the `a4` sites of the map | the `b4` sites | 0 / 0 |
 | fixed | 24 | the `aF` sites | the `bF` sites | 0 / 0 |
 
-The wiring is made as symmetric between C1 and C2 as the units are. In each column's channel the tracks stand with `bot` in the middle, C1's bit nets on one side and C2's mirrored on the other, the sides swapped from one channel to the next; the buses of C1's and C2's bits lie side by side. An earlier order (`bot`, then C1's, then C2's nets) put C1's tracks beside `bot` in every channel and read C1/C2 - 1 = +1.08 % at code 0 at tt (failure note 54); the mirrored order reads +0.30 % at code 0, +0.31 % at code 3, -0.007 % at code 13, +0.008 % at code 28 and +0.013 % at code 31 at tt, and +0.34 % at worst (fast, code 3) (`signoff run signoff/cap_pair.toml -j 2`, extracted cell). The `bot` track between each gap's `a` and `b` tracks took the extracted coupling from `a` to `b` from 258 fF to 69 fF on the first, 14 x 9 array (failure note 53); the drawn 10 x 11 array has 63 fF; what is left is mostly each top plate beside the other capacitor's track, 0.75 um away.
+The wiring is made as symmetric between C1 and C2 as the units are. In each column's channel the tracks stand with `bot` in the middle, C1's bit nets on one side and C2's mirrored on the other, the sides swapped from one channel to the next, and the buses under the array follow the same order. An earlier order (`bot`, then C1's, then C2's nets) put C1's tracks beside `bot` in every channel and read C1/C2 - 1 = +1.08 % at code 0 at tt (failure note 54); the mirrored order reads -0.011 % at code 0, +0.009 % at code 3, -0.16 % at code 13, -0.19 % at code 28 and -0.18 % at code 31 at tt, and -0.21 % at worst (fast, code 28) (`signoff run signoff/cap_pair.toml -j 2`, extracted cell). The `bot` track between each gap's `a` and `b` tracks took the extracted coupling from `a` to `b` from 258 fF to 69 fF on the first, 14 x 9 array (failure note 53); the drawn 10 x 11 array has 61 fF, mostly each top plate beside the other capacitor's track 0.75 um away. A switched-out bit's bottom net is its top plate's net, so what couples C1's bit nets to C2's (and to `b`) couples A to B too: summed over the bits that are out, 190 fF at code 0, 165 fF at code 3, 119 fF at code 13, 76 fF at code 28, 61 fF at code 31, after the switch row was grouped by bit and the buses mirrored (before: 291, 225, 134, 105 and 63 fF).
 
 ## Extracted capacitance
 
-From `signoff extract signoff/cap_pair.toml cap_pair` (build/extracted/cap_pair.spice), each total counting every wire capacitor on the net. `a` and `b` carry 0.78 pF each besides the units, 0.35 pF of it to `bot` (the tracks beside the shields, the top plates' fringe to their own bottom plates) and 63 fF to each other; a switched-out bit adds its bottom net's wiring besides that to `a` (bit 4 of C1: 232 fF; of C2: 231 fF; all five bits 665 fF for C1 and 655 fF for C2). Together that is about six units, so the fixed part is 24 units where the schematic alone centred the codes with 30 (failure note 55). `bot` carries 0.36 pF to `vss`, which loads `vcm`.
+From `signoff extract signoff/cap_pair.toml cap_pair` (build/extracted/cap_pair.spice), each total counting every wire capacitor on the net. `a` and `b` carry 0.75 and 0.77 pF besides the units, 0.35 pF of it to `bot` (the tracks beside the shields, the top plates' fringe to their own bottom plates) and 61 fF to each other; a switched-out bit adds its bottom net's wiring besides that to its top plate (bit 4 of C1: 244 fF; of C2: 240 fF; all five bits 657 fF for C1 and 643 fF for C2). Together that is about six units, so the fixed part is 24 units where the schematic alone centred the codes with 30 (failure note 55). `bot` carries 0.35 pF to `vss`, which loads `vcm`.
 
 ## Resizing
 

@@ -4,4 +4,4 @@
 
 **Cause.** The tie switch was one nfet_01v8_lvt, 1 um wide, with its source near vcm and its body at vss: with the gate at 1.62 V and the plate at 1.0 V it has about 0.6 V of gate drive against a threshold raised by 1 V of source-body bias, so it is in weak inversion. A plate that is held off `a` carries charge onto A when it does settle, over microseconds, and the tie is only a tie while the signal is low.
 
-**Fix.** A transmission gate: a pfet_01v8 beside each nfet, gated by the trim pin itself, which conducts where the nfet does not; and the width follows the plate, 4 um for bit 4, 2 um for bit 3, 1 um below. The MSB's plate is then within 8.0 mV of `a` 0.3 us after the pin falls and 0.55 mV after 0.5 us at slow, and within 0.1 uV at tt and fast (`signoff sim signoff/cap_pair.toml tie`, extracted cell). Both still let go before the weight switch closes on either edge (the pfet once the pin rises past vcm - |Vtp|, the nfet once the inverted pin falls past the plate + Vtn; the weight switch closes only above vcm + Vtn).
+**Fix.** A transmission gate: a pfet_01v8 beside each nfet, gated by the trim pin itself, which conducts where the nfet does not; and the width follows the plate, 4 um for bit 4, 2 um for bit 3, 1 um below. The MSB's plate is then within 8.2 mV of `a` 0.3 us after the pin falls and 0.57 mV after 0.5 us at slow, and within 0.1 uV at tt and fast (`signoff sim signoff/cap_pair.toml tie`, extracted cell). Both still let go before the weight switch closes on either edge (the pfet once the pin rises past vcm - |Vtp|, the nfet once the inverted pin falls past the plate + Vtn; the weight switch closes only above vcm + Vtn).
