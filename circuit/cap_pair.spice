@@ -3,21 +3,21 @@
 .subckt cap_pair a b bot t0 t1 t2 t3 t4 vdd vss
 * trim pin at vdd = weight in; bottom plate to bot (vcm) through its switch
 * a switched-out weight's bottom plate is tied to its own top plate
-* (design review E8, F8): no voltage across it while out, so it adds
-* nothing to C and carries no foreign charge when switched back in;
-* held at vcm or vss it would be switched in
+* (design review E8, F8; doc/trim_plates.md): no voltage across it while
+* out, so it carries no foreign charge when switched back in; drawn, it
+* still adds its bottom net's wiring to C (layout/README.md); held at vcm
+* or vss it would be switched in
 
 * unit: (8.10+0.15)^2 um2 x 2 fF/um2 = 136.1 fF, the LSB
 * fixed part: 24 units = 3.27 pF (four 22.53 um plates before, 4.115 pF):
 * the drawn pair adds about 0.8 pF of wiring to each top plate (extracted:
 * the top-plate tracks, the bot shields between them, the switched-out
 * bits' bottom-plate wiring), six units' worth, so the codes stay centred
-* near slow 3, tt 13, fast 28 with the layout; separate instances so each
-* unit mismatches on its own
+* with the layout (slow 3, tt 12, fast 27 at 27 C); separate instances so
+* each unit mismatches on its own
 
-* inverted trim pins for the tie switches, one inverter a bit for both
-* caps; static pins, so minimum devices; the tie switch lets go at
-* tk = vdd/2 and the weight switch closes near vcm + Vt: break before make
+* inverted trim pins for the tie switches' nfets, one inverter a bit for
+* both caps; static pins, so minimum devices
 XIN0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
@@ -51,8 +51,8 @@ XIP4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 * within 1 mV after 0.5 us there. Break before make on each edge: the
 * pfet lets go once tk rises past vcm - |Vtp|, the nfet once tkb falls
 * past the plate + Vtn, before the weight switch closes at vcm + Vtn
-* (build/cap/bbm, tt and slow). Their junctions on a and b are the
-* smallest the kit draws.
+* (benches/cap_pair_tie.sp). Their junctions on a and b are the
+* smallest the kit draws for each width.
 
 * ---- C1, top plates on a
 * fixed part, 24 units
