@@ -10,4 +10,4 @@
 
 **Cause.** The buses under the array alternated C1's and C2's bits, so each bus of C1 ran beside one of C2 for the whole array's width; in the switch row the tie switches stood at the row's far end, so each bit net's track ran from its weight-switch pair to them beside the other capacitor's.
 
-**Fix.** The buses in the channels' order (C1's bits, `bot`, C2's bits mirrored), and each bit's weight-switch pair between its own two tie nfets, the tie pfets below them smallest bit first: 173 fF at code 2, 165 fF at code 3, 61 fF at code 31 (`signoff extract signoff/cap_pair.toml cap_pair`, summed from the extracted netlist). Q at slow reads 0.731 at -20 and 105 C and 0.729 at 27 C (`signoff sim signoff/aaf.toml ac --corner slow`, code 3), inside the row's 0.75; what is left against the schematic arrays' 0.719 is mostly the 61 fF between the top plates and their tracks.
+**Fix.** The buses in the channels' order (C1's bits, `bot`, C2's bits mirrored), and each bit's weight-switch pair between its own two tie nfets, the tie pfets below them smallest bit first: 173 fF at code 2, 165 fF at code 3, 61 fF at code 31 (`signoff extract signoff/cap_pair.toml cap_pair`, summed from the extracted netlist). Q at slow reads 0.731 at -20 and 105 C and 0.729 at 27 C (`signoff sim signoff/aaf.toml ac --corner slow`, code 3), inside the row's 0.75; what is left against the schematic arrays' 0.719 fits the 165 fF that still joins A to B at code 3, at the probe's 0.005 of Q for 63 fF.
