@@ -21,6 +21,43 @@ XMS2 s n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
 * injector, pA after start
 XMS3 p s vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 
+* start-up assists, one per pfet-gate line (ib1, ib2, ib3, vls): a
+* scaled copy of the line's pfet sources into k against a weak sink
+* on n1; while the copy carries less than the sink (line still high),
+* k falls, the inverter lifts a and an nfet pulls the line down; once
+* the copy passes the sink, k sits at vdd, a at vss, and the assist
+* draws only its sink's current. The lines' gate area stays (F6).
+* ib lines: 1/8 of MB0 (W 64, L 8), same L so the same VSG; ib3's
+* line carries 2.5 times ib1's, so its copy passes the sink sooner
+XMAS1 k1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
+XMAS2 k2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
+XMAS3 k3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
+* vls: two fingers of MPR (W 80, L 2, nf 8), 1/4 of its current;
+* one finger left its assist half on at fast, 105 C, 1.62 V (note 43)
+XMASV kv vls vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2
+* sinks, 0.11 to 0.24 uA each over the corners (MN1's unit current at
+* 0.42/14 against 2/4): a quarter of ib1's copy at its final current,
+* and all that each assist draws once the bias is up
+XMAR1 k1 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
+XMAR2 k2 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
+XMAR3 k3 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
+XMARV kv n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
+* inverters, minimum size: k and a drive one gate each
+XMAP1 a1 k1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XMAN1 a1 k1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XMAP2 a2 k2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XMAN2 a2 k2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XMAP3 a3 k3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XMAN3 a3 k3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XMAPV av kv vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XMANV av kv vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
+* pull-downs, gate at vdd while on: tens of uA, against the 5 to 13 uA
+* sinks that otherwise slew a line's 2,900 um2 of L = 8 gate; pA off
+XMA1 ib1 a1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
+XMA2 ib2 a2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
+XMA3 ib3 a3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
+XMAV vls av vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
+
 * output sinks, unit = MN1, long L
 XMO1 ib1 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
 XMO2 ib2 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
@@ -76,11 +113,14 @@ XCF vref vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 * start-up ends; the doubled degeneration keeps gm, so the margin holds
 XMT1 ta n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
 XMT2 tb n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
-* halves gm, no DC drop
-XRDG ta tb vss sky130_fd_pr__res_high_po w=0.35 l=300
-* long pair: high VGS, low gm/Id
-XM1 oa vref ta vss sky130_fd_pr__nfet_01v8 W=1 L=4
-XM2 ob d_r tb vss sky130_fd_pr__nfet_01v8 W=1 L=4
+* halves gm, no DC drop; 300 um in three lengths of the divider's
+* 100 um, so it folds into the divider's array
+XRDG1 ta g1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRDG2 g1 g2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRDG3 g2 tb vss sky130_fd_pr__res_high_po w=0.35 l=100
+* long pair: high VGS, low gm/Id; two fingers each, drawn A B B A
+XM1 oa vref ta vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=2
+XM2 ob d_r tb vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=2
 * wide loads: low VSG, pair stays saturated
 XMLA oa oa vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2
 XMLB ob ob vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2

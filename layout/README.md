@@ -54,3 +54,27 @@ A change of W, L or finger count is a one-line edit of the device table, and a r
 - Nets probed by a bench must be in `probes`, and new ports in `ports`, so that they are labelled.
 - A row that grows wider than the others widens the cell: move devices between rows, or split a pair with `{A B k}`. The second row is the widest (182.2 um), then the third (180.3 um), the bottom row (169.8 um) and the top row (164.1 um).
 - The column takes two capacitors, one at its foot and one at its head. A third needs a place of its own, since its wiring would cross a neighbour's metal4. A capacitor wider than the resistor arrays widens the column.
+
+# Bias layout
+
+`bias.tcl` draws the bias block (`circuit/bias.spice`: beta multiplier, sinks, replica level shifter, level-shift servo, start-up branch and start-up assists) with the same procs: its tables, then `set block bias; source layout/rows.tcl`. `make layout` writes `build/layout/bias.gds`, and `make layout-png` redraws `doc/bias_layout.png`. The cell is signed off by `signoff run signoff/bias.toml -j 2`: 150.6 x 145.2 um (21,856 um², its area figure), DRC clean in KLayout's deck and Magic's full rules, LVS matched (77 devices, 7 ports), and the `bias_ib3` row from `benches/bias_sinks.sp` (CCII3's sink into a conveyor's MB0 diode, the bias alone). The filter's benches simulate this extraction (`[[cell]] bias` in `signoff/aaf.toml`).
+
+## Structure
+
+- **Rows.** Five rows stand right of the column, nfets in the lower three and pfets in the upper two. The bottom row is the sink array alone. The second holds the replica's sink pair MNS and MNK, M10R, MS2, the servo's tails MT1 and MT2 with its pair M1/M2 between them, and MCN and MON. The third holds the assists' nfets (the four sinks on n1, the inverters' nfets and the four pull-downs). The fourth holds MP1/MP2, MPR/MPS, MPF and MS1B, and the top row the servo's loads MLA/MLB, MCA, MOP, MS1 and the assists' pfets.
+- **Column.** Five resistor arrays, left to right: RS (0.35 x 34.7 um); the replica's two chains, RLS1..4 and RSD1..4 alternating (0.35 x 88.6 um); RS10R (1.41 x 34.85 um); the reference divider RD1..13 with the servo's degeneration RDG1..3 (sixteen of 0.35 x 100 um); RV (0.35 x 15 um). Each chain zigzags (top, bottom, top ...) so that an inner node stays in one channel; the divider's vref falls to the channel below the rows, next to M1 and XCF. RDG, 300 um in the schematic before, is three 100 um resistors in series (the schematic says so too), so it folds into the divider's array at the divider's length.
+- **Capacitors.** XCF (37 x 37 um, vref over vss) lies over the column's foot and is wired down; XCV (34 x 34 um, cv over vdd) over its head, wired up.
+- **Labels.** The ports `ib1 ib2 ib3 ibuf vls vdd vss` and the nets that benches probe, `n1`, `p` (`benches/startup.sp`) and `d_r` (`measure/stability.py`), on metal2 in the top cell.
+
+## Matching
+
+| Devices | Arrangement |
+|---|---|
+| MN1, MN2, MO1..MO4 | one array of one-finger units of MN1's size (W = 2, L = 4 um), each in its own diffusion: SD MO1 MN2 MO3 MO2 MN2 MO4 MO3 **MN1** MO3 MO3 MO4 MN2 MO2 MO3 MN2 MO1 SD. MN1 at the centre; every other device is symmetric about it but for the one MO3 unit beside MN1 (MN1 and MO3 have odd unit counts). SD are shorted dummies |
+| MP1, MP2 | A S B S A in one diffusion, dummies at the ends |
+| MPR, MPS | drains ABBA between shared sources, 16 fingers in one diffusion, as the conveyor's MLSP/MLSD; their chains RLS and RSD alternate in one array |
+| M1, M2 | one-finger units A B B A (W = 0.5, L = 4 um; the schematic draws each as W = 1, nf = 2), each in its own diffusion, common centroid |
+| MLA, MLB | one-finger units A B B A |
+| RD1..RD13 | one array, one size and orientation, so the 10/13 tap's ratio holds |
+
+The sink units are drawn as separate one-finger devices, which LVS merges back into the schematic's MN2 (nf 4), MO1..MO4; at tt the extracted sink currents equal the schematic's, at slow and fast they differ by up to 4 % (ib3 at slow, -20 C: 9.15 uA drawn, 9.56 uA schematic; `signoff sim signoff/bias.toml sinks --corner slow`, with and without `--schematic`). Both kit resistors (`res_high_po` with w = 0.35 and the `_0p35` cell that Magic extracts) read the same at every corner, so the difference is the devices' geometry; which of the kit's geometry terms gives it was not traced.
