@@ -34,6 +34,12 @@ echo "ib3_ua = $&ib3_ua"
 echo "ibuf_ua = $&ibuf_ua"
 echo "vls_v = $&vls_v"
 echo "ib3_v = $&ib3_v"
+* the start-up assists at rest: each pull-down's gate (a) near vss, each
+* copy's drain (k) near vdd
+let amax = 1e9 * max(max(v(xbias.a1), v(xbias.a2)), max(v(xbias.a3), v(xbias.av)))
+let kmin = min(min(v(xbias.k1), v(xbias.k2)), min(v(xbias.k3), v(xbias.kv)))
+echo "assist_gate_max_nv = $&amax"
+echo "assist_k_min_v = $&kmin"
 * the bias's own supply current, assists included
 let idd_ua = -1e6 * i(vdd) - ib1_ua - 1e6 * i(vi2) - ib3_ua - ibuf_ua
 echo "idd_ua = $&idd_ua"
