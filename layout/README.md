@@ -61,7 +61,7 @@ A change of W, L or finger count is a one-line edit of the device table, and a r
 
 ## Structure
 
-- **Rows.** Five rows stand right of the column, nfets in the lower three and pfets in the upper two. The bottom row is the sink array alone. The second holds the replica's sink pair MNS and MNK, M10R, MS2, the servo's tails MT1 and MT2 with its pair M1/M2 between them, and MCN and MON. The third holds the assists' nfets (the four sinks on n1, the inverters' nfets and the four pull-downs). The fourth holds MP1/MP2, MPR/MPS, MPF and MS1B, and the top row the servo's loads MLA/MLB, MCA, MOP, MS1 and the assists' pfets.
+- **Rows.** Five rows stand right of the column, nfets in the lower three and pfets in the upper two. The bottom row is the sink array alone. The second holds the replica's sink pair MNS and MNK, M10R, the start-up branch's MS2 and MS3, the servo's tails MT1 and MT2 with its pair M1/M2 between them, and MCN and MON. The third holds the assists' nfets (the four sinks on n1, the inverters' nfets and the four pull-downs). The fourth holds MP1/MP2, MPR/MPS, MPF and MS1B, and the top row the servo's loads MLA/MLB, MCA, MOP, MS1 and the assists' pfets.
 - **Column.** Five resistor arrays, left to right: RS (0.35 x 34.7 um); the replica's two chains, RLS1..4 and RSD1..4 alternating (0.35 x 88.6 um); RS10R (1.41 x 34.85 um); the reference divider RD1..13 with the servo's degeneration RDG1..3 (sixteen of 0.35 x 100 um); RV (0.35 x 15 um). Each chain zigzags (top, bottom, top ...) so that an inner node stays in one channel; the divider's vref falls to the channel below the rows, next to M1 and XCF. RDG, 300 um in the schematic before, is three 100 um resistors in series (the schematic says so too), so it folds into the divider's array at the divider's length.
 - **Capacitors.** XCF (37 x 37 um, vref over vss) lies over the column's foot and is wired down; XCV (34 x 34 um, cv over vdd) over its head, wired up.
 - **Labels.** The ports `ib1 ib2 ib3 ibuf vls vdd vss` and the nets that benches probe, `n1`, `p` (`benches/startup.sp`) and `d_r` (`measure/stability.py`), on metal2 in the top cell.
