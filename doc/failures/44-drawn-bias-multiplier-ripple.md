@@ -13,4 +13,4 @@
 
 **Cause.** The wiring capacitance on p: the extraction with only the capacitors that touch p gives p -31.3 dB and d9 -23.1 dB; with only n1's, p -35.2 dB. p's wire is 83 fF in all, 21 fF of it to vss and 20 fF to vdd, the rest to ib3, ns, n1, fb_r and the assists' k2; p's capacitance to vss alone and the rest alone each take p from -39 to about -34.5 dB, so it is the total on p, not the side it faces, that slows the multiplier's loop at 1 MHz. p runs from the sink array (MN2's four drains, bottom row) through a metal3 trunk to MP1/MP2 and MPF in the fourth row and to MS3 in the second.
 
-**Status.** Open: the filter's rows do not see it (the 1 MHz row moved by -0.04 dB at one code, the 9.9 MHz row by +0.33 dB), so nothing was changed. A shorter p (MN2's units at one end of the sink array, under MP1/MP2) is the layout's lever; the multiplier's own response to ripple at p is the circuit's.
+**Status.** Open: the filter's rows do not see it (the 1 MHz row moved by -0.04 dB at one code, the 9.9 MHz row by +0.33 dB), so nothing was changed. A shorter p (its channel tracks span the interdigitated sink array) is the layout's lever, for example MP1/MP2 and MPF in a row next to the array; the multiplier's own response to ripple at p is the circuit's.
