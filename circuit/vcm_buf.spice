@@ -25,13 +25,14 @@ XMT t bn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
 * lvt pair, weak inversion, gm 113 uS
 XM1 x inp t vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2
 XM2 y inn t vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2
-* 1/13 of M6: no systematic offset
-XM3 y y vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
-XM4 x y vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+* 1/13 of M6 in its 4 um finger: no systematic offset;
+* two fingers each, drawn A B A about shared sources
+XM3 y y vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2
+XM4 x y vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2
 
 * second stage, 65 uA
 * wide, short: gm 0.96 mS
-XM6 out x vdd vdd sky130_fd_pr__pfet_01v8 W=104 L=0.5 nf=13
+XM6 out x vdd vdd sky130_fd_pr__pfet_01v8 W=104 L=0.5 nf=26
 * 13 units of MB2, sink slew 65 uA
 XM7 out bn vss vss sky130_fd_pr__nfet_01v8 W=26 L=1 nf=13
 

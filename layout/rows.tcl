@@ -232,8 +232,15 @@ foreach arr $resarrays {
     incr k
 }
 
-# capacitors, top plate on metal4 over the plate, bottom plate by the via3 column
-if {[llength $capacitors] > 10} { error "two capacitors at most over the column" }
+# capacitors, top plate on metal4 over the plate, bottom plate by the via3 column;
+# one named in rows stands in that row and wires down to the channel below it,
+# the others lie over the column
+set capnames [lmap {n t b w l} $capacitors {set n}]
+set rowcaps {}
+foreach row $rows { foreach item $row { if {[lsearch -exact $capnames $item] >= 0} { lappend rowcaps $item } } }
+set colcaps {}
+foreach cn $capnames { if {[lsearch -exact $rowcaps $cn] < 0} { lappend colcaps $cn } }
+if {[llength $colcaps] > 2} { error "two capacitors at most over the column" }
 set capdir down
 foreach {name top bot w l} $capacitors {
     set r [gen ${::block}_$name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
@@ -246,9 +253,10 @@ foreach {name top bot w l} $capacitors {
         lassign $c x0 y0 x1 y1
         set bb [list [expr {min([lindex $bb 0], $x0 - 200)}] [expr {min([lindex $bb 1], $y0 - 400)}] [expr {max([lindex $bb 2], $x1 + 200)}] [expr {max([lindex $bb 3], $y1 + 400)}]]
     }
+    set dir [expr {[lsearch -exact $rowcaps $name] >= 0 ? "down" : $capdir}]
     dict set cells $name [dict create cell ${::block}_$name bbox $bb \
-        pins [list [list $top m4 $plate $capdir] [list $bot m4 [grow $bvia 16 16] $capdir]] ring {} ringnet {} extra {}]
-    set capdir up
+        pins [list [list $top m4 $plate $dir] [list $bot m4 [grow $bvia 16 16] $dir]] ring {} ringnet {} extra {}]
+    if {[lsearch -exact $rowcaps $name] < 0} { set capdir up }
 }
 
 # ---------------------------------------------------------------------------
@@ -356,8 +364,7 @@ foreach rg $resgroups {
         if {[lindex $p 3] eq "up"} { addnet chan_up $nrows [lindex $p 0] } else { addnet chan_dn 0 [lindex $p 0] }
     }
 }
-set capnames [lmap {n t b w l} $capacitors {set n}]
-foreach cn $capnames {
+foreach cn $colcaps {
     foreach p [dict get $cells $cn pins] {
         if {[lindex $p 3] eq "up"} { addnet chan_up $nrows [lindex $p 0] } else { addnet chan_dn 0 [lindex $p 0] }
     }
@@ -423,7 +430,7 @@ foreach rg $resgroups {
     set coltop [expr {max($coltop, $col_y + [bh $rg])}]
 }
 set caph 0
-foreach cn $capnames {
+foreach cn $colcaps {
     set xr [expr {max($xr, $col_x + [bw $cn] + $column_gap)}]
     incr caph [bh $cn]
 }
@@ -484,19 +491,22 @@ foreach rg $resgroups {
     set cx [expr {$cx + [bw $rg] + $column_gap}]
 }
 # capacitors over the column, at its foot and at its head
-foreach cn $capnames cy [list $col_y [expr {$coltop - [bh [lindex $capnames end]]}]] {
+foreach cn $colcaps cy [list $col_y [expr {$coltop - [bh [lindex $colcaps end]]}]] {
     lassign [dict get $cells $cn bbox] a b c e
     place $cn [expr {$col_x - $a}] [expr {$cy - $b}]
     collect $cn $nrows 0
 }
 
 # trunks run over the rows at the median of their net's pins, one pitch
-# apart, clear of the capacitors' metal3
+# apart, clear of the capacitors' metal3 (a row's capacitor only for the
+# trunks that cross its row)
 set keepout {}
 foreach cn $capnames {
     lassign [dict get $cells $cn at] x y
     lassign [dict get $cells $cn bbox] a b c e
-    lappend keepout [list [expr {$x + $a - 400}] [expr {$x + $c + 400}]]
+    set crow -1
+    for {set i 0} {$i < $nrows} {incr i} { if {[lsearch -exact [lindex $rows $i] $cn] >= 0} { set crow $i } }
+    lappend keepout [list [expr {$x + $a - 400}] [expr {$x + $c + 400}] $crow]
 }
 set trunk_x [dict create]
 set taken {}
@@ -514,7 +524,12 @@ foreach n [lsort -command {apply {{a b} {
             set x [expr {$k * $trunk_pitch}]
             if {$k < 1 || [lsearch $taken $k] >= 0} continue
             set ok 1
-            foreach r $keepout { if {$x > [lindex $r 0] && $x < [lindex $r 1]} { set ok 0 } }
+            set chs [lsort -integer [dict get $netchans $n]]
+            foreach r $keepout {
+                lassign $r ka kb crow
+                if {$crow >= 0 && ([lindex $chs 0] > $crow || [lindex $chs end] <= $crow)} continue
+                if {$x > $ka && $x < $kb} { set ok 0 }
+            }
             if {$ok} break
         }
         if {$ok && [lsearch $taken $k] < 0 && $k >= 1} break
