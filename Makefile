@@ -6,7 +6,7 @@ CONFIGS := signoff/ccii.toml signoff/aaf.toml
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 
-.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank noise-budget sweeps plots plots-transistor datasheet clean layout layout-png psrr-rank
+.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank noise-budget sweeps plots plots-transistor datasheet clean layout layout-png psrr-rank kick
 
 # main job: the filter at the typical corner
 tt:
@@ -26,6 +26,10 @@ signoff: layout
 		signoff run $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# the signal-ground buffer's recovery from the sampler's 0.4 pC kick, every corner
+kick: layout
+	signoff sim $(CONFIG) kick -j 2 --out build/kick
 
 # one bench at every corner, e.g. make corners BENCH=ccii_dc
 corners:

@@ -1,4 +1,5 @@
 aaf signal-ground buffer: recovery of vcm from a 0.4 pC kick
+* the row vcm_buf_kick (design review, E7); make kick runs it at every corner
 .include circuit/aaf.spice
 .include benches/lib/adc_sampler.spice
 

@@ -20,7 +20,8 @@ set devices {
 # resistors, res_high_po, left of the rows in this order; the divider's
 # halves interleaved in one array, upper and lower A B B A twice, so both
 # halves share one centroid; each joint at one end, so only vdd, vss and
-# inp leave the column
+# inp leave the column; RZ's x end at its foot, so x stays in the lower
+# channels and only xz rises to XCC
 # name  top  bottom  W  L
 set resistors {
     RU1   vdd   ru1   0.35  150
@@ -31,7 +32,7 @@ set resistors {
     RL3   rl2   rl3   0.35  150
     RL4   inp   rl3   0.35  150
     RU4   inp   ru3   0.35  150
-    RZ    x     xz    0.35  10
+    RZ    xz    x     0.35  10
 }
 
 # MIM capacitors: top plate (capm) first. The tap filter lies over the

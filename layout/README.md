@@ -54,3 +54,35 @@ A change of W, L or finger count is a one-line edit of the device table, and a r
 - Nets probed by a bench must be in `probes`, and new ports in `ports`, so that they are labelled.
 - A row that grows wider than the others widens the cell: move devices between rows, or split a pair with `{A B k}`. The second row is the widest (182.2 um), then the third (180.3 um), the bottom row (169.8 um) and the top row (164.1 um).
 - The column takes two capacitors, one at its foot and one at its head. A third needs a place of its own, since its wiring would cross a neighbour's metal4. A capacitor wider than the resistor arrays widens the column.
+
+# Signal-ground buffer layout
+
+`vcm_buf.tcl` draws the signal-ground buffer (`circuit/vcm_buf.spice`: the vdd/2 divider and its tap filter, the two-stage Miller follower, its compensation and its split load) with the same tables and `rows.tcl` procs as the conveyor, and writes `build/layout/vcm_buf.gds`. It is signed off by `signoff run signoff/vcm_buf.toml -j 2`: DRC in KLayout and Magic, LVS, capacitance extraction, the row `vcm_error` from `benches/vcm_buf_follow.sp` and the planted fault `vcm_buf_cut_wire`. `signoff/aaf.toml` simulates the filter with this extraction through its `[[cell]]` key.
+
+## Structure
+
+The cell is 114.5 x 168.7 um (19,300 um², the area figure of `signoff run signoff/vcm_buf.toml`). The column is as tall as the divider's 150 um resistors, and five MIMs take most of the area.
+
+- **Column.** One array of the divider's eight 0.35 x 150 um resistors, with RZ (0.35 x 10 um) beside it. RZ's x end is at its foot, so x stays in the three lower channels and only xz rises to the top. XCFL (31 x 31 um, inp over vss) lies over the column's foot and is wired down. XCFU (31 x 31 um, vdd over inp) lies over its head and is wired up.
+- **Rows.** The nfets are in the bottom row: the lvt pair M1/M2, then MT, MB2 and M7. The pfets are above them: MB0, MB1, the mirror M3/M4 and M6. Then come two rows of capacitors: the load pair XCLL and XCLU (31 x 31 um each), then the Miller capacitor XCC (22 x 22 um). Each capacitor in a row is wired down to the channel below its row.
+- **Trunks.** A metal3 trunk keeps clear of a row's capacitor only where it crosses that row. The trunks to the top channel therefore run right of the capacitor rows, and the cell's top right is empty.
+- **Labels.** The ports `inp inn out ib vdd vss` are on metal2. No bench probes a net inside the buffer: `grep xbuf. benches measure` finds none.
+
+## Matching
+
+| Devices | Arrangement |
+|---|---|
+| M1, M2 | one-finger units A B B A, each in its own diffusion (their gates differ), with a shorted dummy at each end: common centroid |
+| M3, M4 | drains A B A about shared sources (two fingers each, in M6's 4 um finger), with a shorted dummy at each end |
+| MB2, MT, M7 | side by side in one row, all in 2/1 um unit fingers (1, 2 and 13 of them) |
+| RU1..4, RL1..4 | one array, upper and lower halves in the order A B B A A B B A around one centroid; each joint at one end |
+
+MB0 and MB1 (one finger each) stand side by side. M3/M4 went from one finger to two and M6 from 13 fingers to 26, all of 4 um. The mirror can then be drawn as a pair and keeps M6's finger, whose 13:1 ratio sets no systematic offset.
+
+## Extracted capacitance
+
+A MIM's bottom plate carries about 85 fF to the substrate and to the top plate beside the device (`build/signoff/vcm_buf/netlists/vcm_buf.spice`). On a node inside the Miller loop it costs speed. A trial coupling capacitor with its bottom plate on x added about 8 ns to the kick's recovery at slow; its top plate on x took back 3 ns of that (doc/failures/49). Here XCC's bottom plate is on `out` and the load pair's plates are on the rails and `out`.
+
+## rows.tcl: capacitors in a row
+
+`rows.tcl` places at most two capacitors over the column. A capacitor named in `rows` now stands in that row like a device and is wired down to the channel below it; the column keeps the others. A row's capacitor keeps trunks out only for the nets that cross its row. With no capacitor in `rows`, as in the conveyor, nothing changes: `build/layout/ccii.mag` matches the earlier file line by line apart from its timestamp, and `signoff run signoff/ccii.toml -j 2` still passes.
