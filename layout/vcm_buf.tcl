@@ -37,7 +37,7 @@ set resistors {
 
 # MIM capacitors: top plate (capm) first. The tap filter lies over the
 # column (XCFL at its foot, wired down; XCFU at its head, wired up); the
-# load pair and the Miller capacitor stand in the rows above the devices
+# load pair and the Miller capacitor stand in a row above the devices
 # name  top  bottom  W  L
 set capacitors {
     XCFL  inp   vss   31    31
@@ -50,12 +50,11 @@ set capacitors {
 # rows, bottom to top: the nfets with the lvt pair A B B A between dummies
 # and the bias sinks MB2, MT and M7 side by side in 2/1 unit fingers; the
 # pfets with the mirror M3/M4 as A B A around shared sources; then the
-# capacitors
+# load pair and the Miller capacitor in one row
 set rows {
     {{M1 M2} MT MB2 M7}
     {MB0 MB1 {M3 M4} M6}
-    {XCLL XCLU}
-    {XCC}
+    {XCLL XCLU XCC}
 }
 
 set ports {inp inn out ib vdd vss}

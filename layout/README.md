@@ -61,11 +61,11 @@ A change of W, L or finger count is a one-line edit of the device table, and a r
 
 ## Structure
 
-The cell is 114.5 x 168.7 um (19,300 um², the area figure of `signoff run signoff/vcm_buf.toml`). The column is as tall as the divider's 150 um resistors, and five MIMs take most of the area.
+The cell is 140.5 x 168.7 um (23,686 um², the area figure of `signoff run signoff/vcm_buf.toml`). The column is as tall as the divider's 150 um resistors, and five MIMs take most of the area. With the Miller capacitor in a row of its own above the load pair, the cell was 114.5 x 168.7 um (19,300 um²), but its picture was 1179 px tall at 800 px wide. Folding the divider into sixteen 75 um resistors would halve the column and the cell's height; it was not tried.
 
 - **Column.** One array of the divider's eight 0.35 x 150 um resistors, with RZ (0.35 x 10 um) beside it. RZ's x end is at its foot, so x stays in the three lower channels and only xz rises to the top. XCFL (31 x 31 um, inp over vss) lies over the column's foot and is wired down. XCFU (31 x 31 um, vdd over inp) lies over its head and is wired up.
-- **Rows.** The nfets are in the bottom row: the lvt pair M1/M2, then MT, MB2 and M7. The pfets are above them: MB0, MB1, the mirror M3/M4 and M6. Then come two rows of capacitors: the load pair XCLL and XCLU (31 x 31 um each), then the Miller capacitor XCC (22 x 22 um). Each capacitor in a row is wired down to the channel below its row.
-- **Trunks.** A metal3 trunk keeps clear of a row's capacitor only where it crosses that row. The trunks to the top channel therefore run right of the capacitor rows, and the cell's top right is empty.
+- **Rows.** The nfets are in the bottom row: the lvt pair M1/M2, then MT, MB2 and M7. The pfets are above them: MB0, MB1, the mirror M3/M4 and M6. Then comes one row of capacitors: the load pair XCLL and XCLU (31 x 31 um each) and the Miller capacitor XCC (22 x 22 um). Each capacitor in a row is wired down to the channel below its row.
+- **Trunks.** A metal3 trunk keeps clear of a row's capacitor only where it crosses that row. The trunks to the top channel therefore run right of the capacitor row, and the cell's top right is empty.
 - **Labels.** The ports `inp inn out ib vdd vss` are on metal2. No bench probes a net inside the buffer: `grep xbuf. benches measure` finds none.
 
 ## Matching
