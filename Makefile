@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aaf.toml
 
-CONFIGS := signoff/ccii.toml signoff/aaf.toml
+CONFIGS := signoff/ccii.toml signoff/bias.toml signoff/vcm_buf.toml signoff/cap_pair.toml signoff/aaf.toml
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 

@@ -75,18 +75,34 @@ def stretch_status(row, values):
     return "met" if inside else "not met"
 
 
-def view(row):
+def drawn_view(root):
+    """Which leaf cells the filter's benches simulate from their extracted layout."""
+    with open(os.path.join(root, "signoff/aaf.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    leaves = config.get("library", {}).get("cells", [])
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not leaves:
+        raise DatasheetError("signoff/aaf.toml: no library cells")
+    if set(leaves) <= set(drawn):
+        return "every leaf extracted"
+    if not drawn:
+        return "every leaf schematic"
+    return ", ".join(drawn) + " extracted, " + ", ".join(c for c in leaves if c not in drawn) + " schematic"
+
+
+def view(row, drawn):
     bench = row["figure"].split(".")[0]
     if bench == "model":
-        return "model and transistors, conveyor extracted"
+        return f"model and transistors, {drawn}"
     if bench == "sampler":
         return "bench's ADC sampler"
-    return "transistors, conveyor extracted"
+    return f"transistors, {drawn}"
 
 
 def characteristics(root, report):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     values = values_of(root)
+    drawn = drawn_view(root)
     lines = ["| Characteristic | Limit | Min | Typ (tt) | Max | Unit | Status | Bench, view |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows_of(root):
@@ -104,7 +120,7 @@ def characteristics(root, report):
         cells = ([number(min(v for _, v in got)), typical(got), number(max(v for _, v in got))]
                  if got else ["", "", ""])
         lines.append(f"| {row.get('about', name)} | {limit(row)} | " + " | ".join(cells) +
-                     f" | {row.get('unit', '')} | {status} | {row['figure'].split('.')[0]}, {view(row)} |")
+                     f" | {row.get('unit', '')} | {status} | {row['figure'].split('.')[0]}, {view(row, drawn)} |")
     return lines
 
 

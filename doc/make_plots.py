@@ -21,7 +21,10 @@ RUN = f"signoff run {CONFIG}"
 SIGNOFF_DIR = "build/signoff/aaf"
 SWEEP_DIR = "build/sweeps"
 PLOT_DIR = "doc/plots"
-LAYOUT_PNG = "doc/ccii_layout.png"
+# the drawn blocks' pictures, by make layout-png, and the names the captions give them
+BLOCK_NAMES = {"ccii": "conveyor", "bias": "bias", "vcm_buf": "signal-ground buffer",
+               "cap_pair": "capacitor pair"}
+LAYOUT_PNGS = {cell: f"doc/{cell}_layout.png" for cell in BLOCK_NAMES}
 
 CORNERS = ("tt", "slow", "fast")
 TRIM_TEMP = 27
@@ -240,10 +243,9 @@ def _table(path, columns):
 # gathering the data of each plot
 
 def describe_netlist(extracted, schematic):
-    names = {"ccii": "conveyor", "bias": "bias", "vcm_buf": "signal-ground buffer", "cap_array": "trim arrays"}
 
     def listed(cells):
-        words = [names.get(cell, cell) for cell in cells]
+        words = [BLOCK_NAMES.get(cell, cell) for cell in cells]
         return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
 
     parts = []
@@ -519,7 +521,7 @@ def caption_netlist(data):
     return kinds.pop()
 
 
-def captions_transistor(data, samples, layout_size, bounds):
+def captions_transistor(data, samples, layout_sizes, bounds):
     corners = "; ".join(f"{data[name]['corner']} at code {data[name]['code']}, "
                         f"f0 {data[name]['error']:+.2f} %" for name in CORNERS)
     netlist = caption_netlist(data)
@@ -529,7 +531,6 @@ def captions_transistor(data, samples, layout_size, bounds):
     span = samples["span"]
     trimmed = samples["trimmed"]
     mc_folder = f"`mc/{MC_CORNER}_sample_1` to `mc/{MC_CORNER}_sample_{samples['count']}`"
-    layout_width, layout_height = layout_size
     return [
         ("filter_response.png",
          f"Magnitude and phase of the filter from its input pin (in - vcm, behind the 1 kOhm source) to "
@@ -554,10 +555,12 @@ def captions_transistor(data, samples, layout_size, bounds):
          f"{int(samples['passed'].sum())} of {samples['count']} samples keep gain and f0 within the "
          f"specification's limits. {describe_netlist(*samples['netlist'])} From `{RUN}`, bench mc, "
          f"run folders {mc_folder} under `{SIGNOFF_DIR}/spec/`."),
-        (LAYOUT_PNG,
-         f"Layout of the conveyor cell ccii, drawn in Magic from the kit's device generators "
-         f"({layout_width} x {layout_height} px). Drawn by `make layout-png` from `build/layout/ccii.gds`, "
-         f"which `make layout` writes; not redrawn here."),
+    ] + [
+        (LAYOUT_PNGS[cell],
+         f"Layout of the {BLOCK_NAMES[cell]} cell {cell}, drawn in Magic from the kit's device generators "
+         f"({width} x {height} px). Drawn by `make layout-png` from `build/layout/{cell}.gds`, "
+         f"which `make layout` writes; not redrawn here.")
+        for cell, (width, height) in layout_sizes.items()
     ]
 
 
@@ -645,7 +648,7 @@ def main(argv=None, root=ROOT):
         data = gather_trim(root, rows, values_path, corners)
         samples = gather_mc(root, rows, values_path, corners)
         held = gather_held(root, rows, values_path)
-        layout_size = check_layout_png(_path(root, LAYOUT_PNG))
+        layout_sizes = {cell: check_layout_png(_path(root, path)) for cell, path in LAYOUT_PNGS.items()}
 
         # read the model's sweeps that exist
         model = {}
@@ -662,7 +665,7 @@ def main(argv=None, root=ROOT):
                 print(f"make_plots: reading {relative}", flush=True)
                 model[name] = read_held_spectrum(path) if name == "model_held_spectrum" else read_step(path)
 
-        captions = captions_transistor(data, samples, layout_size, bounds)
+        captions = captions_transistor(data, samples, layout_sizes, bounds)
         captions.append(caption_held_transistor(held, corners))
     except InputError as error:
         print(f"make_plots: error: {error}", file=sys.stderr)

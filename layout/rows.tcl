@@ -648,7 +648,7 @@ foreach net [concat $ports $probes] {
 
 select top cell
 set bb [box values]
-puts "$block: [magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]] x [magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]] um"
+puts "$block: [format %.2f [magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]]] x [format %.2f [magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]]] um"
 save $block
 gds write $block.gds
 quit -noprompt

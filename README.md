@@ -2,7 +2,7 @@
 
 aaf is a second-order Butterworth low-pass filter, f0 = 2 MHz and Q = 0.707, for an on-die supply-noise monitor. It takes the sense node through a 1 kOhm source referred to a half-supply signal ground and drives the 2 pF sampling capacitor of a 10 MS/s ADC. The filter is the voltage-mode universal biquad of three CCII+ current conveyors wired as a low-pass. Each conveyor is a class-AB flipped voltage follower with a diode level shifter, low-voltage cascode mirrors and Z mirrors that cancel the bias current. A beta-multiplier bias, a two-stage Miller signal-ground buffer and a five-bit MIM capacitor trim complete it. It runs from 1.62 to 1.98 V over -20 to 105 C and needs no clock or reference.
 
-Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). The conveyor is drawn in Magic from the kit's device generators (`layout/ccii.tcl`), extracted with its wiring capacitance, and simulated from that extraction in all three instances; the bias, the signal-ground buffer, the trim arrays and the top cell stay schematic with estimated wire loads.
+Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). Every leaf block is drawn in Magic from the kit's device generators by a short Tcl script each (`layout/ccii.tcl`, `layout/bias.tcl`, `layout/vcm_buf.tcl`, `layout/cap_pair.tcl`), extracted with its wiring capacitance, and simulated from that extraction in the filter: the three conveyors, the bias, the signal-ground buffer and the capacitor pair. The top cell, which places and wires them with R1, R2 and the two 6.4 kOhm output resistors, is not drawn: its wiring is estimated loads in `circuit/aaf.spice`.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ With C1 = C2 = C, f0 = 1/(2 pi sqrt(R1 R2) C) and Q = sqrt(R1 C2 / (R2 C1)). The
 
 ## Results
 
-Every figure below is from the last `signoff run signoff/aaf.toml` (run by `make test`, the CI job) with the conveyor extracted from its layout, at the corners tt (1.8 V), slow (ss, 1.62 V, res and cap high) and fast (ff, 1.98 V, res and cap low), each at -20 and 105 C unless the row says otherwise; the same figures print from `signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2`. The Monte Carlo rows are 100 samples at slow, -20 C. The datasheet's table (`doc/datasheet.md`, written by `make datasheet`) gives min, typical and max of each.
+Every figure below is from the last `signoff run signoff/aaf.toml` (run by `make test`, the CI job) with every leaf (the three conveyors, the bias, the signal-ground buffer and the capacitor pair) extracted from its layout, at the corners tt (1.8 V), slow (ss, 1.62 V, res and cap high) and fast (ff, 1.98 V, res and cap low), each at -20 and 105 C unless the row says otherwise; the same figures print from `signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2`. The Monte Carlo rows are 100 samples at slow, -20 C. The datasheet's table (`doc/datasheet.md`, written by `make datasheet`) gives min, typical and max of each.
 
 | Row | Limit | tt | Worst over corners | Status |
 |---|---|---|---|---|
@@ -65,6 +65,25 @@ The project's own rows, from the same run:
 | -90 degree crossing at the chosen code (reported) | none | 1.60 MHz at tt, 27 C, where the fitted pole frequency is 2.00 MHz | reported |
 
 These figures are from the `signoff run signoff/aaf.toml` of this version's circuits; the transient, noise, supply-rejection and stopband benches each find their own trim code at 27 C before they run, as the ac and Monte Carlo benches do. The drawn conveyor alone (`signoff run signoff/ccii.toml`): 224.6 x 122.3 um, DRC clean in KLayout's deck and Magic's full rules, LVS matched (52 devices), and its X offset from Y within +/-10 mV at every corner (4.61 mV at worst, fast, 105 C).
+
+## Layout
+
+Every leaf is drawn in Magic by one short Tcl script (`layout/BLOCK.tcl`: a device table, rows, explicit wires, the kit's device generators; `layout/rows.tcl` holds the row-and-channel procs they share) and signed off alone by `signoff run signoff/BLOCK.toml` (run by `make test`): DRC clean in KLayout's deck and Magic's full rules, LVS matched, capacitance extracted, one row on the block alone over tt, slow and fast at -20 and 105 C, and a planted wire cut that LVS catches. The filter's benches simulate these four extractions (`[[cell]]` in `signoff/aaf.toml`). The figures below are from those runs; `layout/README.md` gives each block's rows, wiring and extracted capacitance.
+
+| Block | Size | Area | LVS | Its own row (worst over corners) | Matching |
+|---|---|---|---|---|---|
+| conveyor `ccii` (three instances) | 224.6 x 122.3 um | 27,439 um² | 52 devices, 8 ports | X offset from Y 4.61 mV (fast, 105 C), limit +/-10 mV | level-shift pairs MLSP/MLSD and MLSN/MLSM in common centroid with their source resistors; M10/M10Z in common centroid; M3/M3Z and M11/M11Z interdigitated with dummies |
+| bias `bias` | 150.6 x 145.2 um | 21,856 um² | 77 devices, 7 ports | CCII3's `ib3` sink 9.15 uA (slow, -20 C), window 8.7 ... 19.8 uA | the multiplier's MN1 at the centre of one array of unit fingers with MN2 (1:4) and the four output sinks symmetric about it; MP1/MP2 A S B S A; the replica level shifter ABBA as the conveyor's; the servo's pair and its loads A B B A; the divider in one array |
+| signal-ground buffer `vcm_buf` | 140.5 x 168.7 um | 23,686 um² | 24 devices, 6 ports | `vcm` error from vdd/2 -0.18 mV (slow, -20 C), limit +/-10 mV | lvt input pair A B B A with end dummies; mirror A B A in M6's finger; the divider's halves A B B A A B B A in one array |
+| capacitor pair `cap_pair` | 199.1 x 220.2 um | 43,840 um² | 150 devices, 10 ports | C1/C2 - 1 at the codes the trim picks -0.21 % (fast, code 28), limit +/-1 % | C1 and C2 as a checkerboard of point-symmetric unit pairs in a 10 x 11 array, each bit spread by error diffusion, a ring of 46 dummy units; bottom-plate tracks mirrored between C1 and C2 in every channel |
+
+The four blocks' cells add up to 3 x 27,439 + 21,856 + 23,686 + 43,840 = 171,699 um² before the top cell's placement and wiring, which is not drawn. A switched-out trim bit's bottom plate is tied to its own top plate, not left floating (design review, finding E8): `doc/trim_plates.md` compares both from the drawn cell.
+
+![Conveyor](doc/ccii_layout.png) ![Bias](doc/bias_layout.png)
+
+![Signal-ground buffer](doc/vcm_buf_layout.png) ![Capacitor pair](doc/cap_pair_layout.png)
+
+*The conveyor, the bias, the signal-ground buffer and the capacitor pair as drawn by `make layout`, pictured by `make layout-png` (each 800 px wide, not to one scale).*
 
 ## The conveyor's model
 
@@ -106,7 +125,7 @@ make plots         # the datasheet's plots from the last signoff run and the swe
 make datasheet     # the datasheet's tables from the last signoff run and signoff/pending
 ```
 
-`make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests`, draws the conveyor (`make layout`), then runs `signoff run` on `signoff/ccii.toml` (the drawn conveyor: DRC, LVS, extraction, its own row and a planted layout fault) and on `signoff/aaf.toml` (the filter with the extracted conveyor), and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI. `make layout-png` redraws `doc/ccii_layout.png`.
+`make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests`, draws every block (`make layout`: one script a block under `layout/`), then runs `signoff run` on each block's own configuration (`signoff/ccii.toml`, `signoff/bias.toml`, `signoff/vcm_buf.toml`, `signoff/cap_pair.toml`: DRC, LVS, capacitance extraction, one row on the block alone and a planted layout fault each) and on `signoff/aaf.toml` (the filter with every leaf extracted), and prints `signoff/pending`. `make kick` runs the signal-ground buffer's kick bench at every corner. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI. `make layout-png` redraws each block's picture, `doc/BLOCK_layout.png`.
 
 The project needs the `signoff` command, the project's sign-off tool, which judges every row of the specification over corners and mismatch and plants the faults. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, OpenVAF (for the conveyor model), Magic, Netgen, KLayout, Python 3 with NumPy and pytest (matplotlib for `make plots`), and the sky130A kit under `PDK_ROOT`.
 
@@ -137,11 +156,11 @@ The code is found once at 27 C and then held over temperature. The table is from
 
 | Path | Contents |
 |---|---|
-| `circuit/` | one subcircuit a file: `ccii`, `cap_array`, `bias`, `vcm_buf`, and the top `aaf` |
-| `layout/` | the conveyor's Magic Tcl script and its notes |
+| `circuit/` | one subcircuit a file: `ccii`, `cap_pair`, `bias`, `vcm_buf`, and the top `aaf` |
+| `layout/` | one Magic Tcl script a block (`ccii.tcl`, `bias.tcl`, `vcm_buf.tcl`, `cap_pair.tcl`), the row-and-channel procs they share (`rows.tcl`), and the layout notes with each block's matching (`layout/README.md`) |
 | `benches/` | ngspice decks, one a bench, and the ADC sampler model in `benches/lib/` |
 | `model/` | the conveyor's Verilog-A model (`ccii.va`), its fit (`fit.py`), the model bench and the sweeps on the model filter, their records writer, and the fitted parameter files in `model/params/` (written by `make sweeps`) |
 | `measure/` | Python measurement code: THD from held samples, the biquad fit and trim search, loop gain from two probe runs, settling time, and the scripts that print each bench's figures |
 | `tests/` | pytest tests on known-answer cases in `tests/cases/` (written by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
-| `signoff/` | `aaf.toml`, the locked `aaf.limits.toml` it includes, `ccii.toml` for the drawn conveyor, and the open list `pending` |
-| `doc/` | the datasheet (`datasheet.md`, its tables written by `make datasheet`), its plots (`doc/plots/`, by `make plots`), the model's sweep records (`doc/records/`), the design review, the offset, noise and supply-rejection rankings, the crossings, the layout picture, and one note for each design failure met |
+| `signoff/` | `aaf.toml`, the locked `aaf.limits.toml` it includes, one configuration for each drawn block (`ccii.toml`, `bias.toml`, `vcm_buf.toml`, `cap_pair.toml`), and the open list `pending` |
+| `doc/` | the datasheet (`datasheet.md`, its tables written by `make datasheet`), its plots (`doc/plots/`, by `make plots`), the model's sweep records (`doc/records/`), the design review, the offset, noise and supply-rejection rankings, the crossings, the trim-plate choice (`trim_plates.md`), each block's layout picture, and one note for each design failure met |

@@ -2,7 +2,7 @@
 
 aaf is a second-order Butterworth low-pass filter (f0 = 2 MHz, Q = 0.707, unity gain) that you place in front of a 10 MS/s ADC in an on-die supply-noise monitor. It takes the sensed node through a 1 kOhm source referred to its own half-supply signal ground `vcm` and drives the ADC's 2 pF sampling capacitor. It needs no clock and no reference: a beta-multiplier bias with its own start-up, a signal-ground buffer and a five-bit capacitor trim are inside.
 
-This page tells you how to connect it, trim it and read it, and what it does over process, supply and temperature. Every figure names the run that printed it and its view: transistors with the conveyor **extracted** from its layout (the bias, buffer, trim arrays and top-level wiring are schematic with estimated wire loads), or the conveyor's **model**.
+This page tells you how to connect it, trim it and read it, and what it does over process, supply and temperature. Every figure names the run that printed it and its view: transistors with every leaf **extracted** from its layout (the three conveyors, the bias, the signal-ground buffer and the capacitor pair; only the top cell's wiring is estimated loads), or the conveyor's **model**.
 
 ## Block diagram
 
@@ -159,11 +159,26 @@ The held samples are read every 100 ns, so the settling times are whole reads af
 
 ## Layout
 
-The conveyor is drawn in Magic from the kit's device generators by a short Tcl script (`layout/ccii.tcl`, `make layout`): 224.6 x 122.3 um (27,439 um2), DRC clean in KLayout's deck and Magic's full rules, LVS matched (52 devices, 8 ports), and extracted with its wiring capacitance (`signoff run signoff/ccii.toml`). Its pins, labelled on metal: y, x, z, ib, vls, d9, vdd, vss. The matching: the level-shift pairs MLSP/MLSD and MLSN/MLSM (with their source resistors) in common centroid, M10 with M10Z in common centroid with their source resistors side by side, M3 with M3Z and M11 with M11Z interdigitated with dummies, each pair in one orientation. The bias, the signal-ground buffer, the trim arrays and the top cell are not drawn yet.
+Every leaf is drawn in Magic from the kit's device generators by a short Tcl script (`layout/BLOCK.tcl`, `make layout`), DRC clean in KLayout's deck and Magic's full rules, LVS matched, and extracted with its wiring capacitance; each is signed off alone by `signoff run signoff/BLOCK.toml`, and the filter's figures on this page simulate the four extractions. The top cell, which places them and carries R1, R2 and the output resistors, is not drawn.
+
+| Block | Size | Area | Pins, labelled on metal | Matching |
+|---|---|---|---|---|
+| conveyor (x3) | 224.6 x 122.3 um | 27,439 um² | y, x, z, ib, vls, d9, vdd, vss | level-shift pairs MLSP/MLSD and MLSN/MLSM (with their source resistors) in common centroid; M10 with M10Z in common centroid, their source resistors side by side; M3 with M3Z and M11 with M11Z interdigitated with dummies, each pair in one orientation |
+| bias | 150.6 x 145.2 um | 21,856 um² | ib1, ib2, ib3, ibuf, vls, vdd, vss | MN1 at the centre of one array of unit fingers with MN2 (1:4) and the output sinks symmetric about it; MP1/MP2 A S B S A; replica level shifter as the conveyor's; servo pair and loads A B B A; divider in one array |
+| signal-ground buffer | 140.5 x 168.7 um | 23,686 um² | inp, inn, out, ib, vdd, vss | input pair A B B A between dummies; mirror A B A; the divider's halves interleaved in one array |
+| capacitor pair | 199.1 x 220.2 um | 43,840 um² | a, b, bot, t0..t4, vdd, vss | C1 and C2 units in a 10 x 11 common-centroid checkerboard, each bit spread over the array, a ring of 46 dummies; C1/C2 within 0.21 % of one at the codes the trim picks |
+
+A switched-out trim bit's bottom plate is tied to its own top plate (doc/trim_plates.md): THD and the trim steps of both choices, from the drawn cell.
 
 ![Conveyor layout](ccii_layout.png)
 
-*The conveyor cell as drawn by `make layout` (`layout/ccii.tcl`), pictured by `make layout-png`.*
+![Bias layout](bias_layout.png)
+
+![Signal-ground buffer layout](vcm_buf_layout.png)
+
+![Capacitor pair layout](cap_pair_layout.png)
+
+*Each cell as drawn by `make layout`, pictured by `make layout-png` (800 px wide, not to one scale).*
 
 ## What is not met
 

@@ -1,3 +1,7 @@
+# Layout
+
+One short Magic Tcl script a block, each with its tables (devices, resistors, MIMs, rows, ports) and explicit wires: `ccii.tcl` (the conveyor), `bias.tcl`, `vcm_buf.tcl` (the signal-ground buffer) and `cap_pair.tcl` (C1 and C2 with their trim switches). `rows.tcl` holds the procs that they share: generate each device, pair and resistor array from the kit's generators, place them in rows, wire each row's pins to metal2 tracks in the channels, join a net's tracks by metal3 trunks, label the ports. There is no router. `make layout` runs every script but `rows.tcl` in batch mode, writes `build/layout/BLOCK.gds` and prints each cell's size; `make layout-png` pictures each cell into `doc/BLOCK_layout.png`. Each block is signed off alone by `signoff run signoff/BLOCK.toml`, and `signoff/aaf.toml` simulates the four extractions in the filter. The sections below give each block's structure and matching.
+
 # Conveyor layout
 
 `ccii.tcl` draws the CCII+ conveyor (`circuit/ccii.spice`) in Magic from the sky130A kit's device generators and writes `build/layout/ccii.gds`. It holds the conveyor's tables (devices, resistors, MIMs, rows, ports) and sources `rows.tcl`, the procs that the drawn blocks share: generate each device, pair and resistor array, place them in rows, wire each row's pins to metal2 tracks in the channels and join a net's tracks by metal3 trunks, label the ports. The conveyor was drawn by these procs before they moved into their own file, and its layout is the same (Magic's .mag and the extracted netlist compared line by line); `make layout` runs it in batch mode and `make layout-png` redraws `doc/ccii_layout.png`. The cell is signed off by `signoff run signoff/ccii.toml -j 2` (kind analog: DRC in KLayout and Magic, LVS by netgen, capacitance extraction, and the X-offset row from `benches/ccii_follow.sp`).
