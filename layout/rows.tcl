@@ -5,24 +5,15 @@
 # dnw_devices, ports, apart, probes; writes build/layout/$block.gds.
 # A block may set any of the pitches below before sourcing this file.
 
-# optional tables
-foreach {name val} {apart {} probes {} dnw_devices {} capacitors {}} {
+# optional tables, and the wiring pitches in internal units (200 per um)
+foreach {name val} {
+    apart {} probes {} dnw_devices {} capacitors {}
+    track_w 80 track_pitch 160 trunk_w 80 trunk_pitch 200 channel_margin 160
+    dnw_margin 200 dnw_space 1100 row_gap 100 stub_max 200 column_gap 600
+    cap_stub_w 200 dummy_lmax 10
+} {
     if {![info exists $name]} { set $name $val }
 }
-
-# wiring pitches, in internal units (200 per um)
-if {![info exists track_w]} { set track_w 80 }
-if {![info exists track_pitch]} { set track_pitch 160 }
-if {![info exists trunk_w]} { set trunk_w 80 }
-if {![info exists trunk_pitch]} { set trunk_pitch 200 }
-if {![info exists channel_margin]} { set channel_margin 160 }
-if {![info exists dnw_margin]} { set dnw_margin 200 }
-if {![info exists dnw_space]} { set dnw_space 1100 }
-if {![info exists row_gap]} { set row_gap 100 }
-if {![info exists stub_max]} { set stub_max 200 }
-if {![info exists column_gap]} { set column_gap 600 }
-if {![info exists cap_stub_w]} { set cap_stub_w 200 }
-if {![info exists dummy_lmax]} { set dummy_lmax 10 }
 
 # ---------------------------------------------------------------------------
 

@@ -51,11 +51,10 @@ def read_figures(log_path, names):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+    folder, header, cells = io.command_bench("idle")
     top = open("circuit/aaf.spice").read()
     sampler = open("benches/lib/adc_sampler.spice").read()
-    text, ports = deck(os.environ["SIGNOFF_HEADER"], cells, top, sampler)
+    text, ports = deck(header, cells, top, sampler)
     path = os.path.join(folder, "idle.sp")
     with open(path, "w") as handle:
         handle.write(text)

@@ -1,5 +1,7 @@
 """Reading the tables that the benches write with wrdata."""
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -48,3 +50,18 @@ def figure(name, value, unit_scale=1.0):
         raise ValueError(f"{name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
     return value
+
+
+def command_bench(tool):
+    """A command bench's run folder, the kit's header and the cells' netlist, from signoff's environment.
+
+    Outside signoff the variables are missing and the bench stops with a message, never a figure.
+    """
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"{tool}: {missing} is not set; run through signoff")
+    with open(netlist_path) as handle:
+        return folder, header, handle.read()

@@ -71,9 +71,7 @@ def margins(folder):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+    folder, header, cells = io.command_bench("stability")
     top = open("circuit/aaf.spice").read()
     sampler = open("benches/lib/adc_sampler.spice").read()
     worst = {"buffer": [], "conveyor": [], "servo": []}

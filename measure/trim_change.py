@@ -7,7 +7,6 @@ undisturbed held output. benches/trim_change.sp states the definitions.
 Six runs of at most 7 us of one ngspice thread each.
 """
 import os
-import sys
 
 import numpy as np
 
@@ -111,12 +110,7 @@ def compare(changed, steady, steps, label):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = open(os.environ["SIGNOFF_NETLIST"]).read()
-    except KeyError as missing:
-        sys.exit(f"trim_change: {missing} is not set; run through signoff")
+    folder, header, cells = io.command_bench("trim_change")
     code = trimmed.choose(folder, header, cells)
     io.figure("code", code)
     # the trim steps around the codes it changes, from the same search:

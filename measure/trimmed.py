@@ -2,7 +2,6 @@
 import argparse
 import importlib
 import os
-import sys
 
 from measure import io, netlist, spice, trim
 
@@ -63,12 +62,7 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--post", help="module whose main() reads the run folder")
     args = parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = open(os.environ["SIGNOFF_NETLIST"]).read()
-    except KeyError as missing:
-        sys.exit(f"trimmed: {missing} is not set; run through signoff")
+    folder, header, cells = io.command_bench("trimmed")
     run_bench(args.deck, args.post, folder, header, cells)
 
 
