@@ -101,10 +101,10 @@ def compare(changed, steady, steps, label):
         name = f"{steps[n - 1][1]}_to_{code}"
         excursion = np.max(np.abs(error))
         note = "" if settle is not None else f", not within {1e3 * BAND:.0f} mV by the window's end"
+        settled = f"{1e6 * settle:.3f}" if settle is not None else f">{1e6 * WINDOW:.1f}"
+        probed = ", ".join(f"{p} {1e3 * e:.2f}" for p, e in zip(PROBES, probe_err))
         print(f"trim_change: {label} {steps[n - 1][1]} -> {code}: excursion {1e3 * excursion:.1f} mV, "
-              f"settled after {'%.3f' % (1e6 * settle) if settle is not None else '>%.1f' % (1e6 * WINDOW)} us{note}; "
-              ", ".join(f"{p} {1e3 * e:.2f}" for p, e in zip(PROBES, probe_err)) + " mV",
-              flush=True)
+              f"settled after {settled} us{note}; {probed} mV", flush=True)
         out.append((name, excursion, WINDOW if settle is None else settle, probe_err))
     return out
 
