@@ -327,9 +327,10 @@ capacitor pair). E12 belongs to the fourth-order cell.
        (-20 / 105 C); ``signoff sim benches/crossings.toml startup
        --corner X -j 2``: 3.03 / 3.16 us (ss_cold), 2.66 / 2.76 us
        (ff_hot_low), 2.54 / 2.68 us (ss_rc_low), 3.73 / 3.70 us
-       (ff_rc_high), against the goal of 4 us. The ``no_startup`` fault
-       (MS3 cut from the schematic and the layout) still fails the row in
-       ``signoff run signoff/aaf.toml``. Closed.
+       (ff_rc_high), against the goal of 4 us. The CI job's
+       ``signoff run signoff/aaf.toml`` (commit eb62ee3) reads the same
+       corner figures, and its ``no_startup`` fault (MS3 cut from the
+       schematic and the layout) still fails the row. Closed.
    * - E5
      - The datasheet's held spectrum was the model's.
      - Minor
@@ -356,8 +357,10 @@ capacitor pair). E12 belongs to the fourth-order cell.
        ``vcm_buf_kick`` (50 ns) judges it. Three attempts at 50 ns
        (failure notes 48 to 50) were not kept.
      - ``signoff sim signoff/aaf.toml kick --corner slow -j 2``: 79.2 /
-       75.0 ns (-20 / 105 C). The row stays open on the pending list with
-       that figure and its command; every pending figure names a command.
+       75.0 ns (-20 / 105 C); the CI job's ``signoff run`` (commit
+       eb62ee3): 59.3 / 57.1 ns at tt, 46.6 / 44.7 ns at fast. The row
+       stays open on the pending list with those figures and their
+       command; every pending figure names a command.
    * - E8
      - A switched-out trim plate held at ``vcm`` or ``vss`` is switched
        in.
@@ -370,8 +373,10 @@ capacitor pair). E12 belongs to the fourth-order cell.
        moves the held output 37.0 mV tied against 182.3 mV floating,
        settling 0.35 against 0.65 us; THD at slow, -20 C -46.31 dBc tied
        against -46.46 dBc floating; largest trim step 3.82 % tied against
-       3.43 % floating (7 -> 8, tt). Tied kept; ``trim_change`` row met in
-       ``signoff run signoff/aaf.toml``. Closed.
+       3.43 % floating (7 -> 8, tt). Tied kept. With every leaf extracted,
+       the CI job's ``signoff run signoff/aaf.toml`` (commit eb62ee3)
+       reads the ``trim_change`` row at 0.45 us at worst (slow) against
+       2 us. Closed.
    * - E9
      - The class-AB peak current does not grow with the impedance level.
      - Serious

@@ -30,49 +30,51 @@ Every figure below is from the last `signoff run signoff/aaf.toml` (run by `make
 | Row | Limit | tt | Worst over corners | Status |
 |---|---|---|---|---|
 | Gain at 10 kHz | -0.5 ... +0.2 dB | -0.16 / -0.18 dB (-20 / 105 C) | -0.19 dB (slow, 105 C) | met |
-| f0 error after one trim at 27 C | +/-3.5 % | +0.03 % (code 13) | +0.82 % (slow, code 3) | met |
-| f0 error with the 27 C code, over temperature | +/-15 % | +2.8 / -5.8 % (-20 / 105 C) | -5.8 % (tt, 105 C) | met |
-| f0 error at code 13 before trim (reported) | none | +0.03 % | -21.2 ... +31.7 % (slow ... fast) | reported |
+| f0 error after one trim at 27 C | +/-3.5 % | +0.37 % (code 12) | +0.72 % (fast, code 27) | met |
+| f0 error with the 27 C code, over temperature | +/-15 % | +3.2 / -5.3 % (-20 / 105 C) | -6.2 % (slow, 105 C) | met |
+| f0 error at code 13 before trim (reported) | none | -1.36 % | -21.5 ... +28.1 % (slow ... fast) | reported |
 | Passband peaking | 0.5 dB | 0 dB | 0 dB | met |
-| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -51.9 dBc (-20 C) | -46.4 dBc (slow, -20 C) | met |
-| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.21 dB (27 C) | -0.45 dB (slow, 105 C), -0.11 dB (fast, -20 C) | met |
+| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -51.7 / -51.3 dBc (-20 / 105 C) | -46.4 dBc (slow, -20 C) | met |
+| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.21 dB (27 C) | -0.43 dB (slow, 105 C), -0.12 dB (fast, -20 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
-| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -15.4 mV | met |
-| Phase margin, signal-ground buffer | 55 deg | 76.8 deg (105 C) | 71.5 deg (fast, 105 C) | met |
-| Phase margin, worst conveyor loop | 45 deg | 52.4 deg (105 C) | 52.3 deg (fast, -20 C) | met |
-| Bias settled after a 0 to 1.62 V ramp | 5 us | 4.35 us (-20 C) | 4.88 us (slow, -20 C) | met |
-| Supply current at 1.8 V, 27 C | 600 uA | 326.0 uA | | met |
-| Model f0 against transistors, same corner and code | +/-3 % | +1.61 % | +1.61 % (tt) | met |
-| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 154.7 uV (105 C) | 160.8 uV (slow, 105 C) | open |
-| Supply rejection at 1 MHz (stretch) | 30 dB | 24.6 dB (105 C) | 22.7 dB (slow, 105 C) | open |
+| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -16.0 mV | met |
+| Phase margin, signal-ground buffer | 55 deg | 71.6 deg (105 C) | 66.4 deg (fast, 105 C) | met |
+| Phase margin, worst conveyor loop | 45 deg | 53.1 deg (105 C) | 52.7 deg (slow, 105 C) | met |
+| Bias settled after a 0 to 1.62 V ramp | 5 us | 3.11 / 3.21 us (-20 / 105 C) | 3.71 us (slow, 105 C) | met |
+| Supply current at 1.8 V, 27 C | 600 uA | 326.6 uA | | met |
+| Model f0 against transistors, same corner and code | +/-3 % | +1.54 % | +1.54 % (tt) | met |
+| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 157.0 uV (105 C) | 162.8 uV (slow, 105 C) | open |
+| Supply rejection at 1 MHz (stretch) | 30 dB | 23.1 dB (105 C) | 20.9 dB (slow, 105 C) | open |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Fitted Q of the filter | 0.67 ... 0.75 | 0.697 (fast, -20 C); 0.719 at slow | met |
-| Least attenuation over 8 to 12 MHz at the chosen code | 23 dB | 25.0 dB (slow, -20 C) | met |
-| Least attenuation over 18 to 22 MHz at the chosen code | 30 dB | 30.7 dB (fast, -20 C) | met |
-| Held level of 400 mVpp at 8 MHz and 1.6 MHz against the small-signal response, slow, -20 C | +/-1 dB | +0.66 dB (8 MHz) | met |
-| Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -82.5 mV (slow, -20 C) | open |
-| Drain of M9 inside its window | 0 mV | 56.7 mV (slow, 105 C) | met |
-| Y-current change of the input conveyor over the swing | 25 nA | 33.1 nA (slow, -20 C) | open |
+| Fitted Q of the filter | 0.67 ... 0.75 | 0.733 (slow, -20 C); 0.701 at fast | met |
+| Least attenuation over 8 to 12 MHz at the chosen code | 23 dB | 25.3 dB (slow, -20 C) | met |
+| Least attenuation over 18 to 22 MHz at the chosen code | 30 dB | 30.9 dB (fast, -20 C) | met |
+| Held level of 400 mVpp at 8 MHz and 1.6 MHz against the small-signal response, slow, -20 C | +/-1 dB | +0.70 dB | met |
+| Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -85.9 mV (slow, -20 C) | open |
+| Drain of M9 inside its window | 0 mV | 58.6 mV (slow, 105 C) | met |
+| Y-current change of the input conveyor over the swing | 25 nA | 33.3 nA (slow, -20 C) | open |
 | Held THD of the ADC sampler model alone, slow | -60 dBc | -92.6 dBc | met |
-| Phase margin of the level-shift servo | 55 deg | 74.9 deg (fast, -20 C) | met |
+| Phase margin of the level-shift servo | 55 deg | 66.3 deg (fast, -20 C) | met |
 | Fitted alpha of CCII1 and CCII2 at DC (model bench) | 0.99 ... 1.01 | 0.9971 (fast) | met |
-| Fitted alpha pole pair of CCII1 and CCII2 (model bench) | 60 MHz | 21.1 MHz (slow) | open |
-| Supply rejection at 9.9 MHz (stretch) | 30 dB | 16.5 dB (slow, 105 C) | open |
-| -90 degree crossing at the chosen code (reported) | none | 1.60 MHz at tt, 27 C, where the fitted pole frequency is 2.00 MHz | reported |
+| Fitted alpha pole pair of CCII1 and CCII2 (model bench) | 60 MHz | 20.8 MHz (slow) | open |
+| Supply rejection at 9.9 MHz (stretch) | 30 dB | 15.7 dB (slow, 105 C) | open |
+| -90 degree crossing at the chosen code (reported) | none | 1.62 MHz at tt, 27 C, where the fitted pole frequency is 2.01 MHz | reported |
+| Held output settled within 4 mV after a trim change (code +1 and back, 15 -> 16 -> 15) under a 400 mVpp, 100 kHz tone | 2 us | 0.45 us (slow); 0.35 us at tt | met |
+| vcm back within 0.1 % after the sampler's 0.4 pC kick | 50 ns | 79.2 ns (slow, -20 C); 59.3 ns at tt, 46.6 ns at fast | open |
 
-These figures are from the `signoff run signoff/aaf.toml` of this version's circuits; the transient, noise, supply-rejection and stopband benches each find their own trim code at 27 C before they run, as the ac and Monte Carlo benches do. The drawn conveyor alone (`signoff run signoff/ccii.toml`): 224.6 x 122.3 um, DRC clean in KLayout's deck and Magic's full rules, LVS matched (52 devices), and its X offset from Y within +/-10 mV at every corner (4.61 mV at worst, fast, 105 C).
+These figures are from the `signoff run signoff/aaf.toml` of `make test` in the CI job on a fresh clone of commit eb62ee3, every leaf extracted; the transient, noise, supply-rejection and stopband benches each find their own trim code at 27 C before they run, as the ac and Monte Carlo benches do. Each drawn block alone is in the Layout section below.
 
 ## Layout
 
-Every leaf is drawn in Magic by one short Tcl script (`layout/BLOCK.tcl`: a device table, rows, explicit wires, the kit's device generators; `layout/rows.tcl` holds the row-and-channel procs they share) and signed off alone by `signoff run signoff/BLOCK.toml` (run by `make test`): DRC clean in KLayout's deck and Magic's full rules, LVS matched, capacitance extracted, one row on the block alone over tt, slow and fast at -20 and 105 C, and a planted wire cut that LVS catches. The filter's benches simulate these four extractions (`[[cell]]` in `signoff/aaf.toml`). The figures below are from those runs; `layout/README.md` gives each block's rows, wiring and extracted capacitance.
+Every leaf is drawn in Magic by one short Tcl script (`layout/BLOCK.tcl`: a device table, rows, explicit wires, the kit's device generators; `layout/rows.tcl` holds the row-and-channel procs they share) and signed off alone by `signoff run signoff/BLOCK.toml` (run by `make test`): DRC clean in KLayout's deck and Magic's full rules, LVS matched, capacitance extracted, one row on the block alone over tt, slow and fast at -20 and 105 C, and a planted wire cut that LVS catches. The filter's benches simulate these four extractions (`[[cell]]` in `signoff/aaf.toml`). The figures below are from those runs in the CI job on a fresh clone of commit eb62ee3; `layout/README.md` gives each block's rows, wiring and extracted capacitance.
 
 | Block | Size | Area | LVS | Its own row (worst over corners) | Matching |
 |---|---|---|---|---|---|
-| conveyor `ccii` (three instances) | 224.6 x 122.3 um | 27,439 um² | 52 devices, 8 ports | X offset from Y 4.61 mV (fast, 105 C), limit +/-10 mV | level-shift pairs MLSP/MLSD and MLSN/MLSM in common centroid with their source resistors; M10/M10Z in common centroid; M3/M3Z and M11/M11Z interdigitated with dummies |
+| conveyor `ccii` (three instances) | 224.6 x 122.3 um | 27,439 um² | 49 devices, 8 ports | X offset from Y 4.61 mV (fast, 105 C), limit +/-10 mV | level-shift pairs MLSP/MLSD and MLSN/MLSM in common centroid with their source resistors; M10/M10Z in common centroid; M3/M3Z and M11/M11Z interdigitated with dummies |
 | bias `bias` | 150.6 x 145.2 um | 21,856 um² | 77 devices, 7 ports | CCII3's `ib3` sink 9.15 uA (slow, -20 C), window 8.7 ... 19.8 uA | the multiplier's MN1 at the centre of one array of unit fingers with MN2 (1:4) and the four output sinks symmetric about it; MP1/MP2 A S B S A; the replica level shifter ABBA as the conveyor's; the servo's pair and its loads A B B A; the divider in one array |
 | signal-ground buffer `vcm_buf` | 140.5 x 168.7 um | 23,686 um² | 24 devices, 6 ports | `vcm` error from vdd/2 -0.18 mV (slow, -20 C), limit +/-10 mV | lvt input pair A B B A with end dummies; mirror A B A in M6's finger; the divider's halves A B B A A B B A in one array |
 | capacitor pair `cap_pair` | 199.1 x 220.2 um | 43,840 um² | 150 devices, 10 ports | C1/C2 - 1 at the codes the trim picks -0.21 % (fast, code 28), limit +/-1 % | C1 and C2 as a checkerboard of point-symmetric unit pairs in a 10 x 11 array, each bit spread by error diffusion, a ring of 46 dummy units; bottom-plate tracks mirrored between C1 and C2 in every channel |
@@ -105,9 +107,9 @@ Rows marked open stand in `signoff/pending` with their reason and best figure. T
 
 ## Impedance level
 
-The specification names R1 = 20 kOhm, R2 = 40 kOhm and C1 = C2 = 2.81 pF. This version runs at half that impedance level: R2 is 20 kOhm, R1 is 7.9 kOhm (10 kOhm less the lag correction of finding C3), and each capacitor is about 5.9 pF at the typical code. f0 and Q do not depend on the level, but the noise currents of the conveyors' Z paths reach the output through R2 and R1, so they fall by half, and so do the R2 terms of offset and of supply ripple. The output noise at tt, 105 C fell from 323 uV to 154.7 uV (`noise` bench, conveyor extracted); `make noise-budget` splits it into its parts (doc/noise_budget.md).
+The specification names R1 = 20 kOhm, R2 = 40 kOhm and C1 = C2 = 2.81 pF. This version runs at half that impedance level: R2 is 20 kOhm, R1 is 7.9 kOhm (10 kOhm less the lag correction of finding C3), and each capacitor is about 5.9 pF at the typical code. f0 and Q do not depend on the level, but the noise currents of the conveyors' Z paths reach the output through R2 and R1, so they fall by half, and so do the R2 terms of offset and of supply ripple. The output noise at tt, 105 C fell from 323 uV to 154.7 uV (`noise` bench, conveyor extracted), and reads 157.0 uV with every leaf extracted; `make noise-budget` splits it into its parts (doc/noise_budget.md).
 
-The level is bounded by what does not scale with it: the X port's impedance against R1 (CCII2: 182 Ohm and 26.3 uH at 2 MHz at tt, 378 Ohm or 4.8 % of R1 against the plan's 3 %, from `c2_rx_ohm` and `c2_lx_uh` of the `model` bench; Q stays within its row through R1), the input that reaches the output through X3's impedance over R2 in the stopband (the alias rows, 30.7 dB at worst over 18-22 MHz), the class-AB peak current from X1 for a full-scale tone (the `stopband` bench holds its level to 0.66 dB of the small-signal response at slow, -20 C), and the MIM area. To hold the upper alias band, CCII3 runs at 1.25 units of bias current with 1.6 pF on its d9, so the supply current rose from 300 to 326 uA at tt. The attempts are in doc/failures, notes 29 to 31 and 38 to 41.
+The level is bounded by what does not scale with it: the X port's impedance against R1 (CCII2: 182 Ohm and 26.3 uH at 2 MHz at tt, 378 Ohm or 4.8 % of R1 against the plan's 3 %, from `c2_rx_ohm` and `c2_lx_uh` of the `model` bench; Q stays within its row through R1), the input that reaches the output through X3's impedance over R2 in the stopband (the alias rows, 30.9 dB at worst over 18-22 MHz, every leaf extracted), the class-AB peak current from X1 for a full-scale tone (the `stopband` bench holds its level to 0.70 dB of the small-signal response at slow, -20 C), and the MIM area. To hold the upper alias band, CCII3 runs at 1.25 units of bias current with 1.6 pF on its d9, so the supply current rose from 300 to 326 uA at tt. The attempts are in doc/failures, notes 29 to 31 and 38 to 41.
 
 ## Use
 
@@ -131,15 +133,15 @@ The project needs the `signoff` command, the project's sign-off tool, which judg
 
 ## Trim
 
-The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked for three. Three pins of about 5.5 % cannot hold f0 within 3.5 % at the slow and fast corners, because resistor and capacitor spread and the conveyors' lag together move f0 by -21 % to +34 % at the nominal code (design review, finding D6). The same code drives C1 and C2, so Q does not move with it. Each step adds 136 fF to a fixed 4.12 pF; a pin at vdd switches its weight in.
+The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked for three. Three pins of about 5.5 % cannot hold f0 within 3.5 % at the slow and fast corners, because resistor and capacitor spread and the conveyors' lag together move f0 by -21 % to +34 % at the nominal code (design review, finding D6). The same code drives C1 and C2, so Q does not move with it. Each step adds one 136 fF unit to 24 fixed units (3.27 pF) and about 0.8 pF of the drawn pair's wiring on each plate; a pin at vdd switches its weight in, and a switched-out weight's bottom plate is tied to its own top plate (`doc/trim_plates.md`).
 
 | Corner | Code chosen at 27 C | f0 error at that code | f0 at code 13 |
 |---|---|---|---|
-| slow | 3 | +0.82 % | -21.2 % |
-| tt | 13 | +0.03 % | +0.03 % |
-| fast | 28 | -0.10 % | +31.7 % |
+| slow | 3 | -0.19 % | -21.5 % |
+| tt | 12 | +0.37 % | -1.36 % |
+| fast | 27 | +0.72 % | +28.1 % |
 
-The code is found once at 27 C and then held over temperature. The table is from the ac bench of the last `signoff run signoff/aaf.toml`, conveyor extracted. The codes stay three or more from either end.
+The code is found once at 27 C and then held over temperature. The table is from the ac bench of the same `signoff run signoff/aaf.toml`, every leaf extracted. The codes stay three or more from either end. At fast the search sits between two codes: the transient, noise, supply-rejection and trim-change benches search with their own deck, which reads f0 about 0.24 % higher than the ac bench's at 27 C, and take code 28 (-0.62 %, against +0.96 % at 27), where the ac bench takes 27 (+0.72 %, against -0.85 % at 28); both are within the trim's half step (read with `measure.trim.choose_code` from the run folders `ac/fast_temp_27` and `transient/fast_temp_-20/trim`). A code change while the filter runs settles the held output within 4 mV in 0.45 us at worst (slow; the `trim_change` row), and moves ib3 by 1.13 mV at most (fast, 105 C) and ib1, ib2 and `vls` by under 0.16 mV (the bench's `ib3_mv` and the others; doc/trim_plates.md).
 
 ## Ports
 

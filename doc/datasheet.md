@@ -25,7 +25,7 @@ The filter is the voltage-mode universal biquad of three CCII+ current conveyors
 
     f0 = 1 / (2 pi sqrt(R1 R2) C),    Q = sqrt(R1 C2 / (R2 C1)).
 
-The filter runs at half the specification's impedance level (R2 20 kOhm rather than 40, C1 and C2 about 5.9 pF rather than 2.81), which halves the conveyors' current noise at the output. R1 is 7.9 kOhm, not the 10 kOhm of an ideal Butterworth at that level, because the conveyors' lag at 2 MHz (alpha of CCII1 and CCII2, beta of CCII2 and CCII3) lowers the damping; with it, Q lands at 0.697 to 0.719 (row q of the last `signoff run signoff/aaf.toml`, conveyor extracted).
+The filter runs at half the specification's impedance level (R2 20 kOhm rather than 40, C1 and C2 about 5.9 pF rather than 2.81), which halves the conveyors' current noise at the output. R1 is 7.9 kOhm, not the 10 kOhm of an ideal Butterworth at that level, because the conveyors' lag at 2 MHz (alpha of CCII1 and CCII2, beta of CCII2 and CCII3) lowers the damping; with it, Q lands at 0.701 to 0.733 (row q of the last `signoff run signoff/aaf.toml`, every leaf extracted).
 
 ## Ports
 
@@ -58,49 +58,51 @@ Min and max are over the corners and temperatures that each row names (the opera
 
 | Characteristic | Limit | Min | Typ (tt) | Max | Unit | Status | Bench, view |
 |---|---|---|---|---|---|---|---|
-| Gain at 10 kHz | -0.5 ... 0.2 | -0.1907 | -0.1646 (-20 C) / -0.1812 (105 C) | -0.1592 | dB | met | ac, transistors, conveyor extracted |
-| f0 error after one trim at 27 C | -3.5 ... 3.5 | -0.09922 | 0.02835 | 0.8197 | % | met | ac, transistors, conveyor extracted |
-| f0 error with the 27 C code, across temperature | -15 ... 15 | -5.754 | 2.756 (-20 C) / -5.754 (105 C) | 3.836 | % | met | ac, transistors, conveyor extracted |
-| f0 error at the nominal code before trim (pre-trim spread, reported) | none | -21.2 | 0.02835 | 31.72 | % | reported (stretch) | ac, transistors, conveyor extracted |
-| Passband peaking | <= 0.5 | 0 | 0 (-20 C) / 0 (105 C) | 0 | dB | met | ac, transistors, conveyor extracted |
-| THD, 400 mVpp at 100 kHz into the sampling load | <= -40 | -54.45 | -51.87 (-20 C) / -52.23 (105 C) | -46.41 | dBc | met | transient, transistors, conveyor extracted |
-| Sampled passband gain at 100 kHz, transient | -0.5 ... 0.2 | -0.4472 | -0.1872 (-20 C) / -0.2785 (105 C) | -0.1098 | dB | met | transient, transistors, conveyor extracted |
-| Sampled passband gain at 100 kHz, transient, typical alone | -0.5 ... 0.2 | -0.2135 | -0.2135 | -0.2135 | dB | met | transient, transistors, conveyor extracted |
-| Monte Carlo samples that keep gain and f0 within limits | >= 0.99 | 1 |  | 1 |  | met | mc, transistors, conveyor extracted |
-| Input-referred offset, 3 sigma | -25 ... 25 | -15.41 |  | 11.39 | mV | met | mc, transistors, conveyor extracted |
-| Phase margin of the signal-ground buffer under the filter load | >= 55 | 71.55 | 77.16 (-20 C) / 76.8 (105 C) | 81.64 | deg | met | stability, transistors, conveyor extracted |
-| Phase margin of the worst conveyor follower loop | >= 45 | 52.29 | 52.72 (-20 C) / 52.44 (105 C) | 53.48 | deg | met | stability, transistors, conveyor extracted |
-| Bias settling after a 0 to 1.62 V supply ramp in 1 us | <= 5 | 3.539 | 4.346 (-20 C) / 4.095 (105 C) | 4.881 | us | met | startup, transistors, conveyor extracted |
-| Supply current at 1.8 V, 27 C | <= 600 | 326 | 326 | 326 | uA | met | idle, transistors, conveyor extracted |
-| Model f0 against the transistors at the same corner and code | -3 ... 3 | 1.455 | 1.614 | 1.614 | % | met | model, model and transistors, conveyor extracted |
-| Output noise 1 kHz to 2 MHz, from .noise | <= 120 | 115.9 | 124 (-20 C) / 154.7 (105 C) | 160.8 | uV | not met (stretch) | noise, transistors, conveyor extracted |
-| Supply rejection at 1 MHz | >= 30 | 22.68 | 25.8 (-20 C) / 24.61 (105 C) | 27.37 | dB | not met (stretch) | psrr, transistors, conveyor extracted |
-| Gate of M9 below vdd - 0.18 V over the swing plus 3 sigma offset, worst conveyor | >= 0 | -82.54 | 24.31 (-20 C) / 107.9 (105 C) | 211.8 | mV | not met, listed | ccii_dc, transistors, conveyor extracted |
-| Drain of M9 between X + 0.1 V and vdd - 0.15 V, worst conveyor | >= 0 | 56.72 | 129.8 (-20 C) / 98.55 (105 C) | 172.8 | mV | met | ccii_dc, transistors, conveyor extracted |
-| Change of the input conveyor's Y current over the swing | <= 25 | 20.62 | 21.62 (-20 C) / 20.62 (105 C) | 33.11 | nA | not met, listed | ccii_dc, transistors, conveyor extracted |
-| Pole Q of the biquad fitted to the response at the chosen code | 0.67 ... 0.75 | 0.6969 | 0.7066 (-20 C) / 0.7083 (105 C) | 0.719 |  | met | ac, transistors, conveyor extracted |
+| Gain at 10 kHz | -0.5 ... 0.2 | -0.1903 | -0.1646 (-20 C) / -0.1806 (105 C) | -0.1591 | dB | met | ac, transistors, every leaf extracted |
+| f0 error after one trim at 27 C | -3.5 ... 3.5 | -0.1927 | 0.3704 | 0.7233 | % | met | ac, transistors, every leaf extracted |
+| f0 error with the 27 C code, across temperature | -15 ... 15 | -6.219 | 3.173 (-20 C) / -5.349 (105 C) | 3.27 | % | met | ac, transistors, every leaf extracted |
+| f0 error at the nominal code before trim (pre-trim spread, reported) | none | -21.46 | -1.359 | 28.08 | % | reported (stretch) | ac, transistors, every leaf extracted |
+| Passband peaking | <= 0.5 | 0 | 0 (-20 C) / 0 (105 C) | 0 | dB | met | ac, transistors, every leaf extracted |
+| THD, 400 mVpp at 100 kHz into the sampling load | <= -40 | -54.63 | -51.66 (-20 C) / -51.27 (105 C) | -46.4 | dBc | met | transient, transistors, every leaf extracted |
+| Sampled passband gain at 100 kHz, transient | -0.5 ... 0.2 | -0.4346 | -0.183 (-20 C) / -0.2716 (105 C) | -0.115 | dB | met | transient, transistors, every leaf extracted |
+| Sampled passband gain at 100 kHz, transient, typical alone | -0.5 ... 0.2 | -0.2096 | -0.2096 | -0.2096 | dB | met | transient, transistors, every leaf extracted |
+| Monte Carlo samples that keep gain and f0 within limits | >= 0.99 | 1 |  | 1 |  | met | mc, transistors, every leaf extracted |
+| Input-referred offset, 3 sigma | -25 ... 25 | -15.96 |  | 11.79 | mV | met | mc, transistors, every leaf extracted |
+| Phase margin of the signal-ground buffer under the filter load | >= 55 | 66.41 | 71.88 (-20 C) / 71.61 (105 C) | 75.85 | deg | met | stability, transistors, every leaf extracted |
+| Phase margin of the worst conveyor follower loop | >= 45 | 52.66 | 53.35 (-20 C) / 53.08 (105 C) | 53.78 | deg | met | stability, transistors, every leaf extracted |
+| Bias settling after a 0 to 1.62 V supply ramp in 1 us | <= 5 | 2.655 | 3.11 (-20 C) / 3.214 (105 C) | 3.708 | us | met | startup, transistors, every leaf extracted |
+| Supply current at 1.8 V, 27 C | <= 600 | 326.6 | 326.6 | 326.6 | uA | met | idle, transistors, every leaf extracted |
+| Model f0 against the transistors at the same corner and code | -3 ... 3 | 1.335 | 1.543 | 1.543 | % | met | model, model and transistors, every leaf extracted |
+| Output noise 1 kHz to 2 MHz, from .noise | <= 120 | 117.1 | 126 (-20 C) / 157 (105 C) | 162.8 | uV | not met (stretch) | noise, transistors, every leaf extracted |
+| Supply rejection at 1 MHz | >= 30 | 20.86 | 24.23 (-20 C) / 23.05 (105 C) | 26.79 | dB | not met (stretch) | psrr, transistors, every leaf extracted |
+| Gate of M9 below vdd - 0.18 V over the swing plus 3 sigma offset, worst conveyor | >= 0 | -85.86 | 19.37 (-20 C) / 107.9 (105 C) | 210.6 | mV | not met, listed | ccii_dc, transistors, every leaf extracted |
+| Drain of M9 between X + 0.1 V and vdd - 0.15 V, worst conveyor | >= 0 | 58.63 | 125 (-20 C) / 98.41 (105 C) | 173.8 | mV | met | ccii_dc, transistors, every leaf extracted |
+| Change of the input conveyor's Y current over the swing | <= 25 | 20.62 | 22.06 (-20 C) / 20.62 (105 C) | 33.26 | nA | not met, listed | ccii_dc, transistors, every leaf extracted |
+| Pole Q of the biquad fitted to the response at the chosen code | 0.67 ... 0.75 | 0.7009 | 0.7167 (-20 C) / 0.7183 (105 C) | 0.733 |  | met | ac, transistors, every leaf extracted |
 | Held THD of the bench's ADC sampler alone, ideal source, slow corner | <= -60 | -92.59 |  | -92.59 | dBc | met | sampler, bench's ADC sampler |
-| Phase margin of the level-shift servo with vls loaded by three conveyors | >= 55 | 74.91 | 77.6 (-20 C) / 81.88 (105 C) | 83.96 | deg | met | stability, transistors, conveyor extracted |
-| Fitted X-to-Z gain of CCII1 and CCII2 at DC, the one farthest from 1 (model bench) | 0.99 ... 1.01 | 0.9971 | 0.9974 | 0.9974 |  | met | model, model and transistors, conveyor extracted |
-| Fitted X-to-Z pole of CCII1 and CCII2, the lower one (model bench) | >= 60 | 21.14 | 24 | 27.45 | MHz | not met, listed | model, model and transistors, conveyor extracted |
-| Least attenuation over 8 to 12 MHz, which folds onto 0 to 2 MHz, at the chosen code | >= 23 | 25.03 | 25.59 (-20 C) / 27.18 (105 C) | 27.47 | dB | met | ac, transistors, conveyor extracted |
-| Least attenuation over 18 to 22 MHz, which folds onto 0 to 2 MHz, at the chosen code | >= 30 | 30.66 | 31.35 (-20 C) / 31.55 (105 C) | 32.2 | dB | met | ac, transistors, conveyor extracted |
-| Held level of a 400 mVpp tone at 8 MHz and 1.6 MHz against the small-signal response, the worse | -1 ... 1 | 0.6575 |  | 0.6575 | dB | met | stopband, transistors, conveyor extracted |
-| Supply rejection at 9.9 MHz, aliased to 100 kHz by the ADC | >= 30 | 16.54 | 20.98 (-20 C) / 18.42 (105 C) | 23.03 | dB | not met (stretch) | psrr, transistors, conveyor extracted |
-| Frequency of the -90 degree crossing, for comparison with the fitted pole frequency | none | 1.591 | 1.603 | 1.628 | MHz | reported (stretch) | ac, transistors, conveyor extracted |
+| Phase margin of the level-shift servo with vls loaded by three conveyors | >= 55 | 66.27 | 69.83 (-20 C) / 74.32 (105 C) | 77.01 | deg | met | stability, transistors, every leaf extracted |
+| Fitted X-to-Z gain of CCII1 and CCII2 at DC, the one farthest from 1 (model bench) | 0.99 ... 1.01 | 0.9971 | 0.9974 | 0.9975 |  | met | model, model and transistors, every leaf extracted |
+| Fitted X-to-Z pole of CCII1 and CCII2, the lower one (model bench) | >= 60 | 20.81 | 24.07 | 27.87 | MHz | not met, listed | model, model and transistors, every leaf extracted |
+| Least attenuation over 8 to 12 MHz, which folds onto 0 to 2 MHz, at the chosen code | >= 23 | 25.34 | 25.82 (-20 C) / 27.53 (105 C) | 27.84 | dB | met | ac, transistors, every leaf extracted |
+| Least attenuation over 18 to 22 MHz, which folds onto 0 to 2 MHz, at the chosen code | >= 30 | 30.89 | 31.38 (-20 C) / 31.64 (105 C) | 32.07 | dB | met | ac, transistors, every leaf extracted |
+| Held level of a 400 mVpp tone at 8 MHz and 1.6 MHz against the small-signal response, the worse | -1 ... 1 | 0.6983 |  | 0.6983 | dB | met | stopband, transistors, every leaf extracted |
+| Supply rejection at 9.9 MHz, aliased to 100 kHz by the ADC | >= 30 | 15.69 | 19.81 (-20 C) / 17.47 (105 C) | 22.64 | dB | not met (stretch) | psrr, transistors, every leaf extracted |
+| Frequency of the -90 degree crossing, for comparison with the fitted pole frequency | none | 1.59 | 1.62 | 1.65 | MHz | reported (stretch) | ac, transistors, every leaf extracted |
+| Held output within 1 % of full scale (4 mV) of the undisturbed run after a trim change (the picked code +1 and back, 15 -> 16 -> 15) under a 400 mVpp 100 kHz tone, the slowest change | <= 2 | 0.25 | 0.35 (-20 C) / 0.35 (105 C) | 0.45 | us | met | trim_change, transistors, every leaf extracted |
+| Time for vcm to come back within 0.1 % of its settled value after a 0.4 pC kick at a track start | <= 50 | 44.72 | 59.34 (-20 C) / 57.11 (105 C) | 79.19 | ns | not met, listed | kick, transistors, every leaf extracted |
 <!-- end characteristics -->
 
 ## Trim procedure (27 C)
 
-1. Power up and wait 6 us for the bias and the signal ground to settle: start-up takes at most 4.88 us at the signed-off corners (row startup). Where fast transistors meet high resistors and capacitors at -20 C it read 5.31 us on the version before half the impedance level (`signoff sim benches/crossings.toml startup --corner ff_rc_high`), and was not run again.
+1. Power up and wait 5 us for the bias and the signal ground to settle: start-up takes at most 3.71 us at the signed-off corners (row startup, slow, 105 C) and 3.73 us at the crossings of the ranges (fast transistors with high resistors and capacitors, -20 C: `signoff sim benches/crossings.toml startup --corner ff_rc_high -j 2`). An assist in the bias pulls each `ib` line and `vls` until its bias is up, then turns off.
 2. At 27 C, apply each trim code in turn and measure the pole frequency of the response from `in` to the ADC's reading, for example with a swept tone or a chirp captured by the ADC. Fit a biquad to the response from 1 kHz to 5 MHz; the -90 degree crossing is not the pole frequency, since the X ports and the conveyors' lag add zeros that pull it about 22 % lower.
 3. Keep the code whose pole frequency lies nearest 2 MHz, and hold it over temperature. Raising the code lowers f0 by 2.9 % a step at code 0 and by 1.5 % at code 31 (the model filter's sweep of every code on the version before half the impedance level, `make sweeps`, records in doc/records/; the arrays' step stays about the same share of C).
 
-The fixed part of each array is 4.12 pF and each step adds 136 fF. The same code drives C1 and C2, so Q does not move with it. The codes that the transistor filter chooses are tt 13, slow 3 and fast 28 (the last `signoff run signoff/aaf.toml`, bench ac, conveyor extracted); the spread before trim is -21.2 % to +31.7 % at code 13.
+The fixed part of each capacitor is 24 units (3.27 pF) with about 0.8 pF of the drawn pair's wiring, and each step adds one 136 fF unit. The same code drives C1 and C2, so Q does not move with it. A switched-out unit's bottom plate is tied to its own top plate, so a code change in operation settles the held output within 4 mV in 0.45 us at worst (row trim_change, slow). The codes that the transistor filter chooses are tt 12, slow 3 and fast 27 (the last `signoff run signoff/aaf.toml`, bench ac, every leaf extracted); the spread before trim is -21.5 % to +28.1 % at code 13.
 
 ![f0 against trim code](plots/f0_trim.png)
 
-*f0 against trim code at 27 C, the chosen codes circled: transistors, conveyor extracted, from the last `signoff run signoff/aaf.toml`, bench ac. Each plot's full caption, with its run folders, is in doc/plots/captions.md.*
+*f0 against trim code at 27 C, the chosen codes circled: transistors, every leaf extracted, from the last `signoff run signoff/aaf.toml`, bench ac. Each plot's full caption, with its run folders, is in doc/plots/captions.md.*
 
 ## ADC interface
 
@@ -111,7 +113,7 @@ The fixed part of each array is 4.12 pF and each step adds 136 fF. The same code
 
 ![Magnitude and phase](plots/filter_response.png)
 
-*Magnitude and phase from `in` to the ADC's reading at 27 C, each corner at its trimmed code: transistors, conveyor extracted, from the last `signoff run signoff/aaf.toml`, bench ac.*
+*Magnitude and phase from `in` to the ADC's reading at 27 C, each corner at its trimmed code: transistors, every leaf extracted, from the last `signoff run signoff/aaf.toml`, bench ac.*
 
 ## The conveyor's model
 
@@ -132,9 +134,9 @@ The filter on three model conveyors, with the kit's resistors and capacitors at 
 
 | Corner | Code | f0 transistors (MHz) | f0 model (MHz) | Error (%) | Q transistors | Q model | -3 dB transistors (MHz) | -3 dB model (MHz) | alpha DC | alpha pole (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13 | 2.001 | 2.033 | +1.61 | 0.706 | 0.692 | 1.946 | 1.931 | 0.9974 | 24.0 |
-| slow | 3 | 2.077 | 2.107 | +1.45 | 0.719 | 0.705 | 2.060 | 2.046 | 0.9974 | 21.1 |
-| fast | 28 | 1.890 | 1.919 | +1.53 | 0.699 | 0.685 | 1.806 | 1.803 | 0.9971 | 27.4 |
+| tt | 12 | 2.007 | 2.038 | +1.54 | 0.716 | 0.702 | 1.976 | 1.967 | 0.9974 | 24.1 |
+| slow | 3 | 2.058 | 2.086 | +1.33 | 0.733 | 0.719 | 2.077 | 2.060 | 0.9975 | 20.8 |
+| fast | 27 | 1.903 | 1.931 | +1.48 | 0.703 | 0.691 | 1.830 | 1.826 | 0.9971 | 27.9 |
 <!-- end model -->
 
 Sweeps and long records on the model (`make sweeps`, records in doc/records/ with their date and command): every trim code's f0, Q and -3 dB frequency, steps of 200 mV with their settling to 0.1 %, and a held record of 5000 samples for THD and spurious-free range. The records and the table below are from the version before half the impedance level, with the one-pole model; `make sweeps` has not been run on this version (it stopped at its 30-minute limit beside the whole sign-off), and the row stands in the pending list.
@@ -149,13 +151,13 @@ The held samples are read every 100 ns, so the settling times are whole reads af
 
 ![Held spectrum](plots/held_spectrum.png)
 
-*Spectrum of the held samples of a 400 mVpp, 100 kHz tone where the THD row reads its worst (slow, -20 C): transistors, conveyor extracted, from the last `signoff run signoff/aaf.toml`, bench transient. Its full caption is in doc/plots/captions.md.*
+*Spectrum of the held samples of a 400 mVpp, 100 kHz tone where the THD row reads its worst (slow, -20 C): transistors, every leaf extracted, from the last `signoff run signoff/aaf.toml`, bench transient. Its full caption is in doc/plots/captions.md.*
 
 ## Mismatch
 
 ![Monte Carlo](plots/mc_offset_f0.png)
 
-*Output offset and f0 after trim over 100 Monte Carlo samples with fixed seeds at slow, -20 C: transistors, conveyor extracted, from the last `signoff run signoff/aaf.toml`, bench mc.*
+*Output offset and f0 after trim over 100 Monte Carlo samples with fixed seeds at slow, -20 C: transistors, every leaf extracted, from the last `signoff run signoff/aaf.toml`, bench mc.*
 
 ## Layout
 
@@ -187,23 +189,20 @@ Copied from `signoff/pending`, with each row's reason and best figure:
 <!-- begin pending -->
 *Written by `make datasheet` (doc/make_datasheet.py) from signoff/pending.*
 
-- `aaf:spec:ccii_g_window`: gate of M9 82.5 mV above vdd - 0.18 V at the top of the swing plus 3 sigma (slow, -20 C) and 2.6 mV at slow, 105 C (signoff sim signoff/aaf.toml ccii_dc --corner slow -j 2, extracted); the window is M9's VGS (0.465 V lvt at slow, -20 C against 0.40 V); recorded attempts in doc/failures 15, 20, 35 and 36 (M7 at ib/4 with M9 twice as wide; M5 240/0.6 with M9 1920/0.6; L = 0.75; bodies of M5 and M9 on g; native followers, which the specification's device list excludes)
-- `aaf:spec:ccii_y_current`: Y current of the input conveyor changes by 33.1 nA over the swing (slow, -20 C) against 25 nA, from M7 leaving saturation with the g window (signoff sim signoff/aaf.toml ccii_dc --corner slow -j 2, extracted); attempts in doc/failures 9, 20 and 35
-- `aaf:spec:model_alpha_pole`: fitted X-to-Z pole pair of CCII1 and CCII2 at 21.1 MHz at slow and 24.0 MHz at tt (signoff sim signoff/aaf.toml model --corner slow -j 1, extracted) against the 60 MHz budget: the follower loop's own closed-loop pair with M10's degeneration for offset; Q, f0 and the model's f0 row are met with it
-- `noise_stretch`: stretch row: output noise 154.7 uVrms from 1 kHz to 2 MHz at tt, 105 C and 160.8 uV at slow, 105 C (signoff sim signoff/aaf.toml noise --corner slow -j 2, extracted) against 120 uV; half the impedance level took it from 323 uV; the budget (make noise-budget, schematic) puts 133 uV in current noise into A and B, led by CCII1's M3, M3Z and M10/M10Z with their resistors, 51 uV in the followers and 38 uV in the passive floor; attempts in doc/noise_budget.md and doc/failures 29 to 31 and 38 to 40
-- `psrr_stretch`: stretch row: supply rejection at 1 MHz 22.7 dB (slow, 105 C; signoff sim signoff/aaf.toml psrr --corner slow -j 2, extracted) against 30 dB; make psrr-rank shows the filter passing the half-supply ripple on vcm at about -19 dB, and the bias and each conveyor each bringing nearly the whole ripple and cancelling; attempts in doc/failures 27 and 32 to 34
-- `psrr_near_nyquist_stretch`: stretch row: supply rejection at 9.9 MHz 16.5 dB (slow, 105 C; signoff sim signoff/aaf.toml psrr --corner slow -j 2, extracted) against 30 dB; vcm's own ripple reaches the reading there; the bias-line capacitor that gave 24.6 dB cost start-up and was taken out (doc/failures 34)
+- `aaf:spec:ccii_g_window`: gate of M9 85.9 mV above vdd - 0.18 V at the top of the swing plus 3 sigma (slow, -20 C), 3.3 mV below it at slow, 105 C (signoff sim signoff/aaf.toml ccii_dc --corner slow -j 2, every leaf extracted); the window is M9's VGS (0.465 V lvt at slow, -20 C against 0.40 V); recorded attempts in doc/failures 15, 20, 35 and 36 (M7 at ib/4 with M9 twice as wide; M5 240/0.6 with M9 1920/0.6; L = 0.75; bodies of M5 and M9 on g; native followers, which the specification's device list excludes)
+- `aaf:spec:ccii_y_current`: Y current of the input conveyor changes by 33.3 nA over the swing (slow, -20 C) against 25 nA, from M7 leaving saturation with the g window (signoff sim signoff/aaf.toml ccii_dc --corner slow -j 2, every leaf extracted); attempts in doc/failures 9, 20 and 35
+- `aaf:spec:model_alpha_pole`: fitted X-to-Z pole pair of CCII1 and CCII2 at 20.8 MHz at slow and 24.1 MHz at tt (signoff sim signoff/aaf.toml model --corner slow -j 1, every leaf extracted) against the 60 MHz budget: the follower loop's own closed-loop pair with M10's degeneration for offset; Q, f0 and the model's f0 row are met with it
+- `noise_stretch`: stretch row: output noise 157.0 uVrms from 1 kHz to 2 MHz at tt, 105 C and 162.8 uV at slow, 105 C (signoff sim signoff/aaf.toml noise --corner slow -j 2, every leaf extracted) against 120 uV; half the impedance level took it from 323 uV; the budget (make noise-budget, schematic) puts 133 uV in current noise into A and B, led by CCII1's M3, M3Z and M10/M10Z with their resistors, 51 uV in the followers and 38 uV in the passive floor; attempts in doc/noise_budget.md and doc/failures 29 to 31 and 38 to 40
+- `psrr_stretch`: stretch row: supply rejection at 1 MHz 20.9 dB (slow, 105 C; signoff sim signoff/aaf.toml psrr --corner slow -j 2, every leaf extracted) against 30 dB, 22.7 dB with the conveyor alone drawn and 22.6 dB with the bias drawn too (doc/failures 44); what the drawn buffer and capacitor pair add is not traced; make psrr-rank shows the filter passing the half-supply ripple on vcm at about -19 dB, and the bias and each conveyor each bringing nearly the whole ripple and cancelling; attempts in doc/failures 27 and 32 to 34
+- `psrr_near_nyquist_stretch`: stretch row: supply rejection at 9.9 MHz 15.7 dB (slow, 105 C; signoff sim signoff/aaf.toml psrr --corner slow -j 2, every leaf extracted; 16.5 dB with the conveyor alone drawn) against 30 dB; vcm's own ripple reaches the reading there; the bias-line capacitor that gave 24.6 dB cost start-up and was taken out (doc/failures 34)
 - `ccii_beta`: Y-to-X gain beta of CCII1 and CCII2 is 0.982 at DC behind the X port, with a doublet at 2.04 and 2.11 MHz (CCII1, tt) that takes it 3.4 % lower above f0 (signoff sim signoff/aaf.toml model --corner tt -j 1 prints c1_beta_dc, c1_fbp_mhz and c1_fbz_mhz), against the 0.995 budget, from M9's channel-length modulation and the level shifter's bypass; the gain row is met with -0.19 dB at worst
 - `ccii_x_port`: CCII2's X port at 2 MHz is 182 Ohm and 26.3 uH at tt, 378 Ohm or 4.8 % of R1, against the plan's 3 % (signoff sim signoff/aaf.toml model --corner tt -j 1 prints c2_rx_ohm and c2_lx_uh, both taken at 2 MHz); the fb gates' and XCB's share of d9's capacitance was cut (doc/failures 38, 39), and Q and the alias rows are met with it
 - `ccii_m3_cascode`: M3Z has a cascode (M3ZC) that M3 lacks; d9 sits about 0.2 V below vdd, so a cascode from pcas has no room and would need its own bias; not tried (doc/psrr_ranking.md)
 - `ccii_offset_next`: the next offset shares after the Z path are CCII1's M5 and CCII2's Y pair M1 and MB2 on the schematic ranking (make offset-rank); not resized
 - `ccii_xcg_plate`: XCG's bottom plate sits on y and adds about 22 fF from y to the substrate in the drawn cell (layout/README.md); the other orientation would move it to g
-- `crossing_startup_ff_rc_high`: start-up at the crossing ff, 1.62 V ramp, -20 C, res and cap high read 5.31 us before half the impedance level (signoff sim benches/crossings.toml startup --corner ff_rc_high -j 2) against 5 us; not run again on this version
-- `cap_array_floating_plates`: a switched-out trim bit leaves its bottom plate floating on a nonlinear junction; the choice between floating and tied to its own top plate is to be shown with THD and the trim steps once the capacitor pair is drawn
-- `vcm_buf_kick`: the signal-ground buffer's recovery from the sampler's 0.4 pC kick is not measured by any bench yet; the bench and its 50 ns goal come with the buffer's layout
-- `bias_layout`: the bias is simulated from its schematic: its layout, extraction, own configuration and planted layout fault are not built
-- `vcm_buf_layout`: the signal-ground buffer is simulated from its schematic: its layout, extraction, own configuration and planted layout fault are not built
-- `cap_pair_layout`: the trim arrays are simulated from their schematic: the capacitor pair's cell, layout, extraction, own configuration and planted layout fault are not built
+- `aaf:spec:vcm_buf_kick`: the signal-ground buffer's recovery from the sampler's 0.4 pC kick to 0.1 % reads 79.2 / 75.0 ns at slow, 59.3 / 57.1 ns at tt and 46.6 / 44.7 ns at fast (-20 / 105 C) against 50 ns (signoff sim signoff/aaf.toml kick --corner slow -j 2, every leaf extracted; make kick prints every corner); M7 sinks class A and the closed loop rings through the band; three recorded attempts in doc/failures 48 to 50 (compensation, a class-AB sink, class AB with a larger Cc), none kept; more current was not tried, as bias and buffer already draw 122 uA against their 115 uA budget
+- `bias_p_wiring`: the drawn bias's p net carries 83 fF of wiring, which takes the ripple on p at 1 MHz from -40.4 to -30.9 dB and on CCII1's d9 from -25.9 to -21.3 dB (slow, 105 C, a development copy of the psrr deck at code 3, doc/failures 44); the supply-rejection rows moved by under 0.4 dB; a shorter p (MP1/MP2 and MPF beside the sink array) is the layout's lever, not tried
+- `ranking_schematic_codes`: make offset-rank, make noise-budget and make psrr-rank simulate the leaves from their schematics, while the capacitor pair's 24 fixed units are sized for its drawn wiring (about 0.8 pF a top plate); on the schematic the trim search therefore picks higher codes (9 at slow, 27 C, where the drawn pair takes 3: doc/failures 55, signoff sim signoff/aaf.toml trim_change), so the rankings' shares are of a different operating point from the sign-off's; the rankings were not rerun with the leaves extracted
 - `aaf4`: the fourth-order top cell, its configuration, rows, planted fault and overload bench are not built
 - `model_sweeps_records`: the model filter's sweeps, steps and long held record (doc/records, model/params, the datasheet's model step plot) are from the version before half the impedance level and the new conveyor model; make sweeps on this version stopped at its 30-minute limit when run beside the whole sign-off, and was not run again
 <!-- end pending -->

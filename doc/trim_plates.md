@@ -30,7 +30,7 @@ Each figure names the command that printed it. "Schematic" rows ran the capacito
 | tied, drawn | `signoff sim signoff/aaf.toml trim_change --corner fast`, fast -20 C | 28 | 1.3 mV, 0.05 us / 0.89 mV, 0.05 us | 39.0 mV, 0.25 us | 45.0 mV, 0.25 us | 45 mV | 0.08 / 0.09 / 0.27 / 0.08 mV |
 | tied, drawn | same, fast 105 C | 28 | 1.2 mV, 0.05 us / 0.98 mV, 0.05 us | 38.5 mV, 0.35 us | 43.3 mV, 0.25 us | 43 mV | 0.08 / 0.07 / 1.06 / 0.09 mV |
 
-The row `trim_change` (max 2 us) reads 0.45 us at worst over the three corners and two temperatures (slow). The floating plates' error is large where a bit comes in that has been out since the start, its plate at the level leakage set (bit 4 at 15 -> 16, bit 1 at 13 -> 14), and small where a bit comes back after 3 us out, nearly as it left (16 -> 15); the tied plates' error is the same on both edges, and at most about a quarter of the floating one. F8's 207 mV was read with the input at `vcm` on main's two schematic arrays; this bench runs the tone and changes the code 1 us into the run, so its floating figures are not the same reading, but they show the same foreign charge. The settling steps are the held samples' 0.1 us.
+The row `trim_change` (max 2 us) reads 0.45 us at worst over the three corners and two temperatures (slow). These rows ran with the bias and the buffer from their schematics. With every leaf extracted, the `signoff run signoff/aaf.toml` of the CI job on commit eb62ee3 reads 0.35 / 0.35 us at tt (code 12), 0.45 / 0.45 us at slow (code 3) and 0.25 / 0.35 us at fast (code 28), -20 / 105 C; the largest held excursion is 45.9 mV (slow, 105 C, the MSB change), and the largest disturbance of a bias line is 1.13 mV on ib3 (fast, 105 C), with ib1, ib2 and vls under 0.16 mV (the bench's `ib3_mv` and the others, from the run folders' command.log). The floating plates' error is large where a bit comes in that has been out since the start, its plate at the level leakage set (bit 4 at 15 -> 16, bit 1 at 13 -> 14), and small where a bit comes back after 3 us out, nearly as it left (16 -> 15); the tied plates' error is the same on both edges, and at most about a quarter of the floating one. F8's 207 mV was read with the input at `vcm` on main's two schematic arrays; this bench runs the tone and changes the code 1 us into the run, so its floating figures are not the same reading, but they show the same foreign charge. The settling steps are the held samples' 0.1 us.
 
 ### THD (`signoff sim signoff/aaf.toml transient --corner slow`)
 
