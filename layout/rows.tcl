@@ -481,14 +481,13 @@ foreach rg $resgroups {
     collect $rg $nrows 0
     set cx [expr {$cx + [bw $rg] + $column_gap}]
 }
-# capacitors over the column, at its foot and at its head (a block
-# without capacitors over its column skips this)
-if {[llength $colcaps] > 0} {
-    foreach cn $colcaps cy [list $col_y [expr {$coltop - [bh [lindex $colcaps end]]}]] {
-        lassign [dict get $cells $cn bbox] a b c e
-        place $cn [expr {$col_x - $a}] [expr {$cy - $b}]
-        collect $cn $nrows 0
-    }
+# capacitors over the column: the first at its foot (wired down), the
+# second at its head (wired up); none, one or two
+foreach cn $colcaps {
+    set cy [expr {$cn eq [lindex $colcaps 0] ? $col_y : $coltop - [bh $cn]}]
+    lassign [dict get $cells $cn bbox] a b c e
+    place $cn [expr {$col_x - $a}] [expr {$cy - $b}]
+    collect $cn $nrows 0
 }
 
 # trunks run over the rows at the median of their net's pins, one pitch
