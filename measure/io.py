@@ -1,4 +1,4 @@
-"""Reading the tables that the benches write with wrdata."""
+"""Reading the tables that the benches write with wrdata, the figures they print, and signoff's run environment."""
 import os
 import re
 import sys
