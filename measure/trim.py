@@ -3,18 +3,37 @@ import os
 
 import numpy as np
 
-from measure import io, response
+from measure import io, netlist, response
 
 F_TARGET = 2.0e6
 CODES = range(32)
 NOMINAL_CODE = 13
 FIT_BAND = (1e3, 5e6)
+# the filter's small-signal sweep, as the ac bench (benches/ac.sp) runs it, for the trim
+# search of the other benches and the model filter: ngspice spreads the points so
+# that the sweep ends on its stop frequency, and the biquad fit's f0 moves by about
+# 0.3 % between the grids that end on 20 and on 25 MHz (tt, code 12)
+AC = "ac dec 20 1k 25meg"
 
 
-def sweep(folder, tag):
-    """Responses of every code written by a bench as ac_TAG_cN."""
+def ac_lines(table):
+    """Control lines: the response from in to the ADC's reading, (hp - hn) / (in - vcm), written as a table."""
+    return [AC, "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))", f"wrdata {table} h"]
+
+
+def code_sweep(tag, codes=CODES):
+    """Control lines: each code set on the trim pins' sources et0..et4, its response written as ac_TAG_cN."""
+    lines = []
+    for code in codes:
+        lines += [f"alter et{n} gain = {bit}" for n, bit in enumerate(netlist.trim_bits(code))]
+        lines += ac_lines(f"ac_{tag}_c{code}") + ["destroy"]
+    return lines
+
+
+def sweep(folder, tag, codes=CODES):
+    """Responses of each code written by a bench as ac_TAG_cN."""
     out = {}
-    for code in CODES:
+    for code in codes:
         t = io.read_table(os.path.join(folder, f"ac_{tag}_c{code}"), 3)
         out[code] = (t[:, 0], t[:, 1] + 1j * t[:, 2])
     return out

@@ -8,27 +8,34 @@ from measure import io, netlist, spice, trim
 TRIM_TEMP = 27
 
 
-def search_deck(header, cells):
-    """Every code's response at 27 C, written as ac_27_cN, as the ac bench writes it."""
-    lines = ["aaf trim search at 27 C", f".include {header}", cells,
-             ".include circuit/aaf.spice", ".include benches/lib/adc_sampler.spice"]
+def sweep_deck(header, cells, codes=trim.CODES, temp=TRIM_TEMP):
+    """Each code's response, written as ac_TAG_cN as the ac bench writes it.
+
+    TAG is the temperature set here, or run at the corner's own (temp None).
+    """
+    tag = "run" if temp is None else f"{temp:g}"
+    lines = [f"aaf responses at {'the run temperature' if temp is None else f'{temp:g} C'}",
+             f".include {header}", cells, ".include circuit/aaf.spice", ".include benches/lib/adc_sampler.spice"]
     lines += netlist.filter_fixture(0, source_ac=True)
-    lines += [".control", f"option temp={TRIM_TEMP}"]
-    for code in trim.CODES:
-        lines += [f"alter et{n} gain = {bit}" for n, bit in enumerate(netlist.trim_bits(code))]
-        lines += ["ac dec 20 1k 20meg", "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))",
-                  f"wrdata ac_27_c{code} h", "destroy"]
-    lines += [".endc", ".end"]
+    lines += [".control"] + ([] if temp is None else [f"option temp={temp:g}"])
+    lines += trim.code_sweep(tag, codes) + [".endc", ".end"]
     return spice.inline_includes("\n".join(lines) + "\n")
 
 
 def choose(folder, header, cells):
     """The code whose pole frequency at 27 C lies nearest 2 MHz."""
     print("trimmed: every code at 27 C", flush=True)
-    work = spice.run(folder, "trim", search_deck(header, cells))
-    code, f0 = trim.choose_code(trim.sweep(work, "27"))
+    work = spice.run(folder, "trim", sweep_deck(header, cells))
+    code, f0 = trim.choose_code(trim.sweep(work, f"{TRIM_TEMP:g}"))
     print(f"trimmed: code {code}, f0 {trim.error_pct(f0[code]):+.2f} % at 27 C", flush=True)
     return code
+
+
+def at_run_temperature(folder, header, cells, code):
+    """The filter's response (freq, h) at one code and the run temperature."""
+    print(f"trimmed: code {code} at the run temperature", flush=True)
+    work = spice.run(folder, "run", sweep_deck(header, cells, [code], temp=None))
+    return trim.sweep(work, "run", [code])[code]
 
 
 def at_code(deck, code):

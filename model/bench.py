@@ -3,7 +3,7 @@ import os
 import subprocess
 import sys
 
-from measure import io, netlist, response, spice, trim
+from measure import io, netlist, response, spice, trim, trimmed
 from model import fit
 
 # the fitted alpha of the conveyors whose Z current carries signal
@@ -52,12 +52,7 @@ def model_deck(header, cells, parameters, code, analysis, source=None):
     return "\n".join(text) + "\n"
 
 
-def ac_lines(table):
-    """The filter's response from in to the ADC's reading, written as a table."""
-    return ["ac dec 20 1k 20meg", "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))", f"wrdata {table} h"]
-
-
-AC_MODEL = ac_lines("ac_model")
+AC_MODEL = trim.ac_lines("ac_model")
 
 
 def filter_figures(freq, h):
@@ -77,33 +72,28 @@ def fit_at_corner(folder, header, cells, where):
 
 
 def transistor_trim(folder, header, cells):
-    """The transistor filter's code chosen at 27 C, and its response at the run temperature."""
-    deck = spice.with_header(open("benches/ac.sp").read(), header, cells)
-    print("model: transistor filter, every code at the run temperature and at 27 C", flush=True)
-    work = spice.run(folder, "transistor", deck)
-    code, _ = trim.choose_code(trim.sweep(work, "27"))
-    return code, trim.sweep(work, "run")[code]
+    """The transistor filter's code chosen at 27 C, and its response at that code and the run temperature."""
+    code = trimmed.choose(folder, header, cells)
+    return code, trimmed.at_run_temperature(folder, header, cells, code)
 
 
 def print_fits(fits):
     for n, p in sorted(fits.items()):
-        io.figure(f"c{n}_beta0", p["beta0"])
+        io.figure(f"c{n}_beta_dc", p["beta0"])
         io.figure(f"c{n}_fbeta_mhz", p["fbeta"] / 1e6)
         io.figure(f"c{n}_fbz_mhz", p["fbz"] / 1e6)
         io.figure(f"c{n}_fbp_mhz", p["fbp"] / 1e6)
         io.figure(f"c{n}_rx_ohm", p["rx"])
         io.figure(f"c{n}_lx_uh", p["lx"] * 1e6)
-        io.figure(f"c{n}_alpha0", p["alpha0"])
+        io.figure(f"c{n}_alpha_dc", p["alpha0"])
         io.figure(f"c{n}_falpha_mhz", p["falpha"] / 1e6)
         io.figure(f"c{n}_qalpha", p["qalpha"])
         io.figure(f"c{n}_rz_mohm", p["rz"] / 1e6)
         io.figure(f"c{n}_cz_ff", p["cz"] * 1e15)
         io.figure(f"c{n}_cy_ff", p["cy"] * 1e15)
         io.figure(f"c{n}_gy_ns", p["gy"] * 1e9)
-        io.figure(f"c{n}_beta_dc", p["beta_dc"])
-        io.figure(f"c{n}_alpha_dc", p["alpha_dc"])
         io.figure(f"c{n}_rx_dc_ohm", p["rx_dc"])
-    worst = max((fits[n]["alpha_dc"] for n in SIGNAL_Z), key=lambda a: abs(a - 1.0))
+    worst = max((fits[n]["alpha0"] for n in SIGNAL_Z), key=lambda a: abs(a - 1.0))
     io.figure("alpha_dc", worst)
     io.figure("alpha_pole_mhz", min(fits[n]["falpha"] for n in SIGNAL_Z) / 1e6)
 

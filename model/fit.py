@@ -147,9 +147,11 @@ def fit_instance(r):
     gy, cy = shunt_gc(f, r["y_adm"])
     if gz <= 0:
         raise ValueError(f"Z port conductance {gz:g} S is not positive")
+    # beta0 and alpha0 are the values at the band's low end, so they are beta and alpha at DC;
+    # the X port's DC resistance is kept beside rx, which is matched at f0
     return {"beta0": beta0, "fbeta": fbeta, "fbz": fbz, "fbp": fbp, "rx": rx, "lx": lx, "alpha0": alpha0,
             "falpha": falpha, "qalpha": qalpha, "rz": 1.0 / gz, "cz": cz, "cy": cy, "gy": gy,
-            "beta_dc": float(beta[0].real), "alpha_dc": float(r["alpha"][0].real), "rx_dc": float(r["x_imp"][0].real)}
+            "rx_dc": float(r["x_imp"][0].real)}
 
 
 def fit_folder(folder):

@@ -3,7 +3,7 @@ import os
 
 import numpy as np
 
-from measure import io, netlist, spectrum, spice, trim
+from measure import io, spectrum, spice, trim
 from model import bench
 
 FS = 10e6
@@ -20,11 +20,7 @@ SETTLE_SHARE = 1e-3
 
 
 def code_sweep_analysis():
-    lines = []
-    for code in trim.CODES:
-        lines += [f"alter et{n} gain = {b}" for n, b in enumerate(netlist.trim_bits(code))]
-        lines += bench.ac_lines(f"ac_c{code}") + ["destroy"]
-    return ["set wr_singlescale"] + lines
+    return ["set wr_singlescale"] + trim.code_sweep("model")
 
 
 def step_source():
@@ -90,11 +86,7 @@ def main():
     print("sweeps: every code on the model filter", flush=True)
     work = spice.run(folder, "codes", bench.model_deck(header, cells, parameters, code, code_sweep_analysis()),
                      first=first)
-    rows = []
-    for c in trim.CODES:
-        t = io.read_table(os.path.join(work, f"ac_c{c}"), 3)
-        f0, q, f3 = bench.filter_figures(t[:, 0], t[:, 1] + 1j * t[:, 2])
-        rows.append((c, f0, q, f3))
+    rows = [(c, *bench.filter_figures(freq, h)) for c, (freq, h) in trim.sweep(work, "model").items()]
     np.savetxt(os.path.join(folder, "codes.txt"), rows, fmt=["%d", "%.6e", "%.5f", "%.6e"],
                header=f"model filter at {where}, code chosen by the transistor trim at 27 C: {code}\n"
                       "code f0_hz q f3db_hz")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import (io, loop, netlist, noise_budget, noise_rank, offset_rank, post_stopband, response, settle,
-                     spectrum, trimmed)
+                     spectrum, trim, trimmed)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))
@@ -296,6 +296,16 @@ def test_attenuation_refuses_a_band_outside_the_sweep():
     h = 1 / (1 + 1j * f / 1e6)
     with pytest.raises(ValueError):
         response.attenuation_db(f, h, (18e6, 22e6))
+
+
+def test_trim_sweeps_run_the_ac_benchs_analysis():
+    # one sweep line for the ac bench's deck and every deck written in Python, so one frequency grid
+    deck = open(os.path.join(os.path.dirname(CASES), "..", "benches", "ac.sp")).read()
+    assert [line.strip() for line in deck.splitlines() if line.strip().startswith("ac ")] == [trim.AC]
+    lines = trim.code_sweep("27", [5])
+    assert lines[:5] == [f"alter et{n} gain = {b}" for n, b in enumerate([1, 0, 1, 0, 0])]
+    assert lines[5:] == trim.ac_lines("ac_27_c5") + ["destroy"]
+    assert lines[5] == trim.AC
 
 
 def test_trimmed_deck_sets_the_code_and_refuses_a_missing_pin():

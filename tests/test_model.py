@@ -57,8 +57,18 @@ def test_dc_values_kept_beside_the_parameters():
     fits = fit.fit_folder(BLOCKS)
     for n, expected in ANSWERS.items():
         # the pole pair lies far above 1 kHz: the DC value is its h0
-        assert fits[int(n)]["alpha_dc"] == pytest.approx(expected["alpha0"], rel=1e-3)
+        assert fits[int(n)]["alpha0"] == pytest.approx(expected["alpha0"], rel=1e-3)
         assert fits[int(n)]["rx_dc"] == pytest.approx(expected["rx"], rel=1e-3)
+
+
+def test_alpha_and_beta_at_dc_printed_once_each(capsys):
+    fits = fit.fit_folder(BLOCKS)
+    bench.print_fits(fits)
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert len(names) == len(set(names))
+    for n in fits:
+        assert [name for name in names if name.startswith(f"c{n}_beta")] == [f"c{n}_beta_dc"]
+        assert [name for name in names if name.startswith(f"c{n}_alpha")] == [f"c{n}_alpha_dc"]
 
 
 def test_parameter_file_round_trip(tmp_path):
