@@ -588,7 +588,7 @@ def caption_held_transistor(held, corners):
 
 def caption_held(relative, header):
     return ("model_held_spectrum.png",
-            f"Spectrum of 5000 held samples (hp - hn) of a 400 mVpp, 100 kHz tone: {header}. "
+            f"Spectrum of the held samples (hp - hn) of a 400 mVpp, 100 kHz tone: {header}. "
             f"From the model, three model conveyors fitted to the extracted conveyor at that corner, "
             f"with the kit's resistors and capacitors, the trim arrays, bias and buffer as transistors "
             f"and the ADC sampler; the model carries no conveyor distortion and no mismatch. "

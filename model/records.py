@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from measure import io
+from model import sweeps
 
 RUN = "build/sweeps/run/spec/model_sweeps"
 COMMAND = "signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run"
@@ -41,7 +42,7 @@ def record(corner, status, now):
     needed = ["codes.txt", "step.txt", "held_spectrum.txt", f"ccii_{corner}.lib"]
     missing = [n for n in needed if not os.path.isfile(os.path.join(folder, n))]
     f = io.printed_figures(log)
-    if missing or "sfdr_db" not in f:
+    if missing or "held_repeat_uv" not in f:
         tail = "\n".join(log.splitlines()[-20:]) or "(no command log)"
         lines += ["**The run failed**; missing: " + (", ".join(missing) or "none") + ". Last lines of its log:", "",
                   "```", tail, "```", ""]
@@ -56,13 +57,15 @@ def record(corner, status, now):
     for c, f0, q, f3 in np.loadtxt(os.path.join(folder, "codes.txt"), ndmin=2):
         mark = " (chosen)" if int(c) == code else ""
         lines.append(f"| {int(c)}{mark} | {f0 / 1e6:.3f} | {q:.3f} | {f3 / 1e6:.3f} |")
-    lines += ["", "## Steps of 200 mV at the input", "",
+    lines += ["", f"## Steps of 200 mV at the input, {(sweeps.STEP_AT[1] - sweeps.STEP_AT[0]) * 1e6:g} us apart", "",
               "Held samples (hp - hn) after each step, settled to 0.1 % of the step (0.2 mV):", ""]
     for i, label in enumerate(["0 to +200 mV", "+200 mV to 0", "0 to -200 mV", "-200 mV to 0"], 1):
         lines.append(f"- {label}: {f[f'settle_step{i}_ns']:.0f} ns")
     lines += ["", "## Held record, 400 mVpp at 100 kHz", "",
-              f"5000 held samples at 10 MS/s after 10 us: gain {f['held_gain_db']:.3f} dB, "
-              f"THD {f['thd_dbc']:.1f} dBc, spurious-free range {f['sfdr_db']:.1f} dB.", ""]
+              f"{sweeps.SAMPLES} held samples at 10 MS/s after 10 us: gain {f['held_gain_db']:.3f} dB, "
+              f"THD {f['thd_dbc']:.1f} dBc, spurious-free range {f['sfdr_db']:.1f} dB. "
+              f"Each period of the tone ({sweeps.PERIOD_SAMPLES} samples) repeats the one before within "
+              f"{f['held_repeat_uv']:.1f} uV, so a longer record would add no content.", ""]
     return "\n".join(lines) + "\n", True
 
 

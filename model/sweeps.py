@@ -1,21 +1,28 @@
-"""Sweeps on the model filter: every trim code, a step and a long held record (command bench)."""
+"""Sweeps on the model filter: every trim code, steps and a held record (command bench)."""
 import os
 
 import numpy as np
 
-from measure import io, spectrum, spice, trim
+from measure import io, spectrum, spice, trim, trimmed
 from model import bench
 
 FS = 10e6
 F_TONE = 100e3
-# held reads at k * 100 ns + 70 ns; 5000 samples hold 50 periods of the tone
+# held reads at k * 100 ns + 70 ns from 10 us on. The tone's period is 100
+# clock periods and the model has no noise, so once settled the record
+# repeats every 100 samples (held_repeat_uv prints by how much it does not)
+# and more periods add only bins between the harmonics: four periods, 400
+# samples, as the transistor filter's transient bench reads
 FIRST_READ = 10e-6 + 70e-9
-SAMPLES = 5000
-# steps of 200 mV at the input, 10 us apart, 1 ns edges
+SAMPLES = 400
+PERIOD_SAMPLES = round(FS / F_TONE)
+# steps of 200 mV at the input, 4 us apart, 1 ns edges: the held samples settle
+# to 0.1 % within 1 us and lie within 5 uV of their final value from 1.5 us on
+# (slow, -20 C, with the steps 10 us apart)
 STEP = 0.2
-STEP_AT = (2.03e-6, 12.03e-6, 22.03e-6, 32.03e-6)
+STEP_AT = (2.03e-6, 6.03e-6, 10.03e-6, 14.03e-6)
 STEP_TO = (STEP, 0.0, -STEP, 0.0)
-STEP_END = 42e-6
+STEP_END = 18e-6
 SETTLE_SHARE = 1e-3
 
 
@@ -33,13 +40,16 @@ def step_source():
 
 
 # 0.1 % of a 200 mV step is 0.2 mV on a 0.9 V level: the default reltol
-# of 1e-3 leaves about 0.2 mV of timestep noise on the held samples
+# of 1e-3 leaves about 0.2 mV of timestep noise on the held samples, and
+# 1e-4 still 80 uV after a step; at 1e-5 the steps are about 0.14 ns, some
+# 4,800 time points a microsecond, most of the run. KLU gives the same held
+# samples as the default solver within 5 uV and takes a sixth less time.
 RELTOL = 1e-5
 
 
 def transient(stop):
     nodes = "v(in) v(vcm) v(out) v(hp) v(hn)"
-    return [f"option reltol={RELTOL:g}", f"save {nodes}", f"tran 1n {stop:.6g} 0 2n",
+    return [f"option reltol={RELTOL:g} klu", f"save {nodes}", f"tran 1n {stop:.6g} 0 2n",
             "set wr_singlescale", f"wrdata tran.dat {nodes}"]
 
 
@@ -67,7 +77,7 @@ def step_settling(t, hp, hn):
 def step_record(t, vin, hp, hn, vcm, grid=5e-9):
     """The first step up and back on a uniform grid from 1 us: the input, and the ADC's
     reading (hp - hn at each read instant, held until the next)."""
-    instants = np.arange(1e-6, STEP_AT[1] + 8e-6, grid)
+    instants = np.arange(1e-6, STEP_AT[2] - 30e-9, grid)
     reads = np.arange(0.9e-6 + 70e-9, instants[-1] + 1e-9, 100e-9)
     values = held(t, hp, hn, reads)
     last = np.searchsorted(reads, instants, side="right") - 1
@@ -78,7 +88,8 @@ def main():
     folder, header, cells, where = bench.run_context()
     osdi = bench.compile_model(folder)
     first = [f"pre_osdi {osdi}"]
-    code, _ = bench.transistor_trim(folder, header, cells)
+    # the transistor filter's code at 27 C: the code sweep and the records are at that code
+    code = trimmed.choose(folder, header, cells)
     fits, parameters = bench.fit_at_corner(folder, header, cells, where)
     bench.print_fits(fits)
     io.figure("code", code)
@@ -116,6 +127,8 @@ def main():
     instants = FIRST_READ + np.arange(SAMPLES) / FS
     samples = held(t, hp, hn, instants)
     source = spectrum.sample_at(t, vin - vcm, instants)
+    # by how much one period of the record differs from the next
+    repeat = np.abs(samples[PERIOD_SAMPLES:] - samples[:-PERIOD_SAMPLES]).max()
     amplitude, thd = spectrum.tone(samples, FS, F_TONE)
     source_amplitude, _ = spectrum.tone(source, FS, F_TONE)
     freq, dbc, sfdr = spectrum.held_spectrum(samples, FS, F_TONE)
@@ -126,6 +139,7 @@ def main():
     io.figure("held_gain_db", 20 * np.log10(amplitude / source_amplitude))
     io.figure("thd_dbc", thd)
     io.figure("sfdr_db", sfdr)
+    io.figure("held_repeat_uv", 1e6 * repeat)
 
 
 if __name__ == "__main__":
