@@ -79,16 +79,6 @@ def part(path):
     raise ValueError(f"no budget part for {path}")
 
 
-def plain_sources(stdout):
-    """Totals of the bench's own noisy elements (top-level, no instance path) in Vrms."""
-    out = {}
-    for line in stdout.splitlines():
-        match = re.match(r"\s*onoise_total_([a-z][a-z0-9]*)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) != "r":
-            out[match.group(1)] = float(match.group(2))
-    return out
-
-
 def budget(rows):
     """Power of every part, conveyor and device: {part: {conveyor: [(device, V)]}}, largest first."""
     out = {}
@@ -179,14 +169,14 @@ def main():
                       file=sys.stderr, flush=True)
             print(f"noise_budget: .noise at {args.corner}, {vdd:g} V, {args.temp:g} C", file=sys.stderr, flush=True)
             stdout = ngspice(noise_rank.deck(models, code), work, "noise.sp")
-            total, rows = noise_rank.parse(stdout)
-            rows += [(name, volts) for name, volts in plain_sources(stdout).items()]
+            total, rows, bench = noise_rank.parse(stdout)
+            rows += bench
             parts = budget(rows)
 
             print("noise_budget: .noise with ideal conveyors", file=sys.stderr, flush=True)
             stdout = ngspice(noise_rank.deck(models, code, ideal_top(), IDEAL.splitlines()), work, "floor.sp")
-            floor_total, floor_rows = noise_rank.parse(stdout)
-            floor_rows += list(plain_sources(stdout).items())
+            floor_total, floor_rows, floor_bench = noise_rank.parse(stdout)
+            floor_rows += floor_bench
             floor_rows.sort(key=lambda row: -row[1])
     except ValueError as error:
         sys.exit(f"noise_budget: {error}")

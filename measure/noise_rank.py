@@ -37,16 +37,25 @@ def device(name):
 
     A fet's own total ends in its model element (m.xdut.xc1.xm10.msky130_...),
     a resistor's in rbody or rhead; the partial sources carry a further suffix.
+    A plain element of the bench (rsrc) has no instance path: its own total
+    is its name alone.
     """
     parts = name.split(".")
     last = parts[-1]
+    if len(parts) == 1:
+        return last if re.fullmatch(r"[a-z][a-z0-9]*", last) else None
     if not (last.startswith("msky130") or last in ("rbody", "rhead")):
         return None
-    return ".".join(p for p in parts[1:-1]).removeprefix("xdut.")
+    return ".".join(p for p in parts[1:-1])
 
 
 def parse(stdout):
-    """Total output noise and per-device totals in Vrms, largest first."""
+    """Total output noise, then the filter's devices and the bench's own sources, each (path, Vrms), largest first.
+
+    The bench's own sources (the 1 kOhm source resistor, the sampler's
+    switches) are in the total but are not the filter's devices, so they
+    are kept apart from its ranking.
+    """
     total = None
     parts = {}
     for line in stdout.splitlines():
@@ -60,15 +69,18 @@ def parse(stdout):
         path = device(match.group(1))
         if path is not None:
             parts[path] = parts.get(path, 0.0) + value ** 2
-    if total is None or not parts:
+    if total is None or not any(path.startswith("xdut.") for path in parts):
         raise ValueError("no onoise_total in the ngspice output")
     rows = sorted(((path, math.sqrt(power)) for path, power in parts.items()), key=lambda row: -row[1])
-    return total, rows
+    filter_rows = [(path.removeprefix("xdut."), volts) for path, volts in rows if path.startswith("xdut.")]
+    return total, filter_rows, [row for row in rows if not row[0].startswith("xdut.")]
 
 
-def table(total, rows, where, top):
+def table(total, rows, bench, where, top):
+    own = math.sqrt(sum(volts ** 2 for _, volts in bench))
     lines = [f"Output noise {BAND[0] / 1e3:g} kHz to {BAND[1] / 1e6:g} MHz at {where}: "
-             f"{1e6 * total:.1f} uVrms.", "",
+             f"{1e6 * total:.1f} uVrms, of which the bench's own sources ({', '.join(path for path, _ in bench)}) "
+             f"{1e6 * own:.1f} uVrms, {100 * (own / total) ** 2:.1f} % of the power, not ranked.", "",
              "| Rank | Device | Noise, uVrms | Of total power |", "|---|---|---|---|"]
     for rank, (path, volts) in enumerate(rows[:top], 1):
         lines.append(f"| {rank} | {path} | {1e6 * volts:.1f} | {100 * (volts / total) ** 2:.1f} % |")
@@ -97,10 +109,10 @@ def main():
     try:
         if run.returncode != 0:
             raise ValueError(f"ngspice exit {run.returncode}")
-        total, rows = parse(run.stdout)
+        total, rows, bench = parse(run.stdout)
     except ValueError as error:
         sys.exit(f"noise_rank: {error}\n{run.stdout[-3000:]}\n{run.stderr[-3000:]}")
-    print(table(total, rows, f"{args.corner}, {vdd:g} V, {temp:g} C", args.top), end="")
+    print(table(total, rows, bench, f"{args.corner}, {vdd:g} V, {temp:g} C", args.top), end="")
 
 
 if __name__ == "__main__":

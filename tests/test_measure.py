@@ -241,11 +241,28 @@ def test_noise_rank_sums_sources_of_a_device():
                       "onoise_total_r.xdut.xr1.rbody = 3.0e-06",
                       "onoise_total_r.xdut.xr1.rhead = 4.0e-06",
                       "onoise_total_r.xdut.xr1.rbody_thermal = 3.0e-06"])
-    total, rows = noise_rank.parse(text)
+    total, rows, bench = noise_rank.parse(text)
     assert total == pytest.approx(5e-6)
     assert rows == [("xr1", pytest.approx(5e-6)), ("xc1.xm10", pytest.approx(3e-6))]
+    assert bench == []
     with pytest.raises(ValueError):
         noise_rank.parse("no noise here\n")
+
+
+def test_noise_rank_keeps_the_benchs_own_sources_out_of_the_ranking():
+    text = "\n".join(["onoise_total = 5.0e-06", "onoise_total_rsrc = 3.0e-06",
+                      "onoise_total_rsrc_thermal = 3.0e-06", "onoise_total_r.xdut.xr1.rbody = 4.0e-06",
+                      "onoise_total.m.xadc.xmsp.msky130_fd_pr__nfet_01v8 = 1.0e-06",
+                      "onoise_total.m.xadc.xmsp.msky130_fd_pr__nfet_01v8.id = 1.0e-06"])
+    total, rows, bench = noise_rank.parse(text)
+    assert total == pytest.approx(5e-6)
+    assert rows == [("xr1", pytest.approx(4e-6))]
+    assert bench == [("rsrc", pytest.approx(3e-6)), ("xadc.xmsp", pytest.approx(1e-6))]
+    table = noise_rank.table(total, rows, bench, "tt", 10)
+    assert "5.0 uVrms, of which the bench's own sources (rsrc, xadc.xmsp) 3.2 uVrms, 40.0 % of the power" in table
+    assert "| 1 | xr1 | 4.0 | 64.0 % |" in table
+    with pytest.raises(ValueError):
+        noise_rank.parse("onoise_total = 5.0e-06\nonoise_total_rsrc = garbled\n")
 
 
 def test_filter_fixture_sets_trim_bits_lsb_first_and_ports_before_cell():
@@ -363,14 +380,6 @@ def test_noise_budget_groups_and_sorts_in_both_orders():
         assert parts["a"] == {"xc1": [("xc1.xm10", 4e-6), ("xc1.xm3", 3e-6)]}
         assert parts["b"] == {"xc2": [("xc2.xm5", 2e-6)]}
         assert noise_budget.rss(v for _, v in parts["a"]["xc1"]) == pytest.approx(5e-6)
-
-
-def test_noise_budget_reads_bench_level_sources_only():
-    text = "\n".join(["onoise_total = 5.0e-06", "onoise_total_rsrc = 3.0e-06",
-                      "onoise_total_rsrc_thermal = 3.0e-06", "onoise_total_r.xdut.xr1.rbody = 4.0e-06"])
-    assert noise_budget.plain_sources(text) == {"rsrc": pytest.approx(3e-6)}
-    with pytest.raises(ValueError):
-        noise_budget.plain_sources("onoise_total_rsrc = garbled\n")
 
 
 def test_psrr_rank_moves_every_vdd_terminal_body_included():

@@ -4,7 +4,7 @@ The filter's output noise from 1 kHz to 2 MHz is set by a few current sources in
 
 ## Method
 
-`measure/noise_rank.py` runs the noise bench's circuit (trim code 13, sampler in track, output `hp - hn`, input source `vsig` behind 1 kOhm) as one ngspice `.noise` analysis from 1 kHz to 2 MHz with a summary at every point, so that ngspice integrates each device's contribution in the `noise2` plot. The script adds the partial sources of each fet and resistor in power and ranks the devices. KLU is not used, since it breaks `.noise`.
+`measure/noise_rank.py` runs the noise bench's circuit (trim code 13, sampler in track, output `hp - hn`, input source `vsig` behind 1 kOhm) as one ngspice `.noise` analysis from 1 kHz to 2 MHz with a summary at every point, so that ngspice integrates each device's contribution in the `noise2` plot. The script adds the partial sources of each fet and resistor in power and ranks the filter's devices. The bench's own sources, the 1 kOhm source resistor and the sampler's four switches, are in the total but are not the filter's and are not ranked: their sum is printed after the total. KLU is not used, since it breaks `.noise`.
 
 Run it with:
 
@@ -21,6 +21,7 @@ which runs `python3 -m measure.noise_rank --corner tt --temp 105` (tt, 1.8 V, 10
 | First cut (level-shift current 7.25 uA at tt) | 738.5 | `make noise-rank` on that commit |
 | Level-shift resistors four times longer | 489.5 | `make noise-rank` |
 | M10, M11 and their copies degenerated, long level-shift sinks | 345.1 | `make noise-rank` |
+| Half the impedance level, bench's own sources kept out of the ranking | 151.9, of which the source resistor and the sampler's switches 7.2 | `make noise-rank` on the commit that keeps them out |
 
 The stretch row asks for 120 uVrms, so it stays open.
 
