@@ -36,16 +36,16 @@ Finger widths follow the schematic's W/nf, except MLSN and MLSM, which are split
 
 ## Extracted capacitance
 
-Wiring capacitance on the signal nets of the cell as drawn before the half-impedance sizes (XCB 0.5 pF, nfet fb gates at L = 2); the redrawn cell's was not tabulated again. From the capacitance-only extraction of `signoff run signoff/ccii.toml -j 2` (extracted layout, in build/signoff/ccii/netlists/ccii.spice). Each total counts every wire capacitor on the net, to the rails and to other nets.
+Wiring capacitance on the signal nets of the cell as drawn at the half-impedance sizes (XCG 34 x 34 um, XCB 22.2 x 22.2 um), from the capacitance-only extraction of `make layout` then `signoff run signoff/ccii.toml -j 2` (SIGNOFF PASS ccii; extracted layout in build/signoff/ccii/netlists/ccii.spice). Each total counts every wire capacitor on the net, to the rails and to other nets.
 
 | Net | Total | To vdd and vss | Largest coupling |
 |---|---|---|---|
-| y | 167 fF | 48 fF | 107 fF to g |
-| z | 29 fF | 6 fF | 6 fF to n11z |
-| x | 98 fF | 42 fF | 26 fF to d9 |
-| d9 | 157 fF | 67 fF | 26 fF to x, 25 fF to fb |
+| y | 169 fF | 50 fF | 107 fF to g |
+| z | 30 fF | 7 fF | 6 fF to n11z, 5 fF to pcas |
+| x | 97 fF | 42 fF | 26 fF to d9, 12 fF to g |
+| d9 | 187 fF | 75 fF | 46 fF to fb, 26 fF to x, 19 fF to ib |
 
-About 101 fF of the y to g figure and 22 fF of the d9 to fb figure lie between the plates of XCG and XCB, beside the MIM devices themselves (about 4.5 % of each). Magic gives the same when the generator's capacitor cell is extracted alone, so the figure comes with the kit's capacitor and not from the wiring; whether the device model already holds it was not checked. XCG's metal3 plate adds 22 fF from y to the substrate, since its bottom plate is y as in the schematic. Junction areas on y, z and d9 match the schematic's ad and as; x has 38.3 um² of drain area against the schematic's 34.8 um².
+Before the half-impedance sizes (XCB 0.5 pF, nfet fb gates at L = 2) the same run read y 167, z 29, x 98 and d9 157 fF, with 25 fF from d9 to fb. About 101 fF of the y to g figure lies between the plates of XCG, beside the MIM device itself (about 4.5 % of it), as 22 fF of the earlier d9 to fb figure lay between those of the 0.5 pF XCB. Magic gives the same share when the generator's capacitor cell is extracted alone, so the figure comes with the kit's capacitor and not from the wiring; whether the device model already holds it was not checked. XCB is now about 0.99 pF, and the same share puts about 44 fF of today's 46 fF between its plates (an estimate: the cell was not extracted alone again). XCG's metal3 plate adds 22 fF from y to the substrate, since its bottom plate is y as in the schematic. Junction areas on y, z and d9 match the schematic's ad and as; x has 38.3 um² of drain area against the schematic's 34.8 um² (the same run's netlist).
 
 ## Resizing
 
