@@ -13,22 +13,23 @@ from model import sweeps
 RUN = "build/sweeps/run/spec/model_sweeps"
 COMMAND = "signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run"
 LIMITS = """The model's limits: it is linear and continuous in time (no offset, no
-slew, no swing limit, no noise), one pole each for alpha and beta, and it has no
-mismatch. Distortion in these records therefore comes from what stays
-transistors or kit devices around the model conveyors (the trim arrays'
-switches and junctions, the poly resistors, the bias and signal-ground
-buffer, the ADC sampler), never from the conveyors themselves; the transistor
-filter's own THD is the transient bench's row."""
+slew, no swing limit, no noise), alpha is a pole pair and beta a doublet with
+one far pole (model/ccii.va), and it has no mismatch. Distortion in these
+records therefore comes from what stays transistors or kit devices around the
+model conveyors (the trim arrays' switches and junctions, the poly resistors,
+the bias and signal-ground buffer, the ADC sampler), never from the conveyors
+themselves; the transistor filter's own THD is the transient bench's row."""
 
 
 def commit():
+    """The checkout's commit, and whether tracked files differ from it; read before any record is written."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                            text=True).stdout.strip()
     return f"{head or 'unknown'}{' with local changes' if dirty else ''}"
 
 
-def record(corner, status, now):
+def record(corner, status, now, checkout):
     folder = os.path.join(RUN, corner)
     log_path = os.path.join(folder, "command.log")
     log = open(log_path).read() if os.path.isfile(log_path) else ""
@@ -36,7 +37,7 @@ def record(corner, status, now):
     date = stamp(os.path.getmtime(log_path)) if log else now
     lines = [f"# Model sweeps at {corner}", "",
              "*Written by model/records.py (`make sweeps`) from the run folder below.*", "",
-             f"Run ended {date} (UTC) at commit {commit()} by `make sweeps`, which ran", "",
+             f"Run ended {date} (UTC) at commit {checkout} by `make sweeps`, which ran", "",
              f"    {COMMAND}", "",
              f"and exited with status {status} (over the three corners). Run folder: `{folder}`.", ""]
     needed = ["codes.txt", "step.txt", "held_spectrum.txt", f"ccii_{corner}.lib"]
@@ -76,10 +77,12 @@ def stamp(seconds):
 def main():
     status = int(sys.argv[1])
     date = stamp(datetime.datetime.now(datetime.timezone.utc).timestamp())
+    # before the records and parameter files below change the checkout
+    checkout = commit()
     os.makedirs("doc/records", exist_ok=True)
     ok_all = True
     for corner in ("tt", "slow", "fast"):
-        text, ok = record(corner, status, date)
+        text, ok = record(corner, status, date, checkout)
         with open(f"doc/records/sweeps_{corner}.md", "w") as handle:
             handle.write(text)
         print(f"records: doc/records/sweeps_{corner}.md ({'done' if ok else 'failed'})")
