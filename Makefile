@@ -6,7 +6,7 @@ CONFIGS := signoff/ccii.toml signoff/bias.toml signoff/vcm_buf.toml signoff/cap_
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := ccii_dc startup stability ac
 
-.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank noise-budget sweeps plots plots-transistor datasheet clean layout layout-png psrr-rank kick
+.PHONY: tt test pytest signoff cases corners crossings offset-rank noise-rank noise-budget sweeps plots plots-transistor plots-model datasheet clean layout layout-png psrr-rank kick
 
 # main job: the filter at the typical corner
 tt:
@@ -72,12 +72,17 @@ sweeps: layout
 	cat build/sweeps/run.log; \
 	$(PYTHON) -m model.records $$status
 
-# datasheet plots from the last signoff run; plots-transistor leaves out the model's
+# datasheet plots from the last signoff run; plots-transistor leaves out the model's,
+# plots-model draws the model's alone
 plots:
 	$(PYTHON) doc/make_plots.py
 
 plots-transistor:
 	$(PYTHON) doc/make_plots.py --transistor-only
+
+# the model's plots alone from the last make sweeps, their captions replaced
+plots-model:
+	$(PYTHON) doc/make_plots.py --model-only
 
 # the datasheet's tables from the last signoff run and signoff/pending
 datasheet:

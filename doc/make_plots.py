@@ -620,6 +620,50 @@ def write_captions(root, report, captions, missing):
     print(f"make_plots: wrote {PLOT_DIR}/captions.md", flush=True)
 
 
+def replace_model_captions(root, captions):
+    """captions.md with the model plots' sections and 'Not drawn' entries replaced, the rest kept."""
+    path = _path(root, f"{PLOT_DIR}/captions.md")
+    head, *sections = _open_text(path).rstrip("\n").split("\n## ")
+    model = set(model_inputs(root))
+    kept, not_drawn = [], []
+    for section in sections:
+        title, _, body = section.partition("\n")
+        if title == "Not drawn":
+            not_drawn = [line for line in body.strip().splitlines()
+                         if not any(line.startswith(f"- {name}.png") for name in model)]
+        elif os.path.splitext(title)[0] not in model:
+            kept.append(section)
+    for name, text in captions:
+        kept.append(f"{name}\n\n`{PLOT_DIR}/{name}`\n\n{text}")
+    if not_drawn:
+        kept.append("Not drawn\n\n" + "\n".join(not_drawn))
+    with open(path, "w") as handle:
+        handle.write("\n## ".join([head] + kept) + "\n")
+    print(f"make_plots: wrote the model plots' captions in {PLOT_DIR}/captions.md", flush=True)
+
+
+def draw_model(root):
+    """The model plots alone, from the sweeps' files (make sweeps); the transistor plots are left as they are."""
+    files = model_inputs(root)
+    try:
+        for path in files.values():
+            if not os.path.exists(path):
+                raise InputError(f"{os.path.relpath(path, root)} is missing: run `make sweeps`")
+        held = read_held_spectrum(files["model_held_spectrum"])
+        step = read_step(files["model_step"])
+        captions = [caption_held(os.path.relpath(files["model_held_spectrum"], root),
+                                 sweep_header(files["model_held_spectrum"])),
+                    caption_step(os.path.relpath(files["model_step"], root), sweep_header(files["model_step"]))]
+        draw_held_spectrum(root, *held, "model_held_spectrum.png")
+        draw_step(root, *step)
+        replace_model_captions(root, captions)
+    except (InputError, RuntimeError) as error:
+        print(f"make_plots: error: {error}", file=sys.stderr)
+        return 1
+    print("make_plots: done", flush=True)
+    return 0
+
+
 def remove_stale(root, drawn):
     folder = _path(root, PLOT_DIR)
     for name in sorted(os.listdir(folder)):
@@ -632,7 +676,11 @@ def main(argv=None, root=ROOT):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from the last sign-off run.")
     parser.add_argument("--transistor-only", action="store_true",
                         help="draw the transistor plots alone and leave out the model's")
+    parser.add_argument("--model-only", action="store_true",
+                        help="draw the model plots alone from the sweeps and keep the transistor plots")
     options = parser.parse_args(argv)
+    if options.model_only:
+        return draw_model(root)
 
     try:
         # read and check every transistor input before drawing

@@ -68,6 +68,36 @@ def test_model_inputs_named_per_corner(tmp_path):
     assert files["model_step"].endswith(os.path.join("build", "sweeps", "tt", "step.txt"))
 
 
+def test_model_only_replaces_the_model_captions_and_keeps_the_rest(tmp_path):
+    plots = tmp_path / "doc" / "plots"
+    plots.mkdir(parents=True)
+    (plots / "captions.md").write_text(
+        "# Plot captions\n\nHead.\n\n## f0_trim.png\n\n`doc/plots/f0_trim.png`\n\nTrim text.\n\n"
+        "## Not drawn\n\n- model_held_spectrum.png, from the model: missing.\n"
+        "- model_step.png, from the model: missing.\n")
+    for corner, name, text in (("slow", "held_spectrum.txt", "# model filter at slow, 400 held samples: f dbc\n"
+                                                             "1e5 0\n2e5 -80\n"),
+                               ("tt", "step.txt", "# model filter at tt, code 12: t in out\n0 0 0\n1e-7 0.2 0.1\n")):
+        folder = tmp_path / "build" / "sweeps" / corner
+        folder.mkdir(parents=True)
+        (folder / name).write_text(text)
+    assert make_plots.main(["--model-only"], root=str(tmp_path)) == 0
+    text = (plots / "captions.md").read_text()
+    assert text.startswith("# Plot captions\n\nHead.\n\n## f0_trim.png\n\n`doc/plots/f0_trim.png`\n\nTrim text.\n")
+    assert "Not drawn" not in text
+    assert "## model_held_spectrum.png" in text and "model filter at slow, 400 held samples" in text
+    assert "## model_step.png" in text and (plots / "model_step.png").is_file()
+    # a second run replaces its own sections rather than adding to them
+    assert make_plots.main(["--model-only"], root=str(tmp_path)) == 0
+    assert (plots / "captions.md").read_text() == text
+
+
+def test_model_only_without_sweeps_fails(tmp_path, capsys):
+    (tmp_path / "doc" / "plots").mkdir(parents=True)
+    assert make_plots.main(["--model-only"], root=str(tmp_path)) == 1
+    assert "make sweeps" in capsys.readouterr().err
+
+
 # sign-off run
 
 def held_run(tmp_path, h2_places):
