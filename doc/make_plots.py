@@ -634,11 +634,11 @@ def replace_model_captions(root, captions):
         elif os.path.splitext(title)[0] not in model:
             kept.append(section)
     for name, text in captions:
-        kept.append(f"{name}\n\n`{PLOT_DIR}/{name}`\n\n{text}")
+        kept.append(f"{name}\n\n`{PLOT_DIR}/{name}`\n\n{text}\n")
     if not_drawn:
-        kept.append("Not drawn\n\n" + "\n".join(not_drawn))
+        kept.append("Not drawn\n\n" + "\n".join(not_drawn) + "\n")
     with open(path, "w") as handle:
-        handle.write("\n## ".join([head] + kept) + "\n")
+        handle.write("\n## ".join([head] + kept).rstrip("\n") + "\n")
     print(f"make_plots: wrote the model plots' captions in {PLOT_DIR}/captions.md", flush=True)
 
 

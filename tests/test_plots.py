@@ -86,7 +86,8 @@ def test_model_only_replaces_the_model_captions_and_keeps_the_rest(tmp_path):
     assert text.startswith("# Plot captions\n\nHead.\n\n## f0_trim.png\n\n`doc/plots/f0_trim.png`\n\nTrim text.\n")
     assert "Not drawn" not in text
     assert "## model_held_spectrum.png" in text and "model filter at slow, 400 held samples" in text
-    assert "## model_step.png" in text and (plots / "model_step.png").is_file()
+    assert "400 held samples. From the model" in text and "\n\n## model_step.png\n\n" in text
+    assert (plots / "model_step.png").is_file() and text.endswith("step.txt`.\n")
     # a second run replaces its own sections rather than adding to them
     assert make_plots.main(["--model-only"], root=str(tmp_path)) == 0
     assert (plots / "captions.md").read_text() == text

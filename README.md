@@ -97,7 +97,7 @@ The four blocks' cells add up to 3 x 27,439 + 21,856 + 23,686 + 43,840 = 171,699
 | slow, -20 C | 3 | 2.077 / 2.107 | 0.719 / 0.705 | 2.060 / 2.046 | +1.45 % |
 | fast, 105 C | 28 | 1.890 / 1.919 | 0.699 / 0.685 | 1.806 / 1.803 | +1.53 % |
 
-At half the impedance level the X port weighs twice as much against R1 and R2, and the one-pole model read +3.5 % (failure note 42): the X port's real part near f0 (CCII2 at tt: 182 Ohm at 2 MHz against 103 Ohm at DC), alpha's peaking (a pole pair near 24 MHz with Q about 1.2 to 1.4) and beta's doublet near 2 MHz are what it needs to land within 2 %. The Y port's capacitance (about 0.2 pF) adds to C1 and C2. The model carries no offset, slew, swing limit, noise or mismatch. `make sweeps` runs every trim code, steps of 200 mV and a held record of 5000 samples on the model filter at each corner, with records in `doc/records/` and the parameter files in `model/params/`. The planted slip `tests/faults/m10z_copy_short.patch` (M10Z's source resistor drawn 5 % long) takes the fitted alpha to 0.980 at every corner in the fault check of the same run, which the alpha row catches, while the model and the transistors still agree on f0 (design review, finding C11).
+At half the impedance level the X port weighs twice as much against R1 and R2, and the one-pole model read +3.5 % (failure note 42): the X port's real part near f0 (CCII2 at tt: 182 Ohm at 2 MHz against 103 Ohm at DC), alpha's peaking (a pole pair near 24 MHz with Q about 1.2 to 1.4) and beta's doublet near 2 MHz are what it needs to land within 2 %. The Y port's capacitance (about 0.2 pF) adds to C1 and C2. The model carries no offset, slew, swing limit, noise or mismatch. `make sweeps` runs every trim code, steps of 200 mV and a held record of 400 samples on the model filter at each corner, side by side, in about 11 minutes, with records in `doc/records/` and the parameter files in `model/params/`. The planted slip `tests/faults/m10z_copy_short.patch` (M10Z's source resistor drawn 5 % long) takes the fitted alpha to 0.980 at every corner in the fault check of the same run, which the alpha row catches, while the model and the transistors still agree on f0 (design review, finding C11).
 
 Per block at tt, 27 C (`idle` bench, split from the top cell's own wiring): bias 34.7 uA, signal-ground buffer 87.4 uA, CCII1 49.2 uA, CCII2 49.3 uA, CCII3 105.4 uA.
 

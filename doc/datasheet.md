@@ -96,7 +96,7 @@ Min and max are over the corners and temperatures that each row names (the opera
 
 1. Power up and wait 5 us for the bias and the signal ground to settle: start-up takes at most 3.71 us at the signed-off corners (row startup, slow, 105 C) and 3.73 us at the crossings of the ranges (fast transistors with high resistors and capacitors, -20 C: `signoff sim benches/crossings.toml startup --corner ff_rc_high -j 2`). An assist in the bias pulls each `ib` line and `vls` until its bias is up, then turns off.
 2. At 27 C, apply each trim code in turn and measure the pole frequency of the response from `in` to the ADC's reading, for example with a swept tone or a chirp captured by the ADC. Fit a biquad to the response from 1 kHz to 5 MHz; the -90 degree crossing is not the pole frequency, since the X ports and the conveyors' lag add zeros that pull it about 22 % lower.
-3. Keep the code whose pole frequency lies nearest 2 MHz, and hold it over temperature. Raising the code lowers f0 by 2.9 % a step at code 0 and by 1.5 % at code 31 (the model filter's sweep of every code on the version before half the impedance level, `make sweeps`, records in doc/records/; the arrays' step stays about the same share of C).
+3. Keep the code whose pole frequency lies nearest 2 MHz, and hold it over temperature. Raising the code lowers f0 by 2.7 % a step at code 0 and by 1.1 % at code 31 at tt (2.6 to 2.8 % and 1.0 to 1.2 % at the three corners: the model filter's sweep of every code, `make sweeps`, records in doc/records/).
 
 The fixed part of each capacitor is 24 units (3.27 pF) with about 0.8 pF of the drawn pair's wiring, and each step adds one 136 fF unit. The same code drives C1 and C2, so Q does not move with it. A switched-out unit's bottom plate is tied to its own top plate, so a code change in operation settles the held output within 4 mV in 0.45 us at worst (row trim_change, slow). The codes that the transistor filter chooses are tt 12, slow 3 and fast 27 (the last `signoff run signoff/aaf.toml`, bench ac, every leaf extracted); the spread before trim is -21.5 % to +28.1 % at code 13.
 
@@ -139,15 +139,23 @@ The filter on three model conveyors, with the kit's resistors and capacitors at 
 | fast | 27 | 1.903 | 1.931 | +1.48 | 0.703 | 0.691 | 1.830 | 1.826 | 0.9971 | 27.9 |
 <!-- end model -->
 
-Sweeps and long records on the model (`make sweeps`, records in doc/records/ with their date and command): every trim code's f0, Q and -3 dB frequency, steps of 200 mV with their settling to 0.1 %, and a held record of 5000 samples for THD and spurious-free range. The records and the table below are from the version before half the impedance level, with the one-pole model; `make sweeps` has not been run on this version (it stopped at its 30-minute limit beside the whole sign-off), and the row stands in the pending list.
+Sweeps and records on the model (`make sweeps`, records in doc/records/ with their date and command): every trim code's f0, Q and -3 dB frequency, four steps of 200 mV 4 us apart with their settling to 0.1 %, and a held record of 400 samples for THD and spurious-free range. The model has no noise, so its settled record repeats with the tone every 100 samples (within 3.3 to 4.7 uV), and four periods hold what a longer record would. The three corners run side by side, one ngspice thread each; `make sweeps` took 643 s on this version.
 
 | Model filter, chosen code | tt, 27 C | slow, -20 C | fast, 105 C |
 |---|---|---|---|
-| Held samples settled to 0.1 % after a 200 mV step, worst of four | 940 ns | 940 ns | 940 ns |
-| THD of the held record, 400 mVpp at 100 kHz | -82.9 dBc | -76.9 dBc | -91.4 dBc |
-| Spurious-free range of the held record | 85.1 dB | 77.5 dB | 92.4 dB |
+| Held samples settled to 0.1 % after a 200 mV step, worst of four | 840 ns | 840 ns | 940 ns |
+| THD of the held record, 400 mVpp at 100 kHz | -85.0 dBc | -81.8 dBc | -94.7 dBc |
+| Spurious-free range of the held record | 85.1 dB | 83.5 dB | 95.3 dB |
 
 The held samples are read every 100 ns, so the settling times are whole reads after the step. The model's THD is that of the trim arrays' switches and junctions, the poly resistors, the bias, the buffer and the sampler around linear conveyors; the transistor filter's own THD is the row in the table above (-46.4 dBc at worst).
+
+![Model filter's held spectrum](plots/model_held_spectrum.png)
+
+*Spectrum of the model filter's 400 held samples of a 400 mVpp, 100 kHz tone at slow, -20 C, code 3: model conveyors fitted to the extracted conveyor, the rest transistors and kit devices, from `make sweeps` (drawn by `make plots-model`). Its full caption is in doc/plots/captions.md.*
+
+![Model filter's step](plots/model_step.png)
+
+*The model filter's response to a 200 mV step at the input and back at tt, 27 C, code 12, as the ADC reads it (each held value drawn until the next read), from `make sweeps` (drawn by `make plots-model`).*
 
 ![Held spectrum](plots/held_spectrum.png)
 
@@ -204,5 +212,4 @@ Copied from `signoff/pending`, with each row's reason and best figure:
 - `bias_p_wiring`: the drawn bias's p net carries 83 fF of wiring, which takes the ripple on p at 1 MHz from -40.4 to -30.9 dB and on CCII1's d9 from -25.9 to -21.3 dB (slow, 105 C, a development copy of the psrr deck at code 3, doc/failures 44); the supply-rejection rows moved by under 0.4 dB; a shorter p (MP1/MP2 and MPF beside the sink array) is the layout's lever, not tried
 - `ranking_schematic_codes`: make offset-rank, make noise-budget and make psrr-rank simulate the leaves from their schematics, while the capacitor pair's 24 fixed units are sized for its drawn wiring (about 0.8 pF a top plate); on the schematic the trim search therefore picks higher codes (9 at slow, 27 C, where the drawn pair takes 3: doc/failures 55, signoff sim signoff/aaf.toml trim_change), so the rankings' shares are of a different operating point from the sign-off's; the rankings were not rerun with the leaves extracted
 - `aaf4`: the fourth-order top cell, its configuration, rows, planted fault and overload bench are not built
-- `model_sweeps_records`: the model filter's sweeps, steps and long held record (doc/records, model/params, the datasheet's model step plot) are from the version before half the impedance level and the new conveyor model; make sweeps on this version stopped at its 30-minute limit when run beside the whole sign-off, and was not run again
 <!-- end pending -->

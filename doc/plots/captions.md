@@ -50,7 +50,14 @@ Layout of the capacitor pair cell cap_pair, drawn in Magic from the kit's device
 
 Spectrum of 400 held samples (hp - hn) of a 400 mVpp, 100 kHz tone into the ADC sampler, where the THD row reads its worst: slow (ss, 1.62 V, res and cap high), -20 C, at the code chosen at 27 C. THD -46.4 dBc, spurious-free range 46.6 dB. Transistor level, the same netlist as the ac bench. From `signoff run signoff/aaf.toml`, bench transient, file `build/signoff/aaf/spec/transient/slow_temp_-20/transient/tran.dat`.
 
-## Not drawn
+## model_held_spectrum.png
 
-- model_held_spectrum.png, from the model: left out by `make plots-transistor` (`build/sweeps/slow/held_spectrum.txt` is missing).
-- model_step.png, from the model: left out by `make plots-transistor` (`build/sweeps/tt/step.txt` is missing).
+`doc/plots/model_held_spectrum.png`
+
+Spectrum of the held samples (hp - hn) of a 400 mVpp, 100 kHz tone: model filter at slow (ss, 1.62 V, -20 C), code 3, 400 held samples. From the model, three model conveyors fitted to the extracted conveyor at that corner, with the kit's resistors and capacitors, the trim arrays, bias and buffer as transistors and the ADC sampler; the model carries no conveyor distortion and no mismatch. From `make sweeps` (`signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run`), file `build/sweeps/slow/held_spectrum.txt`.
+
+## model_step.png
+
+`doc/plots/model_step.png`
+
+Response to a 200 mV step at the input and back: the input (in - vcm) and the ADC's reading (hp - hn, each held value drawn until the next read, 100 ns apart): model filter at tt (tt, 1.8 V, 27 C), code 12. From the model. From `make sweeps` (`signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run`), file `build/sweeps/tt/step.txt`.
