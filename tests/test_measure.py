@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import (io, loop, netlist, noise_budget, noise_rank, offset_rank, post_stopband, response, settle,
-                     spectrum, trimmed)
+                     spectrum, trim, trimmed)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))
@@ -241,11 +241,28 @@ def test_noise_rank_sums_sources_of_a_device():
                       "onoise_total_r.xdut.xr1.rbody = 3.0e-06",
                       "onoise_total_r.xdut.xr1.rhead = 4.0e-06",
                       "onoise_total_r.xdut.xr1.rbody_thermal = 3.0e-06"])
-    total, rows = noise_rank.parse(text)
+    total, rows, bench = noise_rank.parse(text)
     assert total == pytest.approx(5e-6)
     assert rows == [("xr1", pytest.approx(5e-6)), ("xc1.xm10", pytest.approx(3e-6))]
+    assert bench == []
     with pytest.raises(ValueError):
         noise_rank.parse("no noise here\n")
+
+
+def test_noise_rank_keeps_the_benchs_own_sources_out_of_the_ranking():
+    text = "\n".join(["onoise_total = 5.0e-06", "onoise_total_rsrc = 3.0e-06",
+                      "onoise_total_rsrc_thermal = 3.0e-06", "onoise_total_r.xdut.xr1.rbody = 4.0e-06",
+                      "onoise_total.m.xadc.xmsp.msky130_fd_pr__nfet_01v8 = 1.0e-06",
+                      "onoise_total.m.xadc.xmsp.msky130_fd_pr__nfet_01v8.id = 1.0e-06"])
+    total, rows, bench = noise_rank.parse(text)
+    assert total == pytest.approx(5e-6)
+    assert rows == [("xr1", pytest.approx(4e-6))]
+    assert bench == [("rsrc", pytest.approx(3e-6)), ("xadc.xmsp", pytest.approx(1e-6))]
+    table = noise_rank.table(total, rows, bench, "tt", 10)
+    assert "5.0 uVrms, of which the bench's own sources (rsrc, xadc.xmsp) 3.2 uVrms, 40.0 % of the power" in table
+    assert "| 1 | xr1 | 4.0 | 64.0 % |" in table
+    with pytest.raises(ValueError):
+        noise_rank.parse("onoise_total = 5.0e-06\nonoise_total_rsrc = garbled\n")
 
 
 def test_filter_fixture_sets_trim_bits_lsb_first_and_ports_before_cell():
@@ -296,6 +313,16 @@ def test_attenuation_refuses_a_band_outside_the_sweep():
     h = 1 / (1 + 1j * f / 1e6)
     with pytest.raises(ValueError):
         response.attenuation_db(f, h, (18e6, 22e6))
+
+
+def test_trim_sweeps_run_the_ac_benchs_analysis():
+    # one sweep line for the ac bench's deck and every deck written in Python, so one frequency grid
+    deck = open(os.path.join(os.path.dirname(CASES), "..", "benches", "ac.sp")).read()
+    assert [line.strip() for line in deck.splitlines() if line.strip().startswith("ac ")] == [trim.AC]
+    lines = trim.code_sweep("27", [5])
+    assert lines[:5] == [f"alter et{n} gain = {b}" for n, b in enumerate([1, 0, 1, 0, 0])]
+    assert lines[5:] == trim.ac_lines("ac_27_c5") + ["destroy"]
+    assert lines[5] == trim.AC
 
 
 def test_trimmed_deck_sets_the_code_and_refuses_a_missing_pin():
@@ -353,14 +380,6 @@ def test_noise_budget_groups_and_sorts_in_both_orders():
         assert parts["a"] == {"xc1": [("xc1.xm10", 4e-6), ("xc1.xm3", 3e-6)]}
         assert parts["b"] == {"xc2": [("xc2.xm5", 2e-6)]}
         assert noise_budget.rss(v for _, v in parts["a"]["xc1"]) == pytest.approx(5e-6)
-
-
-def test_noise_budget_reads_bench_level_sources_only():
-    text = "\n".join(["onoise_total = 5.0e-06", "onoise_total_rsrc = 3.0e-06",
-                      "onoise_total_rsrc_thermal = 3.0e-06", "onoise_total_r.xdut.xr1.rbody = 4.0e-06"])
-    assert noise_budget.plain_sources(text) == {"rsrc": pytest.approx(3e-6)}
-    with pytest.raises(ValueError):
-        noise_budget.plain_sources("onoise_total_rsrc = garbled\n")
 
 
 def test_psrr_rank_moves_every_vdd_terminal_body_included():
