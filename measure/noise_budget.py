@@ -128,10 +128,7 @@ def trim_deck(model_lines):
     top = netlist.subckt(open("circuit/aaf.spice").read(), "aaf")
     sampler = open("benches/lib/adc_sampler.spice").read()
     text = ["trim search", *model_lines, *cells, *top, sampler, *netlist.filter_fixture(0, source_ac=True)]
-    text += [".control"]
-    for code in trim.CODES:
-        text += [f"alter et{n} gain = {b}" for n, b in enumerate(netlist.trim_bits(code))]
-        text += ["ac dec 20 1k 20meg", "let h = (v(hp) - v(hn)) / (v(in) - v(vcm))", f"wrdata ac_27_c{code} h", "destroy"]
+    text += [".control", *trim.code_sweep("27")]
     return "\n".join(text + [".endc", ".end"]) + "\n"
 
 

@@ -1,8 +1,6 @@
 """Trim search and the filter's figures from the code sweeps of a bench."""
 import os
 
-import numpy as np
-
 from measure import io, netlist, response
 
 F_TARGET = 2.0e6
