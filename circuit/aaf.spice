@@ -2,7 +2,7 @@
 .subckt aaf in out vcm_adc vcm t0 t1 t2 t3 t4 vdd vss
 
 * bias and signal ground
-Xbias ib1 ib2 ib3 ibuf vls vdd vss bias
+Xbias ib1 ib2 ib3 ib4 ibuf vls vdd vss bias
 Xbuf vmid vcm vcm ibuf vdd vss vcm_buf
 
 * first conveyor, R2 and C1

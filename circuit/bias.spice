@@ -1,8 +1,8 @@
 * bias: beta multiplier, current sinks and level-shift servo
-.subckt bias ib1 ib2 ib3 ibuf vls vdd vss
+.subckt bias ib1 ib2 ib3 ib4 ibuf vls vdd vss
 
 * beta multiplier, 2.5 uA per branch
-* long L: low CLM, unit for the sinks
+* long L: low CLM
 XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 * K = 4 unit fingers
 XMN2 p n1 ns vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
@@ -21,17 +21,18 @@ XMS2 s n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
 * injector, pA after start
 XMS3 p s vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 
-* start-up assists, one per pfet-gate line (ib1, ib2, ib3, vls): a
+* start-up assists, one per pfet-gate line (ib1 to ib4, vls): a
 * scaled copy of the line's pfet sources into k against a weak sink
 * on n1; while the copy carries less than the sink (line still high),
 * k falls, the inverter lifts a and an nfet pulls the line down; once
 * the copy passes the sink, k sits at vdd, a at vss, and the assist
 * draws only its sink's current. The lines' gate area stays (F6).
-* ib lines: 1/8 of MB0 (W 64, L 8), same L so the same VSG; ib3's
-* line carries 2.5 times ib1's, so its copy passes the sink sooner
+* ib lines: 1/8 of MB0 (W 64, L 8), same L so the same VSG; ib3's and
+* ib4's lines carry 2.5 times ib1's, so their copies pass the sink sooner
 XMAS1 k1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
 XMAS2 k2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
 XMAS3 k3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
+XMAS4 k4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
 * vls: two fingers of MPR (W 80, L 2, nf 8), 1/4 of its current;
 * one finger left its assist half on at fast, 105 C, 1.62 V (note 43)
 XMASV kv vls vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2
@@ -41,6 +42,7 @@ XMASV kv vls vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2
 XMAR1 k1 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
 XMAR2 k2 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
 XMAR3 k3 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
+XMAR4 k4 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
 XMARV kv n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
 * inverters, minimum size: k and a drive one gate each
 XMAP1 a1 k1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
@@ -49,6 +51,8 @@ XMAP2 a2 k2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 XMAN2 a2 k2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 XMAP3 a3 k3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 XMAN3 a3 k3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XMAP4 a4 k4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XMAN4 a4 k4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 XMAPV av kv vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 XMANV av kv vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 * pull-downs, gate at vdd while on: tens of uA, against the 5 to 13 uA
@@ -56,15 +60,75 @@ XMANV av kv vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 XMA1 ib1 a1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 XMA2 ib2 a2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 XMA3 ib3 a3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
+XMA4 ib4 a4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 XMAV vls av vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 
-* output sinks, unit = MN1, long L
-XMO1 ib1 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
-XMO2 ib2 n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
+* sink reference: MPQ copies four times MP1's current into MN1S, four
+* sink units, whose cascode holds their drain where the sinks' cascodes
+* hold theirs; the sinks copy it at any drain voltage, triode included
+* (about 0.15 V at slow, -20 C, where ib3's line leaves 0.33 V)
+XMPQ n1s p vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=8
+XMN1SC n1s vcnf xs vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4
+XMN1S xs n1s vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=4
+
+* cascode gate: a cascode unit's VGS over RC, so the drains sit at
+* I x RC, 0.16 V at slow, -20 C and 0.3 V at fast, 105 C; two units,
+* so that MCV charges within the start-up
+XMPC vcn p vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=4
+XMCD vcn vcn xc vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
+XRC xc vss vss sky130_fd_pr__res_high_po w=0.35 l=37.5
+* the cascodes' gate vcnf: vcn through RG and RG2 into MCV, a pole
+* near 140 kHz. MPC copies MP2's VSG ripple as MPQ does, and the sinks'
+* drains follow vcnf at about 1.4 of their current per volt in triode.
+XRG vcn rg vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRG2 rg vcnf vss sky130_fd_pr__res_high_po w=0.35 l=100
+XMCV vss vcnf vss vss sky130_fd_pr__nfet_01v8 W=80 L=8 nf=8
+
+* sinks' gate n1f: n1s through RF into MCF, a pole near 80 kHz. MP2's
+* VSG carries the multiplier's own supply ripple (MN2's drain and p's
+* wiring follow vdd) and MPQ copies it into n1s. MCF (about 16 pF, lvt
+* so that it is inverted at 0.7 V) also divides down what the wiring
+* couples into n1f from the lines.
+XRF n1s n1f vss sky130_fd_pr__res_high_po w=0.35 l=100
+XMCF vss n1f vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=8 nf=12
+
+* start-up of n1f and vcnf: MBF or MBY shorts RF, and MBV or MBVY RG,
+* while a unit on n1f carries under 0.85 or over 1.15 of MP1's current:
+* MNX and MNY are sink units with their cascodes against MPX and MPY,
+* 0.85 and 1.15 of MP1. The filters then follow the multiplier,
+* overshoot included, and take only the last 15 %. The switches have no
+* DC across them, so the window sets no current.
+XMPX kq p vdd vdd sky130_fd_pr__pfet_01v8 W=8.5 L=2 nf=2
+XMNXC kq vcnf xx vss sky130_fd_pr__nfet_01v8 W=2 L=1
+XMNX xx n1f vss vss sky130_fd_pr__nfet_01v8 W=4 L=4
+XMPY ky p vdd vdd sky130_fd_pr__pfet_01v8 W=11.5 L=2 nf=2
+XMNYC ky vcnf xy vss sky130_fd_pr__nfet_01v8 W=2 L=1
+XMNY xy n1f vss vss sky130_fd_pr__nfet_01v8 W=4 L=4
+XMIP kyb ky vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XMIN kyb ky vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XMBF n1s kq n1f vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5
+XMBY n1s kyb n1f vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5
+XMBV vcn kq vcnf vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5
+XMBVY vcn kyb vcnf vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5
+
+* output sinks, units of MN1S: twice MN1's W at its L, the lower
+* density keeps them nearer saturation at 0.15 V
+XMO1 x1 n1f vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2
+XMO2 x2 n1f vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2
 * CCII3 at 1.25 units: its gm9 sets X3's impedance near 20 MHz, where
 * the input passes to the output through R2; more starves M3 at fast
-XMO3 ib3 n1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 nf=5
-XMO4 ibuf n1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
+XMO3 x3 n1f vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=5
+* the fourth conveyor's, as CCII3's
+XMO5 x5 n1f vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=5
+XMO4 x4 n1f vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2
+* cascodes: the lines follow vdd, so alone each sink's drain
+* conductance gave 0.065 to 0.086 of its current per volt; W/L 2 a
+* unit, narrow for little gate-drain capacitance from the lines
+XMO1C ib1 vcnf x1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
+XMO2C ib2 vcnf x2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
+XMO3C ib3 vcnf x3 vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=5
+XMO5C ib4 vcnf x5 vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=5
+XMO4C ibuf vcnf x4 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
 
 * replica of the conveyor level shifter
 * same as conveyor

@@ -5,8 +5,9 @@
 
 # device table: schematic sizes
 # name  type  drain gate source  W  L  nf   (W is the total; the sink
-# array's devices are drawn as one-finger units of MN1's W = 2 um, named
-# DEVICE_k, which LVS merges back in parallel; SD* are shorted dummies)
+# array's devices and the multiplier's MN2 are drawn as one-finger
+# units, named DEVICE_k, which LVS merges back in parallel; SD* are
+# shorted dummies)
 set devices {
     SD1    nfet    vss   vss   vss   2     4    1
     SD2    nfet    vss   vss   vss   2     4    1
@@ -15,19 +16,51 @@ set devices {
     MN2_2  nfet    p     n1    ns    2     4    1
     MN2_3  nfet    p     n1    ns    2     4    1
     MN2_4  nfet    p     n1    ns    2     4    1
-    MO1_1  nfet    ib1   n1    vss   2     4    1
-    MO1_2  nfet    ib1   n1    vss   2     4    1
-    MO2_1  nfet    ib2   n1    vss   2     4    1
-    MO2_2  nfet    ib2   n1    vss   2     4    1
-    MO3_1  nfet    ib3   n1    vss   2     4    1
-    MO3_2  nfet    ib3   n1    vss   2     4    1
-    MO3_3  nfet    ib3   n1    vss   2     4    1
-    MO3_4  nfet    ib3   n1    vss   2     4    1
-    MO3_5  nfet    ib3   n1    vss   2     4    1
-    MO4_1  nfet    ibuf  n1    vss   2     4    1
-    MO4_2  nfet    ibuf  n1    vss   2     4    1
+    MN1S_1 nfet    xs    n1s   vss   4     4    1
+    MN1S_2 nfet    xs    n1s   vss   4     4    1
+    MN1S_3 nfet    xs    n1s   vss   4     4    1
+    MN1S_4 nfet    xs    n1s   vss   4     4    1
+    MO1_1  nfet    x1    n1f   vss   4     4    1
+    MO1_2  nfet    x1    n1f   vss   4     4    1
+    MO2_1  nfet    x2    n1f   vss   4     4    1
+    MO2_2  nfet    x2    n1f   vss   4     4    1
+    MO3_1  nfet    x3    n1f   vss   4     4    1
+    MO3_2  nfet    x3    n1f   vss   4     4    1
+    MO3_3  nfet    x3    n1f   vss   4     4    1
+    MO3_4  nfet    x3    n1f   vss   4     4    1
+    MO3_5  nfet    x3    n1f   vss   4     4    1
+    MO5_1  nfet    x5    n1f   vss   4     4    1
+    MO5_2  nfet    x5    n1f   vss   4     4    1
+    MO5_3  nfet    x5    n1f   vss   4     4    1
+    MO5_4  nfet    x5    n1f   vss   4     4    1
+    MO5_5  nfet    x5    n1f   vss   4     4    1
+    MO4_1  nfet    x4    n1f   vss   4     4    1
+    MO4_2  nfet    x4    n1f   vss   4     4    1
+    MO1C   nfet    ib1   vcnf  x1    4     1    2
+    MO2C   nfet    ib2   vcnf  x2    4     1    2
+    MO3C   nfet    ib3   vcnf  x3    10    1    5
+    MO5C   nfet    ib4   vcnf  x5    10    1    5
+    MO4C   nfet    ibuf  vcnf  x4    4     1    2
+    MN1SC  nfet    n1s   vcnf  xs    8     1    4
+    MCD    nfet    vcn   vcn   xc    4     1    2
+    MCV    nfet    vss   vcnf  vss   80    8    8
+    MCF    nlvt    vss   n1f   vss   240   8    12
+    MNXC   nfet    kq    vcnf  xx    2     1    1
+    MNX    nfet    xx    n1f   vss   4     4    1
+    MNYC   nfet    ky    vcnf  xy    2     1    1
+    MNY    nfet    xy    n1f   vss   4     4    1
+    MIN    nfet    kyb   ky    vss   0.42  1    1
+    MIP    pfet    kyb   ky    vdd   0.42  1    1
+    MBF    nlvt    n1s   kq    n1f   4     0.5  1
+    MBY    nlvt    n1s   kyb   n1f   4     0.5  1
+    MBV    nlvt    vcn   kq    vcnf  4     0.5  1
+    MBVY   nlvt    vcn   kyb   vcnf  4     0.5  1
     MP1    pfet    n1    p     vdd   10    2    2
     MP2    pfet    p     p     vdd   10    2    2
+    MPQ    pfet    n1s   p     vdd   40    2    8
+    MPC    pfet    vcn   p     vdd   20    2    4
+    MPX    pfet    kq    p     vdd   8.5   2    2
+    MPY    pfet    ky    p     vdd   11.5  2    2
     MS1    pfet    s     vss   sm    0.42  20   1
     MS1B   pfet    sm    vss   vdd   0.42  20   1
     MS2    nfet    s     n1    vss   2     4    1
@@ -51,22 +84,27 @@ set devices {
     MAS1   pfet    k1    ib1   vdd   8     8    1
     MAS2   pfet    k2    ib2   vdd   8     8    1
     MAS3   pfet    k3    ib3   vdd   8     8    1
+    MAS4   pfet    k4    ib4   vdd   8     8    1
     MASV   pfet    kv    vls   vdd   20    2    2
     MAR1   nfet    k1    n1    vss   0.42  14   1
     MAR2   nfet    k2    n1    vss   0.42  14   1
     MAR3   nfet    k3    n1    vss   0.42  14   1
+    MAR4   nfet    k4    n1    vss   0.42  14   1
     MARV   nfet    kv    n1    vss   0.42  14   1
     MAP1   pfet    a1    k1    vdd   0.42  1    1
     MAP2   pfet    a2    k2    vdd   0.42  1    1
     MAP3   pfet    a3    k3    vdd   0.42  1    1
+    MAP4   pfet    a4    k4    vdd   0.42  1    1
     MAPV   pfet    av    kv    vdd   0.42  1    1
     MAN1   nfet    a1    k1    vss   0.42  1    1
     MAN2   nfet    a2    k2    vss   0.42  1    1
     MAN3   nfet    a3    k3    vss   0.42  1    1
+    MAN4   nfet    a4    k4    vss   0.42  1    1
     MANV   nfet    av    kv    vss   0.42  1    1
     MA1    nfet    ib1   a1    vss   1     1    1
     MA2    nfet    ib2   a2    vss   1     1    1
     MA3    nfet    ib3   a3    vss   1     1    1
+    MA4    nfet    ib4   a4    vss   1     1    1
     MAV    nfet    vls   av    vss   1     1    1
 }
 
@@ -101,6 +139,10 @@ set resistors {
     RDG1   g1     ta     0.35  100
     RDG2   g1     g2     0.35  100
     RDG3   tb     g2     0.35  100
+    RF     n1f    n1s    0.35  100
+    RG     rg     vcn    0.35  100
+    RG2    rg     vcnf   0.35  100
+    RC     xc     vss    0.35  37.5
     RV     cv     vls    0.35  15
 }
 
@@ -114,18 +156,23 @@ set capacitors {
 }
 
 # rows, bottom to top: single devices or matched pairs {A B}
-# bottom: the sink array, MN1 at its centre among MN2 and MO1..MO4,
-# symmetric about it but for MN1 and one MO3 unit, a dummy at each end
+# bottom: the sink array, MN1 at its middle, MO3's and MO5's odd units
+# either side, every other device (MN2, the sinks' reference MN1S, the
+# sinks) in mirrored pairs, a dummy at each end; above it the cascodes
+# and the window's nfets, MCF, the start-up and servo nfets, the
+# assists' nfets, then the pfets
 set rows {
-    {SD1 MO1_1 MN2_1 MO3_1 MO2_1 MN2_2 MO4_1 MO3_2 MN1 MO3_3 MO3_4 MO4_2 MN2_3 MO2_2 MO3_5 MN2_4 MO1_2 SD2}
-    {MNS MNK M10R MS2 MS3 MT1 {M1 M2} MT2 MCN MON}
-    {MAR1 MAR2 MAR3 MARV MAN1 MAN2 MAN3 MANV MA1 MA2 MA3 MAV}
-    {{MP1 MP2} {MPR MPS} MPF MS1B}
-    {{MLA MLB} MCA MOP MS1 MAS1 MAS2 MAS3 MASV MAP1 MAP2 MAP3 MAPV}
+    {SD1 MO4_2 MN2_4 MO2_2 MO5_4 MO3_4 MN1S_4 MO1_2 MN2_3 MO5_3 MO3_3 MN1S_3 MO3_5 MN1 MO5_5 MN1S_1 MO3_1 MO5_1 MN2_1 MO1_1 MN1S_2 MO3_2 MO5_2 MO2_1 MN2_2 MO4_1 SD2}
+    {MO1C MO3C MO2C MO4C MN1SC MCD MO5C MNXC MNX MNYC MNY MIN MBF MBY MBV MBVY MCV}
+    {MCF}
+    {MS3 MS2 MNS MNK M10R MT1 {M1 M2} MT2 MCN MON}
+    {MAR1 MAR2 MAR3 MAR4 MARV MAN1 MAN2 MAN3 MAN4 MANV MA1 MA2 MA3 MA4 MAV}
+    {MPX {MP1 MP2} MPQ MPC MPY MPF {MPR MPS} MS1B MIP}
+    {{MLA MLB} MCA MOP MS1 MAS1 MAS2 MAS3 MAS4 MASV MAP1 MAP2 MAP3 MAP4 MAPV}
 }
 
-set ports {ib1 ib2 ib3 ibuf vls vdd vss}
-set probes {n1 p d_r}
+set ports {ib1 ib2 ib3 ib4 ibuf vls vdd vss}
+set probes {n1 p d_r kq x3}
 
 set block bias
 source layout/rows.tcl

@@ -176,7 +176,7 @@ def test_reroute_instance_keeps_nodes_and_refuses_missing():
 def test_idle_split_gives_each_block_its_own_supply_pin():
     from measure import idle
     top = "\n".join([".subckt aaf in out vcm_adc vcm vdd vss",
-                     "Xbias ib1 ib2 ib3 ibuf vls vdd vss bias",
+                     "Xbias ib1 ib2 ib3 ib4 ibuf vls vdd vss bias",
                      "Xbuf vmid vcm vcm ibuf vdd vss vcm_buf",
                      "Xc1 in x1 a ib1 vls d1 vdd vss ccii",
                      "Xc2 a x2 b ib2 vls d2 vdd vss ccii",

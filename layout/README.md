@@ -110,27 +110,29 @@ The device table and the rows follow `rows.tcl`'s rules. The array's size is `NC
 
 # Bias layout
 
-`bias.tcl` draws the bias block (`circuit/bias.spice`: beta multiplier, sinks, replica level shifter, level-shift servo, start-up branch and start-up assists) with the same procs: its tables, then `set block bias; source layout/rows.tcl`. `make layout` writes `build/layout/bias.gds`, and `make layout-png` redraws `doc/bias_layout.png`. The cell is signed off by `signoff run signoff/bias.toml -j 2`: 150.6 x 145.2 um (21,856 um², its area figure), DRC clean in KLayout's deck and Magic's full rules, LVS matched (77 devices, 7 ports), and the `bias_ib3` row from `benches/bias_sinks.sp` (CCII3's sink into a conveyor's MB0 diode, the bias alone). The filter's benches simulate this extraction (`[[cell]] bias` in `signoff/aaf.toml`).
+`bias.tcl` draws the bias block (`circuit/bias.spice`: beta multiplier, start-up branch, the sinks' reference and filters, cascoded sinks, replica level shifter, level-shift servo and start-up assists) with the same procs: its tables, then `set block bias; source layout/rows.tcl`. `make layout` writes `build/layout/bias.gds`, and `make layout-png` redraws `doc/bias_layout.png`. The cell is signed off by `signoff run signoff/bias.toml -j 2`: 208.8 x 227.7 um (47,530 um², its area figure), DRC clean in KLayout's deck and Magic's full rules, LVS matched (111 devices, 8 ports), and three rows from `benches/bias_sinks.sp` (the bias alone, each sink loaded as a conveyor loads it): `bias_ib3` (CCII3's sink current), `sink_ripple_ib12` and `sink_ripple_ib34` (each sink's current ripple per volt of supply at 1 MHz). The filter's benches simulate this extraction (`[[cell]] bias` in `signoff/aaf.toml`).
 
 ## Structure
 
-- **Rows.** Five rows stand right of the column, nfets in the lower three and pfets in the upper two. The bottom row is the sink array alone. The second holds the replica's sink pair MNS and MNK, M10R, the start-up branch's MS2 and MS3, the servo's tails MT1 and MT2 with its pair M1/M2 between them, and MCN and MON. The third holds the assists' nfets (the four sinks on n1, the inverters' nfets and the four pull-downs). The fourth holds MP1/MP2, MPR/MPS, MPF and MS1B, and the top row the servo's loads MLA/MLB, MCA, MOP, MS1 and the assists' pfets.
-- **Column.** Five resistor arrays, left to right: RS (0.35 x 34.7 um); the replica's two chains, RLS1..4 and RSD1..4 alternating (0.35 x 88.6 um); RS10R (1.41 x 34.85 um); the reference divider RD1..13 with the servo's degeneration RDG1..3 (sixteen of 0.35 x 100 um); RV (0.35 x 15 um). Each chain zigzags (top, bottom, top ...) so that an inner node stays in one channel; the divider's vref falls to the channel below the rows, next to M1 and XCF. RDG, 300 um in the schematic before, is three 100 um resistors in series (the schematic says so too), so it folds into the divider's array at the divider's length.
-- **Capacitors.** XCF (37 x 37 um, vref over vss) lies over the column's foot and is wired down; XCV (34 x 34 um, cv over vdd) over its head, wired up.
-- **Labels.** The ports `ib1 ib2 ib3 ibuf vls vdd vss` and the nets that benches probe, `n1`, `p` (`benches/startup.sp`) and `d_r` (`measure/stability.py`), on metal2 in the top cell.
+- **Rows.** Seven rows stand right of the column, nfets in the lower five and pfets in the upper two. The bottom row is the sink array. The second holds the sinks' cascodes, MN1SC, MCD, the start-up window's nfets (MNX, MNY with their cascodes, the inverter's MIN), the filters' bypass switches (MBF, MBY, MBV, MBVY) and MCV. The third is MCF alone (twelve fingers of 20/8 lvt). The fourth holds the start-up branch's MS3 and MS2, the replica's sink pair MNS and MNK, M10R, the servo's tails MT1 and MT2 with its pair M1/M2 between them, and MCN and MON. The fifth holds the assists' nfets (the five sinks on n1, the inverters' nfets and the five pull-downs). The sixth holds MPX, MP1/MP2, MPQ, MPC, MPY, MPF, MPR/MPS, MS1B and MIP, and the top row the servo's loads MLA/MLB, MCA, MOP, MS1 and the assists' pfets.
+- **Column.** Six resistor arrays, left to right: RS (0.35 x 34.7 um); the replica's two chains, RLS1..4 and RSD1..4 alternating (0.35 x 88.6 um); RS10R (1.41 x 34.85 um); the reference divider RD1..13 with the servo's degeneration RDG1..3, RF, RG and RG2 (twenty of 0.35 x 100 um); RC (0.35 x 37.5 um); RV (0.35 x 15 um). Each chain zigzags (top, bottom, top ...) so that an inner node stays in one channel.
+- **Capacitors.** XCF (37 x 37 um, vref over vss) lies over the column's foot and is wired down; XCV (34 x 34 um, cv over vdd) over its head, wired up. MCF and MCV, the filters' capacitors, are lvt and regular nfet gates in the rows.
+- **Labels.** The ports `ib1 ib2 ib3 ib4 ibuf vls vdd vss` and the nets that benches probe, `n1`, `p` (`benches/startup.sp`), `d_r` (`measure/stability.py`), `kq` and `x3` (`benches/bias_sinks.sp`), on metal2 in the top cell.
 
 ## Matching
 
 | Devices | Arrangement |
 |---|---|
-| MN1, MN2, MO1..MO4 | one array of one-finger units of MN1's size (W = 2, L = 4 um), each in its own diffusion: SD MO1 MN2 MO3 MO2 MN2 MO4 MO3 **MN1** MO3 MO3 MO4 MN2 MO2 MO3 MN2 MO1 SD. MN1 at the centre; every other device is symmetric about it but for the one MO3 unit beside MN1 (MN1 and MO3 have odd unit counts). SD are shorted dummies |
-| MP1, MP2 | A S B S A in one diffusion, dummies at the ends |
+| MN1, MN2, MN1S, MO1..MO5 | one array of one-finger units, W = 2, L = 4 um for the multiplier's MN1 and MN2 (1:4), W = 4, L = 4 um for the sinks' reference MN1S (four units) and the sinks: SD MO4 MN2 MO2 MO5 MO3 MN1S MO1 MN2 MO5 MO3 MN1S MO3 **MN1** MO5 MN1S MO3 MO5 MN2 MO1 MN1S MO3 MO5 MO2 MN2 MO4 SD. MN1 at the centre, MO3's and MO5's odd units either side of it, every other device in mirrored pairs about it. SD are shorted dummies |
+| MP1, MP2 | A S B S A in one diffusion, dummies at the ends; MPQ and MPC, which copy them, beside them in the same row |
 | MPR, MPS | drains ABBA between shared sources, 16 fingers in one diffusion, as the conveyor's MLSP/MLSD; their chains RLS and RSD alternate in one array |
 | M1, M2 | one-finger units A B B A (W = 0.5, L = 4 um; the schematic draws each as W = 1, nf = 2), each in its own diffusion, common centroid |
 | MLA, MLB | one-finger units A B B A |
 | RD1..RD13 | one array, one size and orientation, so the 10/13 tap's ratio holds |
 
-The sink units are drawn as separate one-finger devices, which LVS merges back into the schematic's MN2 (nf 4), MO1..MO4; at tt the extracted sink currents equal the schematic's, at slow and fast they differ by up to 4 % (ib3 at slow, -20 C: 9.15 uA drawn, 9.56 uA schematic; `signoff sim signoff/bias.toml sinks --corner slow`, with and without `--schematic`). Both kit resistors (`res_high_po` with w = 0.35 and the `_0p35` cell that Magic extracts) read the same at every corner, so the difference is the devices' geometry; which of the kit's geometry terms gives it was not traced.
+The sinks copy MN1S, not MN1: MPQ feeds MN1S four times MP1's current, and MN1S's cascode holds its drain where the sinks' cascodes hold theirs (about 0.15 V at slow, -20 C), so the copy holds with the sinks in triode. The sink units are drawn as separate one-finger devices, which LVS merges back into the schematic's MN1S, MN2 and MO1..MO5; at slow, -20 C the drawn ib3 reads 9.35 uA against 9.63 uA on the schematic (`signoff sim signoff/bias.toml sinks --corner slow`, with and without `--schematic`).
+
+The wiring sets the sinks' supply ripple. Drawn, MP2's VSG follows 1 V of supply ripple by about 38 mV at 1 MHz (slow, -20 C) against 10 mV with every wiring capacitor removed from the extraction, because p's wire (MN2's four drains in the bottom row, a trunk to the pfets in the sixth) carries about 100 fF to nets that do not follow vdd, 143 fF in all (failure note 44). What MPQ and MPC copy of it reaches the sinks through RF into MCF and RG into MCV, and what the wiring couples into n1f is divided by MCF's 16 pF; the drawn ib3 ripple is 0.063 per volt at slow, -20 C against 0.019 on the schematic (failure notes 58 and 61).
 
 # Signal-ground buffer layout
 
