@@ -84,24 +84,25 @@ XRG vcn rg vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG2 rg vcnf vss sky130_fd_pr__res_high_po w=0.35 l=100
 XMCV vss vcnf vss vss sky130_fd_pr__nfet_01v8 W=80 L=8 nf=8
 
-* sinks' gate n1f: n1s through RF into MCF, a pole near 80 kHz. MP2's
+* sinks' gate n1f: n1s through RF into MCF, a pole near 100 kHz. MP2's
 * VSG carries the multiplier's own supply ripple (MN2's drain and p's
 * wiring follow vdd) and MPQ copies it into n1s. MCF (about 16 pF, lvt
 * so that it is inverted at 0.7 V) also divides down what the wiring
 * couples into n1f from the lines.
-XRF n1s n1f vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRF n1s n1f vss sky130_fd_pr__res_high_po w=0.35 l=75
 XMCF vss n1f vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=8 nf=12
 
 * start-up of n1f and vcnf: MBF or MBY shorts RF, and MBV or MBVY RG,
-* while a unit on n1f carries under 0.85 or over 1.15 of MP1's current:
+* while a unit on n1f carries under 0.9 or over 1.1 of MP1's current:
 * MNX and MNY are sink units with their cascodes against MPX and MPY,
-* 0.85 and 1.15 of MP1. The filters then follow the multiplier,
-* overshoot included, and take only the last 15 %. The switches have no
-* DC across them, so the window sets no current.
-XMPX kq p vdd vdd sky130_fd_pr__pfet_01v8 W=8.5 L=2 nf=2
+* 0.9 and 1.1 of MP1. The filters then follow the multiplier, overshoot
+* included, and take only the last 10 % (the thresholds' mismatch is
+* about 2.7 % sigma by estimate). The switches have no DC across them,
+* so the window sets no current.
+XMPX kq p vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=2 nf=2
 XMNXC kq vcnf xx vss sky130_fd_pr__nfet_01v8 W=2 L=1
 XMNX xx n1f vss vss sky130_fd_pr__nfet_01v8 W=4 L=4
-XMPY ky p vdd vdd sky130_fd_pr__pfet_01v8 W=11.5 L=2 nf=2
+XMPY ky p vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=2 nf=2
 XMNYC ky vcnf xy vss sky130_fd_pr__nfet_01v8 W=2 L=1
 XMNY xy n1f vss vss sky130_fd_pr__nfet_01v8 W=4 L=4
 XMIP kyb ky vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1

@@ -59,8 +59,8 @@ set devices {
     MP2    pfet    p     p     vdd   10    2    2
     MPQ    pfet    n1s   p     vdd   40    2    8
     MPC    pfet    vcn   p     vdd   20    2    4
-    MPX    pfet    kq    p     vdd   8.5   2    2
-    MPY    pfet    ky    p     vdd   11.5  2    2
+    MPX    pfet    kq    p     vdd   9     2    2
+    MPY    pfet    ky    p     vdd   11    2    2
     MS1    pfet    s     vss   sm    0.42  20   1
     MS1B   pfet    sm    vss   vdd   0.42  20   1
     MS2    nfet    s     n1    vss   2     4    1
@@ -139,10 +139,10 @@ set resistors {
     RDG1   g1     ta     0.35  100
     RDG2   g1     g2     0.35  100
     RDG3   tb     g2     0.35  100
-    RF     n1f    n1s    0.35  100
     RG     rg     vcn    0.35  100
     RG2    rg     vcnf   0.35  100
     RC     xc     vss    0.35  37.5
+    RF     n1f    n1s    0.35  75
     RV     cv     vls    0.35  15
 }
 

@@ -4,4 +4,4 @@
 
 **Cause.** The filter's time constant (about 1 us) sits in series with the multiplier's own settling, and any capacitance on p or n1 slows the multiplier's loop itself. The helper fed the node that its comparator watches, so a partly-on helper could hold that node at the comparator's threshold.
 
-**Fix.** A window: MNX and MNY, sink units with their cascodes, against MPX and MPY, 0.85 and 1.15 of MP1's current. Outside the window MBF or MBY shorts RF and MBV or MBVY shorts the cascode gate's RG, so the filters follow the multiplier, overshoot included, and take only the last 15 %. The switches carry no DC, so the window sets no current and there is one operating point. MPQ is four units, which charges MCF (16 pF) in about 1.5 us. Nothing is added on p or n1. Start-up at slow: 3.05 us at -20 C and 3.35 us at 105 C on the schematic; the drawn figures are in the bias section of the layout notes.
+**Fix.** A window: MNX and MNY, sink units with their cascodes, against MPX and MPY, 0.85 and 1.15 of MP1's current. Outside the window MBF or MBY shorts RF and MBV or MBVY shorts the cascode gate's RG, so the filters follow the multiplier, overshoot included, and take only the last 15 %. The switches carry no DC, so the window sets no current and there is one operating point. MPQ is four units, which charges MCF (16 pF) in about 1.5 us. Nothing is added on p or n1. Start-up at slow: 3.05 us at -20 C and 3.35 us at 105 C on the schematic. Drawn, with the window at 0.85 and 1.15 and RF at 100 um, the ramp from the zero state took 4.18 us at fast, 105 C: n1f is let go inside the window while the multiplier's own overshoot is still decaying, and RF into MCF (about 2 us there) takes the rest; a window at 0.9 and 1.1 gave 4.25 us. RF is therefore 75 um (3.66 us at fast, 105 C), at the cost of the ripple in note 61.
