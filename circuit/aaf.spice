@@ -27,6 +27,14 @@ XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=15.80
 * bottom plates switched to vcm, a switched-out bit's tied to its own
 * top plate (doc/trim_plates.md)
 Xcap a b vcm t0 t1 t2 t3 t4 vdd vss cap_pair
+* A and B carry more capacitance to vss than to vdd (the Z port's nfet
+* cascode, the Y port's wiring, the switched-out bits' bottom plates,
+* Cw_a and Cw_b): 353 and 307 fF more, extracted, slow, code 3
+* (measure/node_caps.py). A MIM to vdd of that size, top plate on the
+* node, splits it evenly, so with vcm at vdd/2 it acts on a supply
+* ripple as capacitance returned to vcm, as the buffer's split load does
+XCba a vdd sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+XCbb b vdd sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
 * output conveyor; its Z current is not used
 Xc3 b x3 vss ib3 vls d9_3 vdd vss ccii
