@@ -76,3 +76,43 @@ Each figure is from `signoff sim signoff/aaf.toml psrr --corner CORNER -j 2` wit
 ## After the kept changes
 
 Schematic, `python3 -m measure.psrr_rank --corner slow --temp 105` with the buffer's split load and 6.1 pF on ib3: -23.98 dB at 1 MHz and -29.42 dB at 9.9 MHz (the psrr bench with the conveyor extracted: -21.14 and -24.63 dB). At 1 MHz the list still starts with vcm_buf's XM3 (-12.81 dB) and XCFU (-7.76 dB), which C8 rules out, then CCII1's XRS17 (-12.33 dB), the bias's XMPS (-5.36 dB) and CCII1's XMB3 (-3.76 dB). At 9.9 MHz the buffer made quiet now raises the ripple by 9.12 dB, since the capacitor on ib3 cancels against `vcm`'s ripple. CCII1's MLSP and MLSD (-7.47 and -5.22 dB) and the bias's XMPS and XMCA (-3.91 and -3.81 dB) lead there. None of these was tried.
+
+## Capacitance at the loop nodes, and the sampler's reference side
+
+Design review F1 names two of the three paths worked here: the capacitance at A and B that returns to vss instead of `vcm`, and the sampler's reference side, which took `vcm` with none of X3's lag. The psrr bench now prints where the ripple enters (dB of the supply's ripple, at 1 MHz and 9.9 MHz): `vcm` and its distance from vdd/2, `vls`, each `ib` line's source-gate ripple, and the held reading per volt of a ripple on `vcm` alone (a second ac analysis with the supply quiet and a current into `vcm`).
+
+### Capacitance of each node to vdd and to vss
+
+`python3 -m measure.node_caps RUN` lays the top cell flat on the psrr bench's fixture with the run's netlists (`cells.spice`), corner and trim code, and holds every top-level node at its operating point through 0 V and 1 F. With every X and Y held no conveyor follows, so driving vdd (with the lines that follow it: `ib1`..`ib4`, `ibuf`, `vls`), and then vss alone, reads each node's capacitance to that rail as the imaginary part of the current into its hold. It reads at 1 GHz, where the capacitive current outweighs the conveyors' active paths (at slow the figures agree within 5 % from 100 MHz to 3 GHz). A switched-in bit's bottom plate sits behind its switch (a 190 MHz zero), so at tt and fast, where more bits are in, part of their bottom-plate wiring is read as A's or B's; at slow (code 3, two bits in) that part is small.
+
+Run `signoff sim signoff/aaf.toml psrr --corner slow -j 2 --out build/psrr_base_slow` (every leaf drawn and extracted), then `python3 -m measure.node_caps build/psrr_base_slow/spec/psrr/slow_temp_105`, slow, 105 C, code 3, fF:
+
+| node | to vdd | to vss | vss - vdd |
+|---|---|---|---|
+| A | 117 | 470 | 353 |
+| B | 143 | 449 | 307 |
+| x1 | 91 | 82 | -9 |
+| x2 | 91 | 81 | -10 |
+| x3 | 129 | 98 | -31 |
+
+The extracted pair alone puts 83 fF (A) and 75 fF (B) of its top-plate wiring on vss and 4 to 5 fF on vdd. A switched-out bit's bottom plate is tied to its own top plate (design review F8), so its bottom-plate wiring (10 fF for bit 0 to 88 fF for bit 4, to vss) joins A or B: 164 fF on A at code 3. Then come Cw_a and Cw_b (50 fF each), the Z port's nfet cascode drain and the Y port's wiring (38 fF to vss, 12 fF to vdd). The X nodes are balanced within 31 fF, since M11C (pfet) and M10C (nfet) sit on each. Runs at tt (code 12) and fast (code 28) read A's excess to vss as 268 and 155 fF, B's as 224 and 116 fF: it falls as the code rises, since fewer bits are out.
+
+A and B now each carry a MIM to vdd, top plate on the node, sized to slow's excess: `XCba` 13.2 µm square and `XCbb` 12.3 µm square, 0.40 and 0.35 pF at slow. The same command on the new top cell reads A at 520 fF to vdd and 470 fF to vss, B at 493 and 449 fF. A part to vdd equal to the part to vss acts on a supply ripple as capacitance returned to `vcm` while `vcm` sits at vdd/2, as the buffer's split load does.
+
+### The reference conveyor
+
+`Xc4` is a fourth instance of the drawn conveyor, Y on `vcm`, Z on vss as CCII3's, with CCII3's d9 network (12 kΩ, 1.6 pF). It drives `vcm_adc` through the 6.4 kΩ that went from `vcm` before, so the sampler's reference side lags `vcm` as `out` lags B. Its bias is a fifth sink in the bias cell, `ib4`, a copy of MO3, with a start-up assist copied from ib3's.
+
+### Supply rejection
+
+`signoff sim signoff/aaf.toml psrr --corner CORNER -j 2`, the worse of -20 and 105 C, 1 MHz / 9.9 MHz, dB. The bias cell was taken from its schematic in every column (the bias with `ib4` is not yet drawn), the other leaves drawn and extracted; each run finds its own trim code at 27 C.
+
+| Design | slow | tt | fast | code slow / tt / fast |
+|---|---|---|---|---|
+| Before | 20.9 / 15.4 | 23.0 / 17.3 | 25.8 / 19.9 | 3 / 12 / 28 |
+| (a) A and B balanced to vdd | 24.0 / 15.7 | 26.2 / 17.6 | 29.0 / 20.0 | 0 / 10 / 25 |
+| (b) (a) and the reference conveyor | 26.0 / 23.9 | 29.1 / 26.8 | 32.6 / 30.5 | 0 / 10 / 25 |
+
+With the bias drawn (its layout has no `ib4`, so only for the first two rows): before 20.9 / 15.7, 23.1 / 17.5 and 26.0 / 19.9; (a) 23.9 / 16.1, 26.3 / 17.9 and 29.4 / 20.2. The balance buys 3 dB at 1 MHz at every corner and nothing at 9.9 MHz; the reference conveyor buys 8 to 10 dB at 9.9 MHz and 2 to 3.6 dB at 1 MHz. The rows are met at fast only.
+
+Where the rest comes from, slow 105 C, (b), from the same runs' printed figures: `vcm` carries -6.0 dB of the ripple at 1 MHz and is -27.9 / -11.3 dB from vdd/2; the held reading takes -15.2 / -18.5 dB of a ripple on `vcm` alone; `ib3` and `ib4` pass -27.6 dB of the ripple to their pfets' source-gate voltage at 1 MHz, `ib1` and `ib2` -37.1 dB, `vls` -49.9 dB. With the buffer replaced by an ideal vdd/2 (ngspice on the deck that the slow run wrote, `build/psrr_b_slow/spec/psrr/slow_temp_105/psrr/psrr.sp`, with `Xbuf` on a node of its own and `Ebuf vcm vss vdd vss 0.50001` driving `vcm`; the second analysis, a ripple on `vcm` alone, then has nothing to read), (b) reads 26.8 / 29.6 dB: at 1 MHz the rest is the bias lines' ripple (design review F6), and at 9.9 MHz it is `vcm`'s distance from vdd/2 through the filter's response to `vcm`. The same ideal buffer without the reference conveyor (`Xc4` replaced by 0 V from `vcm` to `x4`) reads 24.2 / 18.9 dB, and without the balance 22.8 / 24.7 dB. On the same deck with the real buffer, twice the balance (18.7 and 17.4 µm square) reads 28.5 / 25.9 dB at slow, but slow would need a code below 0 (failure note 62).
