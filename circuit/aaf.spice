@@ -30,11 +30,12 @@ Xcap a b vcm t0 t1 t2 t3 t4 vdd vss cap_pair
 * A and B carry more capacitance to vss than to vdd (the Z port's nfet
 * cascode, the Y port's wiring, the switched-out bits' bottom plates,
 * Cw_a and Cw_b): 353 and 307 fF more, extracted, slow, code 3
-* (measure/node_caps.py). A MIM to vdd of that size, top plate on the
-* node, splits it evenly, so with vcm at vdd/2 it acts on a supply
-* ripple as capacitance returned to vcm, as the buffer's split load does
-XCba a vdd sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-XCbb b vdd sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+* (measure/node_caps.py). Three fixed units of C1 and of C2 (408 fF)
+* have their bottom plates on vdd inside the pair (circuit/cap_pair.spice),
+* so the part to vdd matches the part to vss within about a unit and,
+* with vcm at vdd/2, acts on a supply ripple as capacitance returned to
+* vcm; a MIM to vdd here instead added to C1 and C2 and moved slow's trim
+* code to 0 (failure note 62)
 
 * output conveyor; its Z current is not used
 Xc3 b x3 vss ib3 vls d9_3 vdd vss ccii

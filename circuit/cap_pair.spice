@@ -15,6 +15,19 @@
 * bits' bottom-plate wiring), six units' worth, so the codes stay centred
 * with the layout (slow 3, tt 12, fast 27 at 27 C); separate instances so
 * each unit mismatches on its own
+* three fixed units of each capacitor return to vdd, not bot: A and B
+* carry more capacitance to vss than to vdd (the Z port's nfet cascode,
+* the Y port's wiring, the switched-out bits' bottom plates, Cw_a and
+* Cw_b), 353 and 307 fF more, extracted, slow, code 3 (measure/node_caps),
+* about three units (408 fF, 0.46 pF at slow's high MIM). A part to vdd
+* equal to the part to vss acts on a supply ripple as capacitance
+* returned to vcm while vcm sits at vdd/2, as the buffer's split load
+* does. Measured with them: A 619 fF to vdd / 470 to vss, B 655 / 447,
+* past balance by about a unit; two units balance (450 / 470, 486 / 447)
+* but read 1.6 dB less psrr at slow, four read 1.3 dB more
+* (doc/psrr_ranking.md, failure note 68). For the signal vdd is ground as
+* bot is, so C1, C2 and their ratio are unchanged: a MIM to vdd beside
+* the pair instead added to C1 and C2 and moved slow's code to 0
 
 * inverted trim pins for the tie switches' nfets, one inverter a bit for
 * both caps; static pins, so minimum devices
@@ -55,7 +68,7 @@ XIP4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 * smallest the kit draws for each width.
 
 * ---- C1, top plates on a
-* fixed part, 24 units
+* fixed part, 24 units; the last three with their bottom plates on vdd
 XCaF_0 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCaF_1 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCaF_2 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
@@ -77,9 +90,9 @@ XCaF_17 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCaF_18 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCaF_19 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCaF_20 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
-XCaF_21 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
-XCaF_22 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
-XCaF_23 a bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
+XCaF_21 a vdd sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
+XCaF_22 a vdd sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
+XCaF_23 a vdd sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 * bit 0, 1 unit
 XCa0_0 a na0 sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XSa0 na0 t0 bot vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.35 nf=2
@@ -148,7 +161,7 @@ XPa4 na4 t4 a vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- C2, top plates on b
-* fixed part, 24 units
+* fixed part, 24 units; the last three with their bottom plates on vdd
 XCbF_0 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCbF_1 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCbF_2 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
@@ -170,9 +183,9 @@ XCbF_17 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCbF_18 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCbF_19 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XCbF_20 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
-XCbF_21 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
-XCbF_22 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
-XCbF_23 b bot sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
+XCbF_21 b vdd sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
+XCbF_22 b vdd sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
+XCbF_23 b vdd sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 * bit 0, 1 unit
 XCb0_0 b nb0 sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
 XSb0 nb0 t0 bot vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.35 nf=2

@@ -131,9 +131,23 @@ foreach cap {a b} {
         dict set map [mirror {*}$p] [list $cap $best]
     }
 }
+# three fixed units of each capacitor take their bottom plates to vdd (V):
+# A and B carry more capacitance to vss than to vdd (slow's excess at code
+# 3 is about 0.35-0.40 pF, three units); a part to vdd equal to the part
+# to vss acts on a supply ripple as capacitance returned to vcm. Each
+# takes a point-symmetric pair beside the centre and one unit more: C1's
+# (3,6) (6,4) and (3,5), C2's (2,5) (7,5) and (6,6): C1's centroid sits
+# half a column pitch left of the centre, C2's half a pitch right and a
+# third of a row up, the six together a sixth of a row up (three is odd:
+# one unit each has no partner of its own capacitor through the centre)
+foreach {site cap} {{3 6} a {6 4} a {3 5} a {2 5} b {7 5} b {6 6} b} {
+    if {[dict get $map $site] ne [list $cap F]} { error "site $site is [dict get $map $site]" }
+    dict set map $site [list $cap V]
+}
 proc net_of {site} {
     lassign $site cap bit
     if {$bit eq "F" || $bit eq "D"} { return bot }
+    if {$bit eq "V"} { return vdd }
     return n$cap$bit
 }
 
@@ -155,8 +169,14 @@ for {set c -1} {$c <= $NC} {incr c} {
     # bot in the middle, C1's bit nets on one side and C2's mirrored on
     # the other, the sides swapped from one channel to the next: each bit
     # net of C1 has the same neighbours as C2's over the array
-    set order {na4 na3 na2 na1 na0 bot nb0 nb1 nb2 nb3 nb4}
-    if {$c % 2} { set order [lreverse $order] }
+    # vdd, where a column has a returned unit, beside bot on C2's side in
+    # even channels and on C1's in odd ones (columns 2, 3, 6 and 7: twice
+    # each)
+    if {$c % 2} {
+        set order [lreverse {na4 na3 na2 na1 na0 vdd bot nb0 nb1 nb2 nb3 nb4}]
+    } else {
+        set order {na4 na3 na2 na1 na0 bot vdd nb0 nb1 nb2 nb3 nb4}
+    }
     set nets [lmap n $order { expr {[lsearch $nets $n] >= 0 ? $n : [continue]} }]
     dict set colnets $c $nets
     set ntr [expr {max($ntr, [llength $nets])}]
@@ -177,8 +197,9 @@ set btr {1280 1380}
 
 # array origin: the bottom bus field sits over the switch rows
 # buses from the switch rows up in the channels' order: C1's bits, bot,
-# C2's bits mirrored, so no bus of C1 runs beside one of C2
-set nets_all {na4 na3 na2 na1 na0 bot nb0 nb1 nb2 nb3 nb4}
+# C2's bits mirrored, so no bus of C1 runs beside one of C2; vdd's bus
+# last, its drop going down to the vdd track between the switch rows
+set nets_all {na4 na3 na2 na1 na0 bot nb0 nb1 nb2 nb3 nb4 vdd}
 set bus_pitch 200
 set bus_w 100
 set bus_y0 [expr {$swtop + 400}]
@@ -194,6 +215,9 @@ proc track_x {c net} {
     return [expr {[ucx $c] + $ux0 - $chw + 100 + $tpitch / 2 + $k * $tpitch}]
 }
 
+# a cap_pair.mag left in build/layout by an earlier run would be loaded
+# and drawn over (failure note 69): start from an empty cell
+file delete -force cap_pair.mag
 load cap_pair
 proc rect {layer a b c e} { box values $a $b $c $e; paint $layer }
 box values 0 0 0 0
@@ -280,8 +304,11 @@ dict for {key ys} $coltrack {
 set trunks_x [dict values $trunk_x]
 set used {}
 foreach n $nets_all {
-    set ty [track_y $n up $swch]
-    lassign [dict get $track_span "$n up $swch"] s0 s1
+    # vdd has no track above the top row (nfets, rings on vss): the one
+    # between the rows
+    set ch [expr {$n eq "vdd" ? $swch - 1 : $swch}]
+    set ty [track_y $n up $ch]
+    lassign [dict get $track_span "$n up $ch"] s0 s1
     set want [expr {($s0 + $s1) / 2}]
     for {set d 0} {$d < 4000} {incr d 10} {
         set ok 0

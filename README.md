@@ -77,9 +77,9 @@ Every leaf is drawn in Magic by one short Tcl script (`layout/BLOCK.tcl`: a devi
 | conveyor `ccii` (three instances) | 224.6 x 122.3 um | 27,439 um² | 49 devices, 8 ports | X offset from Y 4.61 mV (fast, 105 C), limit +/-10 mV | level-shift pairs MLSP/MLSD and MLSN/MLSM in common centroid with their source resistors; M10/M10Z in common centroid; M3/M3Z and M11/M11Z interdigitated with dummies |
 | bias `bias` | 150.6 x 145.2 um | 21,856 um² | 77 devices, 7 ports | CCII3's `ib3` sink 9.15 uA (slow, -20 C), window 8.7 ... 19.8 uA | the multiplier's MN1 at the centre of one array of unit fingers with MN2 (1:4) and the four output sinks symmetric about it; MP1/MP2 A S B S A; the replica level shifter ABBA as the conveyor's; the servo's pair and its loads A B B A; the divider in one array |
 | signal-ground buffer `vcm_buf` | 140.5 x 168.7 um | 23,686 um² | 24 devices, 6 ports | `vcm` error from vdd/2 -0.18 mV (slow, -20 C), limit +/-10 mV | lvt input pair A B B A with end dummies; mirror A B A in M6's finger; the divider's halves A B B A A B B A in one array |
-| capacitor pair `cap_pair` | 199.1 x 220.2 um | 43,840 um² | 150 devices, 10 ports | C1/C2 - 1 at the codes the trim picks -0.21 % (fast, code 28), limit +/-1 % | C1 and C2 as a checkerboard of point-symmetric unit pairs in a 10 x 11 array, each bit spread by error diffusion, a ring of 46 dummy units; bottom-plate tracks mirrored between C1 and C2 in every channel |
+| capacitor pair `cap_pair` | 199.1 x 221.2 um | 44,039 um² | 150 devices, 10 ports | C1/C2 - 1 at codes 0, 3, 13, 28 and 31 -0.26 % at worst (fast, code 13), limit +/-1 % | C1 and C2 as a checkerboard of point-symmetric unit pairs in a 10 x 11 array, each bit spread by error diffusion, a ring of 46 dummy units; bottom-plate tracks mirrored between C1 and C2 in every channel; three fixed units of each on vdd, which balance A's and B's capacitance to the rails |
 
-The four blocks' cells add up to 3 x 27,439 + 21,856 + 23,686 + 43,840 = 171,699 um² before the top cell's placement and wiring, which is not drawn. A switched-out trim bit's bottom plate is tied to its own top plate, not left floating (design review, finding E8): `doc/trim_plates.md` compares both from the drawn cell.
+The four blocks' cells add up to 3 x 27,439 + 21,856 + 23,686 + 44,039 = 171,898 um² before the top cell's placement and wiring, which is not drawn. A switched-out trim bit's bottom plate is tied to its own top plate, not left floating (design review, finding E8): `doc/trim_plates.md` compares both from the drawn cell.
 
 ![Conveyor](doc/ccii_layout.png) ![Bias](doc/bias_layout.png)
 

@@ -168,7 +168,7 @@ Every leaf is drawn in Magic from the kit's device generators by a short Tcl scr
 | conveyor (x3) | 224.6 x 122.3 um | 27,439 um² | y, x, z, ib, vls, d9, vdd, vss | level-shift pairs MLSP/MLSD and MLSN/MLSM (with their source resistors) in common centroid; M10 with M10Z in common centroid, their source resistors side by side; M3 with M3Z and M11 with M11Z interdigitated with dummies, each pair in one orientation |
 | bias | 150.6 x 145.2 um | 21,856 um² | ib1, ib2, ib3, ibuf, vls, vdd, vss | MN1 at the centre of one array of unit fingers with MN2 (1:4) and the output sinks symmetric about it; MP1/MP2 A S B S A; replica level shifter as the conveyor's; servo pair and loads A B B A; divider in one array |
 | signal-ground buffer | 140.5 x 168.7 um | 23,686 um² | inp, inn, out, ib, vdd, vss | input pair A B B A between dummies; mirror A B A; the divider's halves interleaved in one array |
-| capacitor pair | 199.1 x 220.2 um | 43,840 um² | a, b, bot, t0..t4, vdd, vss | C1 and C2 units in a 10 x 11 common-centroid checkerboard, each bit spread over the array, a ring of 46 dummies; C1/C2 within 0.21 % of one at the codes the trim picks |
+| capacitor pair | 199.1 x 221.2 um | 44,039 um² | a, b, bot, t0..t4, vdd, vss | C1 and C2 units in a 10 x 11 common-centroid checkerboard, each bit spread over the array, a ring of 46 dummies; three fixed units of each on vdd, which balance A's and B's capacitance to the rails; C1/C2 within 0.26 % of one at codes 0, 3, 13, 28 and 31 |
 
 A switched-out trim bit's bottom plate is tied to its own top plate (doc/trim_plates.md): THD and the trim steps of both choices, from the drawn cell.
 

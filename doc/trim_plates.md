@@ -1,6 +1,6 @@
 # Switched-out trim plates: floating or tied
 
-A trim bit that is switched out leaves its bottom plate off `vcm`. Held at `vcm` or `vss` it would still be switched in (design review E8): the unit would sit between A and an AC ground as when its switch is on. Two choices remain, and the product takes the second:
+The fixed units' bottom plates sit on `vcm` (`bot`), except three of each capacitor's on vdd, which balance A's and B's capacitance to the rails (the supply-rejection ranking, "Capacitance at the loop nodes"); the trim bits' plates are switched. A trim bit that is switched out leaves its bottom plate off `vcm`. Held at `vcm` or `vss` it would still be switched in (design review E8): the unit would sit between A and an AC ground as when its switch is on. Two choices remain, and the product takes the second:
 
 - **Floating** (the project before the capacitor pair): the plate sits on the weight switch's off drain, and only junction leakage sets its level.
 - **Tied**: a tie switch joins the plate to its own top plate while the bit is out, so no voltage stands across the unit. It is a transmission gate (nfet_01v8_lvt gated by the inverted pin, pfet_01v8 by the pin; 4 um each for bit 4, 2 um for bit 3, 1 um below), with one minimum inverter a bit for both capacitors (`circuit/cap_pair.spice`).

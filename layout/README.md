@@ -61,28 +61,28 @@ A change of W, L or finger count is a one-line edit of the device table, and a r
 
 # Capacitor-pair layout
 
-`cap_pair.tcl` draws C1 (top plates on `a`) and C2 (on `b`) of `circuit/cap_pair.spice` as one cell and writes `build/layout/cap_pair.gds`. The switch and inverter rows come from `rows.tcl` (`set block cap_pair_sw`, a cell of their own placed at the origin); the unit array above them, its bottom-plate buses and the top-plate spines are drawn by the script itself with explicit wires. `make layout` prints `cap_pair: 199.12 x 220.17 um` (43,840 um², the area figure of `signoff run signoff/cap_pair.toml`), and the log the unit pitch (15.76 x 11.5 um, six tracks a channel). The cell is signed off by `signoff run signoff/cap_pair.toml -j 2` (DRC in KLayout and Magic, LVS, capacitance extraction, the C1/C2 ratio row from `benches/cap_pair_ratio.sp`, and the cut-wire fault).
+`cap_pair.tcl` draws C1 (top plates on `a`) and C2 (on `b`) of `circuit/cap_pair.spice` as one cell and writes `build/layout/cap_pair.gds`. The switch and inverter rows come from `rows.tcl` (`set block cap_pair_sw`, a cell of their own placed at the origin); the unit array above them, its bottom-plate buses and the top-plate spines are drawn by the script itself with explicit wires. `make layout` prints `cap_pair: 199.12 x 221.17 um` (44,039 um², the area figure of `signoff run signoff/cap_pair.toml -j 2 --out build/signoff_cap`; the vdd bus added 1 um to the height), and the log the unit pitch (15.76 x 11.5 um, six tracks a channel). The cell is signed off by `signoff run signoff/cap_pair.toml -j 2` (DRC in KLayout and Magic, LVS, capacitance extraction, the C1/C2 ratio row from `benches/cap_pair_ratio.sp`, and the cut-wire fault).
 
 ## Structure
 
-- **Units.** 110 units of the kit's cap_mim_m3_1 at the schematic's 8.10 x 8.10 um (136 fF) in a 10 x 11 array: 24 fixed units and 1 + 2 + 4 + 8 + 16 bit units for each capacitor. A ring of 46 dummy units of the same cell surrounds it; each dummy's top plate is shorted to its own bottom plate by a metal4 strap and both sit on `bot` (the extraction lists them as `bot bot` capacitors, which LVS drops).
-- **Bottom plates.** Each unit's metal3 plate reaches left into the channel beside its column, where a metal2 track for each bottom net of that column runs down to a metal3 bus under the array (one a net, from the switch row up: `na4 ... na0 bot nb0 ... nb4`). A metal4 drop takes each bus to its net's track in the channel above the switch row.
+- **Units.** 110 units of the kit's cap_mim_m3_1 at the schematic's 8.10 x 8.10 um (136 fF) in a 10 x 11 array: 24 fixed units and 1 + 2 + 4 + 8 + 16 bit units for each capacitor. Three of each capacitor's fixed units have their bottom plates on `vdd` instead of `bot` (`aV` and `bV` in the map below): A and B carry more capacitance to vss than to vdd, and a part to vdd equal to the part to vss acts on a supply ripple as capacitance returned to `vcm` (the supply-rejection ranking, "Capacitance at the loop nodes"). For the signal `vdd` is ground as `bot` is, so C1 and C2 keep their values. A ring of 46 dummy units of the same cell surrounds it; each dummy's top plate is shorted to its own bottom plate by a metal4 strap and both sit on `bot` (the extraction lists them as `bot bot` capacitors, which LVS drops).
+- **Bottom plates.** Each unit's metal3 plate reaches left into the channel beside its column, where a metal2 track for each bottom net of that column runs down to a metal3 bus under the array (one a net, from the switch row up: `na4 ... na0 bot nb0 ... nb4 vdd`). A metal4 drop takes each bus to its net's track in the channel above the switch row; `vdd` has no track there (the top row's rings are on vss), so its drop goes on over the top row to the `vdd` track between the two switch rows.
 - **Top plates.** In each gap between rows, a metal4 track on `a` takes the top plates of the row below (a stub up from each unit's top contact) and a track on `b` those of the row above (a stub down); a track on `bot` lies between them. The `a` tracks end on a 2 um metal4 spine on the left, the `b` tracks on one on the right, and the spines go down to the tie switches' source tracks in the switch channel.
 - **Switches.** The bottom row holds the tie switches' pfets and the inverters' pfets; the top row, under the array, each bit's weight switches of C1 and C2 as one pair (drains A B B A between shared sources on `bot`, shorted dummies at the ends) between that bit's two tie nfets, smallest bit first, then the inverters' nfets. `rows.tcl` joins the nets of the two rows' channels by its metal3 trunks.
 - **Labels.** The ports `a b bot t0 t1 t2 t3 t4 vdd vss` are labelled on metal in the top cell, in the schematic's order.
 
 ## Matching
 
-The map below is the array as drawn (`build/layout/cap_pair_map.txt`, written by the script), top row first; `a` is C1, `b` C2, the digit the bit and `F` the fixed part. C1 and C2 alternate as a checkerboard of point-symmetric pairs: every unit has its partner of the same capacitor and bit at the point reflected through the array's centre. The bits are dealt to each capacitor's 27 pairs by error diffusion in scan order, so each bit is spread over the whole array, and each bit of C1 lies next to the same bit of C2.
+The map below is the array as drawn (`build/layout/cap_pair_map.txt`, written by the script), top row first; `a` is C1, `b` C2, the digit the bit, `F` the fixed part on `bot` and `V` the fixed part on `vdd`. C1 and C2 alternate as a checkerboard of point-symmetric pairs: every unit has its partner of the same capacitor and bit at the point reflected through the array's centre. The bits are dealt to each capacitor's 27 pairs by error diffusion in scan order, so each bit is spread over the whole array, and each bit of C1 lies next to the same bit of C2.
 
 ```
 b4 a4 bF aF b3 a3 b4 a4 bF aF
 a3 b3 a4 b4 aF bF a2 b2 aF bF
 bF aF b1 a1 bF aF b4 a4 bF aF
 aF bF a4 b4 a3 b3 aF bF a4 b4
-b3 a3 bF aF b4 a4 bF aF b2 a2
-b4 a4 bF aF a0 b0 aF bF a4 b4
-a2 b2 aF bF a4 b4 aF bF a3 b3
+b3 a3 bF aV b4 a4 bV aF b2 a2
+b4 a4 bV aV a0 b0 aF bV a4 b4
+a2 b2 aF bF a4 b4 aV bF a3 b3
 b4 a4 bF aF b3 a3 b4 a4 bF aF
 aF bF a4 b4 aF bF a1 b1 aF bF
 bF aF b2 a2 bF aF b4 a4 b3 a3
@@ -96,9 +96,11 @@ aF bF a4 b4 a3 b3 aF bF a4 b4
 | bit 2 | 4 | (3,1) (0,4) (9,6) (6,9) | (2,1) (1,4) (8,6) (7,9) | 0 / 0 |
 | bit 3 | 8 | (4,0) (9,1) (5,3) (8,4) (1,6) (4,7) (0,9) (5,10) | (5,0) (8,1) (4,3) (9,4) (0,6) (5,7) (1,9) (4,10) | 0 / 0 |
 | bit 4 | 16 | the `a4` sites of the map | the `b4` sites | 0 / 0 |
-| fixed | 24 | the `aF` sites | the `bF` sites | 0 / 0 |
+| fixed | 24 | the `aF` and `aV` sites | the `bF` and `bV` sites | 0 / 0 |
+| fixed on vdd | 3 | (3,5) (3,6) (6,4) | (2,5) (7,5) (6,6) | -7.88 / +7.88 um in x, 0 / +3.83 um in y |
+| fixed on bot | 21 | the `aF` sites | the `bF` sites | +1.13 / -1.13 um in x, 0 / -0.55 um in y |
 
-The wiring is made as symmetric between C1 and C2 as the units are. In each column's channel the tracks stand with `bot` in the middle, C1's bit nets on one side and C2's mirrored on the other, the sides swapped from one channel to the next, and the buses under the array follow the same order. An earlier order (`bot`, then C1's, then C2's nets) put C1's tracks beside `bot` in every channel and read C1/C2 - 1 = +1.08 % at code 0 at tt (failure note 54); the mirrored order reads -0.011 % at code 0, +0.009 % at code 3, -0.16 % at code 13, -0.19 % at code 28 and -0.18 % at code 31 at tt, and -0.21 % at worst (fast, code 28) (`signoff run signoff/cap_pair.toml -j 2`, extracted cell). The `bot` track between each gap's `a` and `b` tracks took the extracted coupling from `a` to `b` from 258 fF to 69 fF on the first, 14 x 9 array (failure note 53); the drawn 10 x 11 array has 61 fF, mostly each top plate beside the other capacitor's track 0.75 um away. A switched-out bit's bottom net is its top plate's net, so what couples C1's bit nets to C2's (and to `b`) couples A to B too: summed over the bits that are out, 190 fF at code 0, 165 fF at code 3, 119 fF at code 13, 76 fF at code 28, 61 fF at code 31, after the switch row was grouped by bit and the buses mirrored (before: 291, 225, 134, 105 and 63 fF).
+The wiring is made as symmetric between C1 and C2 as the units are. In each column's channel the tracks stand with `bot` in the middle, C1's bit nets on one side and C2's mirrored on the other, the sides swapped from one channel to the next, and the buses under the array follow the same order. An earlier order (`bot`, then C1's, then C2's nets) put C1's tracks beside `bot` in every channel and read C1/C2 - 1 = +1.08 % at code 0 at tt (failure note 54); the mirrored order read -0.011 % at code 0, +0.009 % at code 3, -0.16 % at code 13, -0.19 % at code 28 and -0.18 % at code 31 at tt, and -0.21 % at worst (fast, code 28) (`signoff run signoff/cap_pair.toml -j 2`, extracted cell). Where a column holds a unit on `vdd`, its `vdd` track stands beside `bot` on C2's side in even channels and on C1's in odd ones (columns 2, 3, 6 and 7, two of each), and the `vdd` bus lies last, beside `nb4`'s. With the units on `vdd` the row reads -0.115 % at code 0, -0.108 % at code 3, -0.236 % at code 13, -0.173 % at code 28 and -0.182 % at code 31 at tt, and -0.264 % at worst (fast, code 13) (`signoff run signoff/cap_pair.toml -j 2 --out build/signoff_cap`): C1 lost about 0.1 % against C2 at every code, which was not traced further. The `bot` track between each gap's `a` and `b` tracks took the extracted coupling from `a` to `b` from 258 fF to 69 fF on the first, 14 x 9 array (failure note 53); the drawn 10 x 11 array has 61 fF, mostly each top plate beside the other capacitor's track 0.75 um away. A switched-out bit's bottom net is its top plate's net, so what couples C1's bit nets to C2's (and to `b`) couples A to B too: summed over the bits that are out, 190 fF at code 0, 165 fF at code 3, 119 fF at code 13, 76 fF at code 28, 61 fF at code 31, after the switch row was grouped by bit and the buses mirrored (before: 291, 225, 134, 105 and 63 fF).
 
 ## Extracted capacitance
 
