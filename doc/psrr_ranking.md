@@ -99,6 +99,19 @@ The extracted pair alone puts 83 fF (A) and 75 fF (B) of its top-plate wiring on
 
 A and B now each carry a MIM to vdd, top plate on the node, sized to slow's excess: `XCba` 13.2 µm square and `XCbb` 12.3 µm square, 0.40 and 0.35 pF at slow. The same command on the new top cell reads A at 520 fF to vdd and 470 fF to vss, B at 493 and 449 fF. A part to vdd equal to the part to vss acts on a supply ripple as capacitance returned to `vcm` while `vcm` sits at vdd/2, as the buffer's split load does.
 
+That balance was new capacitance on A and B, on top of C1 and C2, so slow's trim moved to code 0 with none left below (failure note 62). It is now taken out of C1 and C2 instead: three of each capacitor's 24 fixed units have their bottom plates on `vdd` instead of `bot` (layout/README.md, capacitor pair, "Structure" and "Matching"), and `XCba` and `XCbb` are gone. For the signal `vdd` is ground as `vcm` is, so C1 and C2 keep their values and the codes return to 3 / 12 / 28. `python3 -m measure.node_caps build/psrr_cap_slow/spec/psrr/slow_temp_105` (bias from its schematic, other leaves drawn and extracted) reads A at 619 fF to vdd and 470 fF to vss, B at 655 and 447: three units (0.46 pF at slow's high MIM, with the `vdd` tracks beside the bit nets) are about a unit past balance. At tt (code 12) A reads 592 / 415 and B 621 / 391, at fast (code 28) A 537 / 306 and B 556 / 286, since fewer bits are out there.
+
+The count was then tried at 2, 4 and 6 units a capacitor (the layout script with only its list of sites changed, point-symmetric pairs beside the centre; runs `build/psrr_nN_CORNER`, not committed), `signoff sim signoff/aaf.toml psrr --corner CORNER -j 2`, bias from its schematic, the worse of -20 and 105 C, 1 MHz / 9.9 MHz, dB:
+
+| Units on vdd, each | A / B to vdd, fF (to vss 470 / 447), slow | slow | tt | fast | codes |
+|---|---|---|---|---|---|
+| 2 | 450 / 486 | 25.9 / 24.5 | 28.8 / 27.0 | 32.2 / 31.1 | 3 / 12 / 28 |
+| 3 (the design) | 619 / 655 | 27.5 / 25.2 | 31.0 / 28.0 | 34.9 / 32.9 | 3 / 12 / 28 |
+| 4 | 782 / 818 | 28.8 / 26.0 | 33.1 / 29.0 | 38.7 / 35.0 | 3 / 12 / 28 |
+| 6 | 1110 / 1145 | 29.0 / 27.7 | 33.4 / 31.6 | 37.7 / 39.6 | 3 / 13 / 28 |
+
+Two units balance the capacitance, yet supply rejection keeps rising past balance, and at 6 units the -20 C runs show a null at 1 MHz (47.5 dB at slow, 52.2 dB at tt) while 105 C stays near 29 dB at slow. Capacitance to vdd beyond balance therefore cancels part of another path (the bias lines' ripple, which is largest at slow 105 C, and `vcm`'s distance from vdd/2) rather than removing a cause, and how well it cancels moves with temperature; failure note 68. Three units keep the balance the design intends within about a unit and are kept; the count beyond that is a choice for the bias lines' treatment.
+
 ### The reference conveyor
 
 `Xc4` is a fourth instance of the drawn conveyor, Y on `vcm`, Z on vss as CCII3's, with CCII3's d9 network (12 kΩ, 1.6 pF). It drives `vcm_adc` through the 6.4 kΩ that went from `vcm` before, so the sampler's reference side lags `vcm` as `out` lags B. Its bias is a fifth sink in the bias cell, `ib4`, a copy of MO3, with a start-up assist copied from ib3's.
@@ -112,7 +125,8 @@ A and B now each carry a MIM to vdd, top plate on the node, sized to slow's exce
 | Before | 20.9 / 15.4 | 23.0 / 17.3 | 25.8 / 19.9 | 3 / 12 / 28 |
 | (a) A and B balanced to vdd | 24.0 / 15.7 | 26.2 / 17.6 | 29.0 / 20.0 | 0 / 10 / 25 |
 | (b) (a) and the reference conveyor | 26.0 / 23.9 | 29.1 / 26.8 | 32.6 / 30.5 | 0 / 10 / 25 |
+| (c) (b) with the balance inside the pair (three fixed units of C1 and C2 on vdd, `XCba` and `XCbb` removed) | 27.5 / 25.2 | 31.0 / 28.0 | 34.9 / 32.9 | 3 / 12 / 28 |
 
-With the bias drawn (its layout has no `ib4`, so only for the first two rows): before 20.9 / 15.7, 23.1 / 17.5 and 26.0 / 19.9; (a) 23.9 / 16.1, 26.3 / 17.9 and 29.4 / 20.2. The balance buys 3 dB at 1 MHz at every corner and nothing at 9.9 MHz; the reference conveyor buys 8 to 10 dB at 9.9 MHz and 2 to 3.6 dB at 1 MHz. The rows are met at fast only.
+Row (c) is `signoff sim signoff/aaf.toml psrr --corner CORNER -j 2 --out build/psrr_cap_CORNER`, the bias from its schematic as in the other rows. With the bias drawn (its layout has no `ib4`, so only for the first two rows): before 20.9 / 15.7, 23.1 / 17.5 and 26.0 / 19.9; (a) 23.9 / 16.1, 26.3 / 17.9 and 29.4 / 20.2. The balance buys 3 dB at 1 MHz at every corner and nothing at 9.9 MHz; the reference conveyor buys 8 to 10 dB at 9.9 MHz and 2 to 3.6 dB at 1 MHz. The rows are met at fast only in (b). (c) gains 1.3 to 2.4 dB over (b) at every corner and frequency, with the trim back at the codes the pair was sized for; tt then meets the 1 MHz row (31.0 dB, limit 30) but not the 9.9 MHz row (28.0), and slow meets neither (27.5 / 25.2). `signoff sim signoff/aaf.toml ac --corner slow -j 2 --out build/ac_cap_slow` (bias from its schematic) picks code 3 with f0 -0.14 % after trim, Q 0.729 to 0.731 and 24.99 / 30.47 dB at 8-12 / 18-22 MHz, every ac row met.
 
 Where the rest comes from, slow 105 C, (b), from the same runs' printed figures: `vcm` carries -6.0 dB of the ripple at 1 MHz and is -27.9 / -11.3 dB from vdd/2; the held reading takes -15.2 / -18.5 dB of a ripple on `vcm` alone; `ib3` and `ib4` pass -27.6 dB of the ripple to their pfets' source-gate voltage at 1 MHz, `ib1` and `ib2` -37.1 dB, `vls` -49.9 dB. With the buffer replaced by an ideal vdd/2 (ngspice on the deck that the slow run wrote, `build/psrr_b_slow/spec/psrr/slow_temp_105/psrr/psrr.sp`, with `Xbuf` on a node of its own and `Ebuf vcm vss vdd vss 0.50001` driving `vcm`; the second analysis, a ripple on `vcm` alone, then has nothing to read), (b) reads 26.8 / 29.6 dB: at 1 MHz the rest is the bias lines' ripple (design review F6), and at 9.9 MHz it is `vcm`'s distance from vdd/2 through the filter's response to `vcm`. The same ideal buffer without the reference conveyor (`Xc4` replaced by 0 V from `vcm` to `x4`) reads 24.2 / 18.9 dB, and without the balance 22.8 / 24.7 dB. On the same deck with the real buffer, twice the balance (18.7 and 17.4 µm square) reads 28.5 / 25.9 dB at slow, but slow would need a code below 0 (failure note 62).
