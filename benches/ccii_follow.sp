@@ -6,6 +6,7 @@ Vdd vdd 0 {vdd}
 Xbias ib1 ib2 ib3 ib4 ibuf vls vdd 0 bias
 Vib2 ib2 vdd 0
 Vib3 ib3 vdd 0
+Vib4 ib4 vdd 0
 Vibuf ibuf vdd 0
 
 * Y from vdd/2 through the filter's 1 kOhm source

@@ -27,6 +27,15 @@ XR1 x2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=15.80
 * bottom plates switched to vcm, a switched-out bit's tied to its own
 * top plate (doc/trim_plates.md)
 Xcap a b vcm t0 t1 t2 t3 t4 vdd vss cap_pair
+* A and B carry more capacitance to vss than to vdd (the Z port's nfet
+* cascode, the Y port's wiring, the switched-out bits' bottom plates,
+* Cw_a and Cw_b): 353 and 307 fF more, extracted, slow, code 3
+* (measure/node_caps.py). Three fixed units of C1 and of C2 (408 fF)
+* have their bottom plates on vdd inside the pair (circuit/cap_pair.spice),
+* so the part to vdd matches the part to vss within about a unit and,
+* with vcm at vdd/2, acts on a supply ripple as capacitance returned to
+* vcm; a MIM to vdd here instead added to C1 and C2 and moved slow's trim
+* code to 0 (failure note 62)
 
 * output conveyor; its Z current is not used
 Xc3 b x3 vss ib3 vls d9_3 vdd vss ccii
@@ -40,10 +49,17 @@ XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 * current instead of a step, so the loop nodes stay clean (tau 13 ns);
 * its value also centres the sampled gain between slow and fast
 XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=12.30
-* vcm to the ADC through the same 6.4 kOhm, placed beside Riso: the
-* sampler's two sides see one RC, so most of the supply ripple on vcm
-* cancels at 9.9 MHz
-XRisv vcm vcm_adc vss sky130_fd_pr__res_high_po w=0.69 l=12.30
+* the sampler's reference side: a copy of CCII3, Y on vcm, its Z on
+* vss as CCII3's, its own sink ib4; X4 lags vcm as X3 lags B, so what
+* vcm's ripple and the conveyors' lag put on out reaches vcm_adc too
+* and cancels in the held reading (design review F1, F7)
+Xc4 vcm x4 vss ib4 vls d9_4 vdd vss ccii
+* the same d9 network as CCII3's, so the same lag
+XRz4 d9_4 cz4 vss sky130_fd_pr__res_high_po w=0.35 l=12.9
+XCc4 cz4 vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+* X4 to the ADC through the same 6.4 kOhm, placed beside Riso: the
+* sampler's two sides see one RC
+XRisv x4 vcm_adc vss sky130_fd_pr__res_high_po w=0.69 l=12.30
 
 * wire estimates of the top cell; the conveyor's own are extracted
 Cw_x1 x1 vss 30f
@@ -51,6 +67,7 @@ Cw_x2 x2 vss 30f
 Cw_a a vss 50f
 Cw_b b vss 50f
 Cw_x3 x3 vss 50f
+Cw_x4 x4 vss 50f
 Cw_out out vss 100f
 Cw_vcm_adc vcm_adc vss 100f
 Cw_vcm vcm vss 200f
