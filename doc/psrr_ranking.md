@@ -116,3 +116,5 @@ A and B now each carry a MIM to vdd, top plate on the node, sized to slow's exce
 With the bias drawn (its layout has no `ib4`, so only for the first two rows): before 20.9 / 15.7, 23.1 / 17.5 and 26.0 / 19.9; (a) 23.9 / 16.1, 26.3 / 17.9 and 29.4 / 20.2. The balance buys 3 dB at 1 MHz at every corner and nothing at 9.9 MHz; the reference conveyor buys 8 to 10 dB at 9.9 MHz and 2 to 3.6 dB at 1 MHz. The rows are met at fast only.
 
 Where the rest comes from, slow 105 C, (b), from the same runs' printed figures: `vcm` carries -6.0 dB of the ripple at 1 MHz and is -27.9 / -11.3 dB from vdd/2; the held reading takes -15.2 / -18.5 dB of a ripple on `vcm` alone; `ib3` and `ib4` pass -27.6 dB of the ripple to their pfets' source-gate voltage at 1 MHz, `ib1` and `ib2` -37.1 dB, `vls` -49.9 dB. With the buffer replaced by an ideal vdd/2 (ngspice on the deck that the slow run wrote, `build/psrr_b_slow/spec/psrr/slow_temp_105/psrr/psrr.sp`, with `Xbuf` on a node of its own and `Ebuf vcm vss vdd vss 0.50001` driving `vcm`; the second analysis, a ripple on `vcm` alone, then has nothing to read), (b) reads 26.8 / 29.6 dB: at 1 MHz the rest is the bias lines' ripple (design review F6), and at 9.9 MHz it is `vcm`'s distance from vdd/2 through the filter's response to `vcm`. The same ideal buffer without the reference conveyor (`Xc4` replaced by 0 V from `vcm` to `x4`) reads 24.2 / 18.9 dB, and without the balance 22.8 / 24.7 dB. On the same deck with the real buffer, twice the balance (18.7 and 17.4 µm square) reads 28.5 / 25.9 dB at slow, but slow would need a code below 0 (failure note 62).
+
+What the reference conveyor and the balance cost, each bench once at the corner its row is worst at, the bias from its schematic, the other leaves extracted (`signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2 --out build/BENCH_b_CORNER`): supply current 432.5 µA at tt (the reference conveyor 105.7 µA of it, beside CCII3's 105.4 µA; 326.6 µA before), within the 450 µA that the plan allows with a reference; Monte Carlo offset at slow, -20 C, 100 samples, -19.6 mV 3σ (σ 5.17 mV; -16.0 mV before), now read against `vcm_adc`, where the reference's own offset lands, and yield 1.00; start-up 3.73 µs at slow, 105 C, the reference side as held the last to settle (3.71 µs before); THD -46.4 dBc at slow, -20 C, as before; sampled passband gain -0.448 dB at slow, 105 C (-0.43 dB before, limit -0.5 dB); output noise 163.8 µV at slow, 105 C (162.8 µV before; a stretch row, open before too); held level at 8 and 1.6 MHz +0.63 dB (slow, -20 C); the sampler alone -92.6 dBc.
