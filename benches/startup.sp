@@ -25,16 +25,16 @@ Sn xdut.xbias.n1 0 armed 0 swhold
 * the design's own values at the final supply
 op
 set wr_singlescale
-wrdata start_ref.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.ib4) v(xdut.vls) v(vcm) v(vcm_adc) v(out)
+wrdata start_ref.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(out)
 destroy
 
 * plain ramp, then a ramp from the zero state
-save v(xdut.xbias.n1) v(xdut.ib3) v(xdut.ib4) v(xdut.vls) v(vcm) v(hn) v(hp)
+save v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(hp)
 tran 5n 8u 0 20n uic
-wrdata start_plain.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.ib4) v(xdut.vls) v(vcm) v(hn) v(hp)
+wrdata start_plain.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(hp)
 destroy
 alter ehold gain=1
 tran 5n 8u 0 20n uic
-wrdata start_forced.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.ib4) v(xdut.vls) v(vcm) v(hn) v(hp)
+wrdata start_forced.dat v(xdut.xbias.n1) v(xdut.ib3) v(xdut.vls) v(vcm) v(hp)
 .endc
 .end

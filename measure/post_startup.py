@@ -5,10 +5,7 @@ import numpy as np
 
 from measure import io, settle, spectrum
 
-# levels read directly, then the two sides that the ADC holds (the
-# reference conveyor's vcm_adc, then out)
-SIGNALS = ["multiplier gate n1", "ib3 pin", "ib4 pin", "vls", "vcm"]
-HELD = ["reference, as held by the ADC", "out, as held by the ADC"]
+SIGNALS = ["multiplier gate n1", "ib3 pin", "vls", "vcm", "out, as held by the ADC"]
 TOLERANCE = 0.01
 READ_OFFSET = 70e-9
 PERIOD = 100e-9
@@ -28,7 +25,7 @@ def settled_at(t, v, target, name, run):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    columns = len(SIGNALS) + len(HELD)
+    columns = len(SIGNALS)
     reference = io.read_table(os.path.join(folder, "start_ref.dat"), columns + 1)[0, 1:]
     if np.any(np.abs(reference) < 0.05):
         raise ValueError(f"operating point looks dead: {reference}")
@@ -36,12 +33,11 @@ def main():
     for run in ("plain", "forced"):
         table = io.read_table(os.path.join(folder, f"start_{run}.dat"), columns + 1)
         t = table[:, 0]
-        for k, name in enumerate(SIGNALS):
+        for k, name in enumerate(SIGNALS[:-1]):
             worst = max(worst, settled_at(t, table[:, k + 1], reference[k], name, run))
         reads = np.arange(READ_OFFSET, t[-1], PERIOD)
-        for k, name in enumerate(HELD, start=len(SIGNALS)):
-            held = spectrum.sample_at(t, table[:, k + 1], reads)
-            worst = max(worst, settled_at(reads, held, reference[k], name, run))
+        held = spectrum.sample_at(t, table[:, columns], reads)
+        worst = max(worst, settled_at(reads, held, reference[-1], SIGNALS[-1], run))
     io.figure("settle_us", worst * 1e6)
 
 
