@@ -176,16 +176,15 @@ def test_reroute_instance_keeps_nodes_and_refuses_missing():
 def test_idle_split_gives_each_block_its_own_supply_pin():
     from measure import idle
     top = "\n".join([".subckt aaf in out vcm_adc vcm vdd vss",
-                     "Xbias ib1 ib2 ib3 ib4 ibuf vls vdd vss bias",
+                     "Xbias ib1 ib2 ib3 ibuf vls vdd vss bias",
                      "Xbuf vmid vcm vcm ibuf vdd vss vcm_buf",
                      "Xc1 in x1 a ib1 vls d1 vdd vss ccii",
                      "Xc2 a x2 b ib2 vls d2 vdd vss ccii",
                      "Xc3 b x3 vss ib3 vls d3 vdd vss ccii",
-                     "Xc4 vcm x4 vss ib4 vls d4 vdd vss ccii",
                      ".ends aaf"])
     text, ports = idle.split_top(top)
     lines = text.splitlines()
-    assert ports == ["vdd_bias", "vdd_vcm_buf", "vdd_ccii1", "vdd_ccii2", "vdd_ccii3", "vdd_ccii4"]
+    assert ports == ["vdd_bias", "vdd_vcm_buf", "vdd_ccii1", "vdd_ccii2", "vdd_ccii3"]
     assert lines[0] == ".subckt aaf_split in out vcm_adc vcm vdd vss " + " ".join(ports)
     assert lines[4] == "Xc2 a x2 b ib2 vls d2 vdd_ccii2 vss ccii"
     with pytest.raises(ValueError):
