@@ -18,11 +18,9 @@ Xdut in out vcm_adc vcm t0 t1 t2 t3 t4 vdd 0 aaf
 Xadc out vcm_adc hp hn vdd 0 adc_sampler
 
 .control
-* output offset at the run temperature, input at vcm: out against the
-* ADC's reference pin, as the sampler reads them, so the reference
-* conveyor's own offset is in it (design review F7)
+* output offset at the run temperature, input at vcm
 op
-let offset_mv = 1000 * (v(out) - v(vcm_adc))
+let offset_mv = 1000 * (v(out) - v(vcm))
 echo "offset_mv = $&offset_mv"
 destroy
 

@@ -42,7 +42,6 @@ let vls_sg = db(v(vdd) - v(xdut.vls))
 let ib1_sg = db(v(vdd) - v(xdut.ib1))
 let ib2_sg = db(v(vdd) - v(xdut.ib2))
 let ib3_sg = db(v(vdd) - v(xdut.ib3))
-let ib4_sg = db(v(vdd) - v(xdut.ib4))
 meas ac vcm_ripple_db find vcm_r at=1meg
 meas ac vcm_ripple_10m_db find vcm_r at=9.9meg
 meas ac vcm_half_db find vcm_half at=1meg
@@ -57,8 +56,6 @@ meas ac ib2_sg_db find ib2_sg at=1meg
 meas ac ib2_sg_10m_db find ib2_sg at=9.9meg
 meas ac ib3_sg_db find ib3_sg at=1meg
 meas ac ib3_sg_10m_db find ib3_sg at=9.9meg
-meas ac ib4_sg_db find ib4_sg at=1meg
-meas ac ib4_sg_10m_db find ib4_sg at=9.9meg
 echo "vcm_ripple_db = $&vcm_ripple_db"
 echo "vcm_ripple_10m_db = $&vcm_ripple_10m_db"
 echo "vcm_half_db = $&vcm_half_db"
@@ -73,8 +70,6 @@ echo "ib2_sg_db = $&ib2_sg_db"
 echo "ib2_sg_10m_db = $&ib2_sg_10m_db"
 echo "ib3_sg_db = $&ib3_sg_db"
 echo "ib3_sg_10m_db = $&ib3_sg_10m_db"
-echo "ib4_sg_db = $&ib4_sg_db"
-echo "ib4_sg_10m_db = $&ib4_sg_10m_db"
 
 * supply quiet, 1 A into vcm: the held reading per volt on vcm
 alter vdd acmag = 0

@@ -2,7 +2,7 @@
 .subckt aaf in out vcm_adc vcm t0 t1 t2 t3 t4 vdd vss
 
 * bias and signal ground
-Xbias ib1 ib2 ib3 ib4 ibuf vls vdd vss bias
+Xbias ib1 ib2 ib3 ibuf vls vdd vss bias
 Xbuf vmid vcm vcm ibuf vdd vss vcm_buf
 
 * first conveyor, R2 and C1
@@ -48,17 +48,10 @@ XCc3 cz3 vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 * current instead of a step, so the loop nodes stay clean (tau 13 ns);
 * its value also centres the sampled gain between slow and fast
 XRiso x3 out vss sky130_fd_pr__res_high_po w=0.69 l=12.30
-* the sampler's reference side: a copy of CCII3, Y on vcm, its Z on
-* vss as CCII3's, its own sink ib4; X4 lags vcm as X3 lags B, so what
-* vcm's ripple and the conveyors' lag put on out reaches vcm_adc too
-* and cancels in the held reading (design review F1, F7)
-Xc4 vcm x4 vss ib4 vls d9_4 vdd vss ccii
-* the same d9 network as CCII3's, so the same lag
-XRz4 d9_4 cz4 vss sky130_fd_pr__res_high_po w=0.35 l=12.9
-XCc4 cz4 vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
-* X4 to the ADC through the same 6.4 kOhm, placed beside Riso: the
-* sampler's two sides see one RC
-XRisv x4 vcm_adc vss sky130_fd_pr__res_high_po w=0.69 l=12.30
+* vcm to the ADC through the same 6.4 kOhm, placed beside Riso: the
+* sampler's two sides see one RC, so most of the supply ripple on vcm
+* cancels at 9.9 MHz
+XRisv vcm vcm_adc vss sky130_fd_pr__res_high_po w=0.69 l=12.30
 
 * wire estimates of the top cell; the conveyor's own are extracted
 Cw_x1 x1 vss 30f
@@ -66,7 +59,6 @@ Cw_x2 x2 vss 30f
 Cw_a a vss 50f
 Cw_b b vss 50f
 Cw_x3 x3 vss 50f
-Cw_x4 x4 vss 50f
 Cw_out out vss 100f
 Cw_vcm_adc vcm_adc vss 100f
 Cw_vcm vcm vss 200f

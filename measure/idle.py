@@ -6,7 +6,7 @@ import sys
 
 from measure import io, netlist
 
-BLOCKS = {"Xbias": "bias", "Xbuf": "vcm_buf", "Xc1": "ccii1", "Xc2": "ccii2", "Xc3": "ccii3", "Xc4": "ccii4"}
+BLOCKS = {"Xbias": "bias", "Xbuf": "vcm_buf", "Xc1": "ccii1", "Xc2": "ccii2", "Xc3": "ccii3"}
 
 
 def split_top(top):

@@ -9,7 +9,7 @@ from measure import netlist, offset_rank, spice
 
 CODE = 13
 FREQS = (1e6, 9.9e6)
-BLOCKS = {"xbias": "bias", "xbuf": "vcm_buf", "xc1": "ccii1", "xc2": "ccii2", "xc3": "ccii3", "xc4": "ccii4",
+BLOCKS = {"xbias": "bias", "xbuf": "vcm_buf", "xc1": "ccii1", "xc2": "ccii2", "xc3": "ccii3",
           "xcap": "cap_pair"}
 
 # bench-level supplies besides the blocks' devices
