@@ -4,9 +4,7 @@ aaf conveyor blocks: beta, alpha, rx, Y and Z ports and Z balance at each instan
 * supply, bias, ideal signal ground
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
-Xbias ib1 ib2 ib3 ib4 ibuf vls vdd 0 bias
-* the reference conveyor's line, not loaded here
-Vib4 ib4 vdd 0
+Xbias ib1 ib2 ib3 ibuf vls vdd 0 bias
 * buffer's bias input, held near its diode level
 Vibuf ibuf 0 {vdd-0.7}
 

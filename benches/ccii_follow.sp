@@ -3,10 +3,9 @@ ccii follower: Y-to-X gain and X offset of one conveyor
 
 * bias cell; unused sinks to vdd
 Vdd vdd 0 {vdd}
-Xbias ib1 ib2 ib3 ib4 ibuf vls vdd 0 bias
+Xbias ib1 ib2 ib3 ibuf vls vdd 0 bias
 Vib2 ib2 vdd 0
 Vib3 ib3 vdd 0
-Vib4 ib4 vdd 0
 Vibuf ibuf vdd 0
 
 * Y from vdd/2 through the filter's 1 kOhm source

@@ -42,11 +42,10 @@ Eout out vss vdd vss 0.5
 Ginp inp vss inp vss 1m
 .ends vcm_ideal
 * bias lines held by conductances
-.subckt bias_ideal ib1 ib2 ib3 ib4 ibuf vls vdd vss
+.subckt bias_ideal ib1 ib2 ib3 ibuf vls vdd vss
 G1 ib1 vss ib1 vss 1m
 G2 ib2 vss ib2 vss 1m
 G3 ib3 vss ib3 vss 1m
-G6 ib4 vss ib4 vss 1m
 G4 ibuf vss ibuf vss 1m
 G5 vls vss vls vss 1m
 .ends bias_ideal"""
