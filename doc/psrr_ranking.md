@@ -99,9 +99,9 @@ The extracted pair alone puts 83 fF (A) and 75 fF (B) of its top-plate wiring on
 
 A and B now each carry a MIM to vdd, top plate on the node, sized to slow's excess: `XCba` 13.2 µm square and `XCbb` 12.3 µm square, 0.40 and 0.35 pF at slow. The same command on the new top cell reads A at 520 fF to vdd and 470 fF to vss, B at 493 and 449 fF. A part to vdd equal to the part to vss acts on a supply ripple as capacitance returned to `vcm` while `vcm` sits at vdd/2, as the buffer's split load does.
 
-### The reference conveyor
+### The reference conveyor, tried and not kept
 
-`Xc4` is a fourth instance of the drawn conveyor, Y on `vcm`, Z on vss as CCII3's, with CCII3's d9 network (12 kΩ, 1.6 pF). It drives `vcm_adc` through the 6.4 kΩ that went from `vcm` before, so the sampler's reference side lags `vcm` as `out` lags B. Its bias is a fifth sink in the bias cell, `ib4`, a copy of MO3, with a start-up assist copied from ib3's.
+It lifts supply rejection at 9.9 MHz by 8 to 10 dB, but it takes the upper alias band below its row at fast, -20 C (failure note 64), so the top cell keeps `vcm` to `vcm_adc` through the matched 6.4 kΩ. As tried (commit d50c64f, with the bias's `ib4` in 020f02e): `Xc4` was a fourth instance of the drawn conveyor, Y on `vcm`, Z on vss as CCII3's, with CCII3's d9 network (12 kΩ, 1.6 pF). It drives `vcm_adc` through the 6.4 kΩ that went from `vcm` before, so the sampler's reference side lags `vcm` as `out` lags B. Its bias was a fifth sink in the bias cell, `ib4`, a copy of MO3, with a start-up assist copied from ib3's.
 
 ### Supply rejection
 
@@ -113,8 +113,8 @@ A and B now each carry a MIM to vdd, top plate on the node, sized to slow's exce
 | (a) A and B balanced to vdd | 24.0 / 15.7 | 26.2 / 17.6 | 29.0 / 20.0 | 0 / 10 / 25 |
 | (b) (a) and the reference conveyor | 26.0 / 23.9 | 29.1 / 26.8 | 32.6 / 30.5 | 0 / 10 / 25 |
 
-With the bias drawn (its layout has no `ib4`, so only for the first two rows): before 20.9 / 15.7, 23.1 / 17.5 and 26.0 / 19.9; (a) 23.9 / 16.1, 26.3 / 17.9 and 29.4 / 20.2. The balance buys 3 dB at 1 MHz at every corner and nothing at 9.9 MHz; the reference conveyor buys 8 to 10 dB at 9.9 MHz and 2 to 3.6 dB at 1 MHz. The rows are met at fast only.
+With the bias drawn (its layout has no `ib4`, so only for the first two rows): before 20.9 / 15.7, 23.1 / 17.5 and 26.0 / 19.9; (a) 23.9 / 16.1, 26.3 / 17.9 and 29.4 / 20.2. The balance buys 3 dB at 1 MHz at every corner and nothing at 9.9 MHz; the reference conveyor buys 8 to 10 dB at 9.9 MHz and 2 to 3.6 dB at 1 MHz. The rows are met at fast only, and only with the reference conveyor, which is not kept.
 
 Where the rest comes from, slow 105 C, (b), from the same runs' printed figures: `vcm` carries -6.0 dB of the ripple at 1 MHz and is -27.9 / -11.3 dB from vdd/2; the held reading takes -15.2 / -18.5 dB of a ripple on `vcm` alone; `ib3` and `ib4` pass -27.6 dB of the ripple to their pfets' source-gate voltage at 1 MHz, `ib1` and `ib2` -37.1 dB, `vls` -49.9 dB. With the buffer replaced by an ideal vdd/2 (ngspice on the deck that the slow run wrote, `build/psrr_b_slow/spec/psrr/slow_temp_105/psrr/psrr.sp`, with `Xbuf` on a node of its own and `Ebuf vcm vss vdd vss 0.50001` driving `vcm`; the second analysis, a ripple on `vcm` alone, then has nothing to read), (b) reads 26.8 / 29.6 dB: at 1 MHz the rest is the bias lines' ripple (design review F6), and at 9.9 MHz it is `vcm`'s distance from vdd/2 through the filter's response to `vcm`. The same ideal buffer without the reference conveyor (`Xc4` replaced by 0 V from `vcm` to `x4`) reads 24.2 / 18.9 dB, and without the balance 22.8 / 24.7 dB. On the same deck with the real buffer, twice the balance (18.7 and 17.4 µm square) reads 28.5 / 25.9 dB at slow, but slow would need a code below 0 (failure note 62).
 
-What the reference conveyor and the balance cost, each bench once at the corner its row is worst at, the bias from its schematic, the other leaves extracted (`signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2 --out build/BENCH_b_CORNER`): supply current 432.5 µA at tt (the reference conveyor 105.7 µA of it, beside CCII3's 105.4 µA; 326.6 µA before), within the 450 µA that the plan allows with a reference; Monte Carlo offset at slow, -20 C, 100 samples, -19.6 mV 3σ (σ 5.17 mV; -16.0 mV before), now read against `vcm_adc`, where the reference's own offset lands, and yield 1.00; start-up 3.73 µs at slow, 105 C, the reference side as held the last to settle (3.71 µs before); THD -46.4 dBc at slow, -20 C, as before; sampled passband gain -0.448 dB at slow, 105 C (-0.43 dB before, limit -0.5 dB); output noise 163.8 µV at slow, 105 C (162.8 µV before; a stretch row, open before too); held level at 8 and 1.6 MHz +0.63 dB (slow, -20 C); the sampler alone -92.6 dBc.
+What the reference conveyor and the balance cost, as tried, each bench once at the corner its row is worst at, the bias from its schematic, the other leaves extracted (`signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2 --out build/BENCH_b_CORNER`): supply current 432.5 µA at tt (the reference conveyor 105.7 µA of it, beside CCII3's 105.4 µA; 326.6 µA before), within the 450 µA that the architecture's supply-rejection budget allows with a reference; Monte Carlo offset at slow, -20 C, 100 samples, -19.6 mV 3σ (σ 5.17 mV; -16.0 mV before), now read against `vcm_adc`, where the reference's own offset lands, and yield 1.00; start-up 3.73 µs at slow, 105 C, the reference side as held the last to settle (3.71 µs before); THD -46.4 dBc at slow, -20 C, as before; sampled passband gain -0.448 dB at slow, 105 C (-0.43 dB before, limit -0.5 dB); output noise 163.8 µV at slow, 105 C (162.8 µV before; a stretch row, open before too); held level at 8 and 1.6 MHz +0.63 dB (slow, -20 C); the sampler alone -92.6 dBc; phase margins at fast 64.1 deg (buffer), 53.6 deg (worst conveyor) and 77.4 deg (servo, `vls` loaded by four conveyors). The ac bench at slow met every row (f0 +0.75 % at 27 C, Q 0.730, 8 to 12 MHz 25.0 dB, 18 to 22 MHz 30.5 dB); at fast, -20 C, the 18 to 22 MHz band read 29.4 dB against its 30 dB row (30.7 dB with the balance alone, `--out build/ac_a_fast`).
