@@ -112,9 +112,9 @@ The count was then tried at 2, 4 and 6 units a capacitor (the layout script with
 
 Two units balance the capacitance, yet supply rejection keeps rising past balance, and at 6 units the -20 C runs show a null at 1 MHz (47.5 dB at slow, 52.2 dB at tt) while 105 C stays near 29 dB at slow. Capacitance to vdd beyond balance therefore cancels part of another path (the bias lines' ripple, which is largest at slow 105 C, and `vcm`'s distance from vdd/2) rather than removing a cause, and how well it cancels moves with temperature; failure note 68. Three units keep the balance the design intends within about a unit and are kept; the count beyond that is a choice for the bias lines' treatment.
 
-### The reference conveyor
+### The reference conveyor, tried and not kept
 
-`Xc4` is a fourth instance of the drawn conveyor, Y on `vcm`, Z on vss as CCII3's, with CCII3's d9 network (12 kΩ, 1.6 pF). It drives `vcm_adc` through the 6.4 kΩ that went from `vcm` before, so the sampler's reference side lags `vcm` as `out` lags B. Its bias is a fifth sink in the bias cell, `ib4`, a copy of MO3, with a start-up assist copied from ib3's.
+It lifts supply rejection at 9.9 MHz by 8 to 10 dB, but it takes the upper alias band below its row at fast, -20 C (failure note 64), so the top cell keeps `vcm` to `vcm_adc` through the matched 6.4 kΩ. As tried (commit d50c64f, with the bias's `ib4` in 020f02e): `Xc4` was a fourth instance of the drawn conveyor, Y on `vcm`, Z on vss as CCII3's, with CCII3's d9 network (12 kΩ, 1.6 pF). It drives `vcm_adc` through the 6.4 kΩ that went from `vcm` before, so the sampler's reference side lags `vcm` as `out` lags B. Its bias was a fifth sink in the bias cell, `ib4`, a copy of MO3, with a start-up assist copied from ib3's.
 
 ### Supply rejection
 
@@ -127,6 +127,8 @@ Two units balance the capacitance, yet supply rejection keeps rising past balanc
 | (b) (a) and the reference conveyor | 26.0 / 23.9 | 29.1 / 26.8 | 32.6 / 30.5 | 0 / 10 / 25 |
 | (c) (b) with the balance inside the pair (three fixed units of C1 and C2 on vdd, `XCba` and `XCbb` removed) | 27.5 / 25.2 | 31.0 / 28.0 | 34.9 / 32.9 | 3 / 12 / 28 |
 
-Row (c) is `signoff sim signoff/aaf.toml psrr --corner CORNER -j 2 --out build/psrr_cap_CORNER`, the bias from its schematic as in the other rows. With the bias drawn (its layout has no `ib4`, so only for the first two rows): before 20.9 / 15.7, 23.1 / 17.5 and 26.0 / 19.9; (a) 23.9 / 16.1, 26.3 / 17.9 and 29.4 / 20.2. The balance buys 3 dB at 1 MHz at every corner and nothing at 9.9 MHz; the reference conveyor buys 8 to 10 dB at 9.9 MHz and 2 to 3.6 dB at 1 MHz. The rows are met at fast only in (b). (c) gains 1.3 to 2.4 dB over (b) at every corner and frequency, with the trim back at the codes the pair was sized for; tt then meets the 1 MHz row (31.0 dB, limit 30) but not the 9.9 MHz row (28.0), and slow meets neither (27.5 / 25.2). `signoff sim signoff/aaf.toml ac --corner slow -j 2 --out build/ac_cap_slow` (bias from its schematic) picks code 3 with f0 -0.14 % after trim, Q 0.729 to 0.731 and 24.99 / 30.47 dB at 8-12 / 18-22 MHz, every ac row met.
+Row (c) is `signoff sim signoff/aaf.toml psrr --corner CORNER -j 2 --out build/psrr_cap_CORNER`, the bias from its schematic as in the other rows. With the bias drawn (its layout has no `ib4`, so only for the first two rows): before 20.9 / 15.7, 23.1 / 17.5 and 26.0 / 19.9; (a) 23.9 / 16.1, 26.3 / 17.9 and 29.4 / 20.2. The balance buys 3 dB at 1 MHz at every corner and nothing at 9.9 MHz; the reference conveyor buys 8 to 10 dB at 9.9 MHz and 2 to 3.6 dB at 1 MHz. The rows are met at fast only in (b), with the reference conveyor, which is not kept (failure note 64); (c) as tried held it too. (c) gains 1.3 to 2.4 dB over (b) at every corner and frequency, with the trim back at the codes the pair was sized for; tt then meets the 1 MHz row (31.0 dB, limit 30) but not the 9.9 MHz row (28.0), and slow meets neither (27.5 / 25.2). `signoff sim signoff/aaf.toml ac --corner slow -j 2 --out build/ac_cap_slow` (bias from its schematic) picks code 3 with f0 -0.14 % after trim, Q 0.729 to 0.731 and 24.99 / 30.47 dB at 8-12 / 18-22 MHz, every ac row met.
 
 Where the rest comes from, slow 105 C, (b), from the same runs' printed figures: `vcm` carries -6.0 dB of the ripple at 1 MHz and is -27.9 / -11.3 dB from vdd/2; the held reading takes -15.2 / -18.5 dB of a ripple on `vcm` alone; `ib3` and `ib4` pass -27.6 dB of the ripple to their pfets' source-gate voltage at 1 MHz, `ib1` and `ib2` -37.1 dB, `vls` -49.9 dB. With the buffer replaced by an ideal vdd/2 (ngspice on the deck that the slow run wrote, `build/psrr_b_slow/spec/psrr/slow_temp_105/psrr/psrr.sp`, with `Xbuf` on a node of its own and `Ebuf vcm vss vdd vss 0.50001` driving `vcm`; the second analysis, a ripple on `vcm` alone, then has nothing to read), (b) reads 26.8 / 29.6 dB: at 1 MHz the rest is the bias lines' ripple (design review F6), and at 9.9 MHz it is `vcm`'s distance from vdd/2 through the filter's response to `vcm`. The same ideal buffer without the reference conveyor (`Xc4` replaced by 0 V from `vcm` to `x4`) reads 24.2 / 18.9 dB, and without the balance 22.8 / 24.7 dB. On the same deck with the real buffer, twice the balance (18.7 and 17.4 µm square) reads 28.5 / 25.9 dB at slow, but slow would need a code below 0 (failure note 62).
+
+What the reference conveyor and the balance cost, as tried, each bench once at the corner its row is worst at, the bias from its schematic, the other leaves extracted (`signoff sim signoff/aaf.toml BENCH --corner CORNER -j 2 --out build/BENCH_b_CORNER`): supply current 432.5 µA at tt (the reference conveyor 105.7 µA of it, beside CCII3's 105.4 µA; 326.6 µA before), within the 450 µA that the architecture's supply-rejection budget allows with a reference; Monte Carlo offset at slow, -20 C, 100 samples, -19.6 mV 3σ (σ 5.17 mV; -16.0 mV before), now read against `vcm_adc`, where the reference's own offset lands, and yield 1.00; start-up 3.73 µs at slow, 105 C, the reference side as held the last to settle (3.71 µs before); THD -46.4 dBc at slow, -20 C, as before; sampled passband gain -0.448 dB at slow, 105 C (-0.43 dB before, limit -0.5 dB); output noise 163.8 µV at slow, 105 C (162.8 µV before; a stretch row, open before too); held level at 8 and 1.6 MHz +0.63 dB (slow, -20 C); the sampler alone -92.6 dBc; phase margins at fast 64.1 deg (buffer), 53.6 deg (worst conveyor) and 77.4 deg (servo, `vls` loaded by four conveyors). The ac bench at slow met every row (f0 +0.75 % at 27 C, Q 0.730, 8 to 12 MHz 25.0 dB, 18 to 22 MHz 30.5 dB); at fast, -20 C, the 18 to 22 MHz band read 29.4 dB against its 30 dB row (30.7 dB with the balance alone, `--out build/ac_a_fast`).
