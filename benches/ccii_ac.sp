@@ -4,9 +4,7 @@ aaf conveyor blocks: beta, alpha, rx, Y and Z ports and Z balance at each instan
 * supply, bias, ideal signal ground
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
-Xbias ib1 ib2 ib3 ib4 ibuf vls vdd 0 bias
-* the reference conveyor's line, loaded by its MB0 diode alone
-XLD4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=8 nf=8
+Xbias ib1 ib2 ib3 ibuf vls vdd 0 bias
 * buffer's bias input, held near its diode level
 Vibuf ibuf 0 {vdd-0.7}
 

@@ -1,5 +1,5 @@
 * bias: beta multiplier, current sinks and level-shift servo
-.subckt bias ib1 ib2 ib3 ib4 ibuf vls vdd vss
+.subckt bias ib1 ib2 ib3 ibuf vls vdd vss
 
 * beta multiplier, 2.5 uA per branch
 * long L: low CLM
@@ -21,18 +21,17 @@ XMS2 s n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4
 * injector, pA after start
 XMS3 p s vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 
-* start-up assists, one per pfet-gate line (ib1 to ib4, vls): a
+* start-up assists, one per pfet-gate line (ib1, ib2, ib3, vls): a
 * scaled copy of the line's pfet sources into k against a weak sink
 * on n1; while the copy carries less than the sink (line still high),
 * k falls, the inverter lifts a and an nfet pulls the line down; once
 * the copy passes the sink, k sits at vdd, a at vss, and the assist
 * draws only its sink's current. The lines' gate area stays (F6).
-* ib lines: 1/8 of MB0 (W 64, L 8), same L so the same VSG; ib3's and
-* ib4's lines carry 2.5 times ib1's, so their copies pass the sink sooner
+* ib lines: 1/8 of MB0 (W 64, L 8), same L so the same VSG; ib3's
+* line carries 2.5 times ib1's, so its copy passes the sink sooner
 XMAS1 k1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
 XMAS2 k2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
 XMAS3 k3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
-XMAS4 k4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8
 * vls: two fingers of MPR (W 80, L 2, nf 8), 1/4 of its current;
 * one finger left its assist half on at fast, 105 C, 1.62 V (note 43)
 XMASV kv vls vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2
@@ -42,7 +41,6 @@ XMASV kv vls vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2
 XMAR1 k1 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
 XMAR2 k2 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
 XMAR3 k3 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
-XMAR4 k4 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
 XMARV kv n1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=14
 * inverters, minimum size: k and a drive one gate each
 XMAP1 a1 k1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
@@ -51,8 +49,6 @@ XMAP2 a2 k2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 XMAN2 a2 k2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 XMAP3 a3 k3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 XMAN3 a3 k3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
-XMAP4 a4 k4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
-XMAN4 a4 k4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 XMAPV av kv vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 XMANV av kv vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 * pull-downs, gate at vdd while on: tens of uA, against the 5 to 13 uA
@@ -60,7 +56,6 @@ XMANV av kv vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 XMA1 ib1 a1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 XMA2 ib2 a2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 XMA3 ib3 a3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
-XMA4 ib4 a4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 XMAV vls av vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
 
 * sink reference: MPQ copies four times MP1's current into MN1S, four
@@ -119,8 +114,6 @@ XMO2 x2 n1f vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2
 * CCII3 at 1.25 units: its gm9 sets X3's impedance near 20 MHz, where
 * the input passes to the output through R2; more starves M3 at fast
 XMO3 x3 n1f vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=5
-* the fourth conveyor's, as CCII3's
-XMO5 x5 n1f vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=5
 XMO4 x4 n1f vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2
 * cascodes: the lines follow vdd, so alone each sink's drain
 * conductance gave 0.065 to 0.086 of its current per volt; W/L 2 a
@@ -128,7 +121,6 @@ XMO4 x4 n1f vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2
 XMO1C ib1 vcnf x1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
 XMO2C ib2 vcnf x2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
 XMO3C ib3 vcnf x3 vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=5
-XMO5C ib4 vcnf x5 vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=5
 XMO4C ibuf vcnf x4 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
 
 * replica of the conveyor level shifter

@@ -11,6 +11,7 @@
 set devices {
     SD1    nfet    vss   vss   vss   2     4    1
     SD2    nfet    vss   vss   vss   2     4    1
+    SD3    nfet    vss   vss   vss   4     4    1
     MN1    nfet    n1    n1    vss   2     4    1
     MN2_1  nfet    p     n1    ns    2     4    1
     MN2_2  nfet    p     n1    ns    2     4    1
@@ -29,17 +30,11 @@ set devices {
     MO3_3  nfet    x3    n1f   vss   4     4    1
     MO3_4  nfet    x3    n1f   vss   4     4    1
     MO3_5  nfet    x3    n1f   vss   4     4    1
-    MO5_1  nfet    x5    n1f   vss   4     4    1
-    MO5_2  nfet    x5    n1f   vss   4     4    1
-    MO5_3  nfet    x5    n1f   vss   4     4    1
-    MO5_4  nfet    x5    n1f   vss   4     4    1
-    MO5_5  nfet    x5    n1f   vss   4     4    1
     MO4_1  nfet    x4    n1f   vss   4     4    1
     MO4_2  nfet    x4    n1f   vss   4     4    1
     MO1C   nfet    ib1   vcnf  x1    4     1    2
     MO2C   nfet    ib2   vcnf  x2    4     1    2
     MO3C   nfet    ib3   vcnf  x3    10    1    5
-    MO5C   nfet    ib4   vcnf  x5    10    1    5
     MO4C   nfet    ibuf  vcnf  x4    4     1    2
     MN1SC  nfet    n1s   vcnf  xs    8     1    4
     MCD    nfet    vcn   vcn   xc    4     1    2
@@ -84,27 +79,22 @@ set devices {
     MAS1   pfet    k1    ib1   vdd   8     8    1
     MAS2   pfet    k2    ib2   vdd   8     8    1
     MAS3   pfet    k3    ib3   vdd   8     8    1
-    MAS4   pfet    k4    ib4   vdd   8     8    1
     MASV   pfet    kv    vls   vdd   20    2    2
     MAR1   nfet    k1    n1    vss   0.42  14   1
     MAR2   nfet    k2    n1    vss   0.42  14   1
     MAR3   nfet    k3    n1    vss   0.42  14   1
-    MAR4   nfet    k4    n1    vss   0.42  14   1
     MARV   nfet    kv    n1    vss   0.42  14   1
     MAP1   pfet    a1    k1    vdd   0.42  1    1
     MAP2   pfet    a2    k2    vdd   0.42  1    1
     MAP3   pfet    a3    k3    vdd   0.42  1    1
-    MAP4   pfet    a4    k4    vdd   0.42  1    1
     MAPV   pfet    av    kv    vdd   0.42  1    1
     MAN1   nfet    a1    k1    vss   0.42  1    1
     MAN2   nfet    a2    k2    vss   0.42  1    1
     MAN3   nfet    a3    k3    vss   0.42  1    1
-    MAN4   nfet    a4    k4    vss   0.42  1    1
     MANV   nfet    av    kv    vss   0.42  1    1
     MA1    nfet    ib1   a1    vss   1     1    1
     MA2    nfet    ib2   a2    vss   1     1    1
     MA3    nfet    ib3   a3    vss   1     1    1
-    MA4    nfet    ib4   a4    vss   1     1    1
     MAV    nfet    vls   av    vss   1     1    1
 }
 
@@ -156,22 +146,22 @@ set capacitors {
 }
 
 # rows, bottom to top: single devices or matched pairs {A B}
-# bottom: the sink array, MN1 at its middle, MO3's and MO5's odd units
-# either side, every other device (MN2, the sinks' reference MN1S, the
+# bottom: the sink array, MO3's odd unit at its middle between MN1 and
+# a dummy of a sink unit's size (SD3), every other device (MN2, the sinks' reference MN1S, the
 # sinks) in mirrored pairs, a dummy at each end; above it the cascodes
 # and the window's nfets, MCF, the start-up and servo nfets, the
 # assists' nfets, then the pfets
 set rows {
-    {SD1 MO4_2 MN2_4 MO2_2 MO5_4 MO3_4 MN1S_4 MO1_2 MN2_3 MO5_3 MO3_3 MN1S_3 MO3_5 MN1 MO5_5 MN1S_1 MO3_1 MO5_1 MN2_1 MO1_1 MN1S_2 MO3_2 MO5_2 MO2_1 MN2_2 MO4_1 SD2}
-    {MO1C MO3C MO2C MO4C MN1SC MCD MO5C MNXC MNX MNYC MNY MIN MBF MBY MBV MBVY MCV}
+    {SD1 MO4_2 MN2_4 MO2_2 MO3_4 MN1S_4 MO1_2 MN2_3 MO3_3 MN1S_3 MN1 MO3_5 SD3 MN1S_1 MO3_1 MN2_1 MO1_1 MN1S_2 MO3_2 MO2_1 MN2_2 MO4_1 SD2}
+    {MO1C MO3C MO2C MO4C MN1SC MCD MNXC MNX MNYC MNY MIN MBF MBY MBV MBVY MCV}
     {MCF}
     {MS3 MS2 MNS MNK M10R MT1 {M1 M2} MT2 MCN MON}
-    {MAR1 MAR2 MAR3 MAR4 MARV MAN1 MAN2 MAN3 MAN4 MANV MA1 MA2 MA3 MA4 MAV}
+    {MAR1 MAR2 MAR3 MARV MAN1 MAN2 MAN3 MANV MA1 MA2 MA3 MAV}
     {MPX {MP1 MP2} MPQ MPC MPY MPF {MPR MPS} MS1B MIP}
-    {{MLA MLB} MCA MOP MS1 MAS1 MAS2 MAS3 MAS4 MASV MAP1 MAP2 MAP3 MAP4 MAPV}
+    {{MLA MLB} MCA MOP MS1 MAS1 MAS2 MAS3 MASV MAP1 MAP2 MAP3 MAPV}
 }
 
-set ports {ib1 ib2 ib3 ib4 ibuf vls vdd vss}
+set ports {ib1 ib2 ib3 ibuf vls vdd vss}
 set probes {n1 p d_r kq x3}
 
 set block bias

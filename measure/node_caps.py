@@ -6,7 +6,7 @@ operating point by a 0 V source in series with 1 F to ground, which is open
 at DC and a short at 1 MHz; the blocks' inner nodes stay free, and with
 every X and Y held no conveyor follows. Two ac runs at 1 MHz:
 
-- vdd: vdd and the lines that follow it (ib1..ib4, ibuf, vls) carry 1 V;
+- vdd: vdd and the lines that follow it (ib1..ib3, ibuf, vls) carry 1 V;
 - vss: vss alone carries 1 V (the nfets' bodies, the substrate under
   every capacitor and wire, the inner lines of the nfet sinks with it).
 
@@ -32,8 +32,8 @@ from measure import netlist, offset_rank, spice
 
 FREQ = 1e9
 NODES = ("a", "b", "x1", "x2", "x3")
-SIGNAL = ("in", "x1", "x2", "x3", "x4", "a", "b", "vcm", "out", "vcm_adc")
-SUPPLY = ("vls", "ib1", "ib2", "ib3", "ib4", "ibuf")
+SIGNAL = ("in", "x1", "x2", "x3", "a", "b", "vcm", "out", "vcm_adc")
+SUPPLY = ("vls", "ib1", "ib2", "ib3", "ibuf")
 RESULTS = "caps.txt"
 
 
