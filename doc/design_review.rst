@@ -4,7 +4,9 @@ Design review
 The plan of the filter was reviewed twice before and during the first cut, by
 reading the requirement and the plan and working concrete cases through them,
 and once more on the landed first cut. The first review found D1 to D9, the
-second R1 to R3, the review of the first cut C1 to C11. Each finding is shown
+second R1 to R3, the review of the first cut C1 to C11, the review of the
+brief as built E1 to E12, and the review after half the impedance level F1
+to F8. Each finding is shown
 closed by the run named beside it, or stays on the pending list
 (``signoff/pending``) with its figure. In the first two tables the figures are
 the first cut's, from ``signoff run signoff/aaf.toml`` on the schematic with
@@ -403,3 +405,97 @@ capacitor pair). E12 belongs to the fourth-order cell.
        1.6 pF on its d9 for the upper band (note 41).
      - ``ac`` 25.0 dB over 8-12 MHz (slow, -20 C) and 30.7 dB over
        18-22 MHz (fast, -20 C). Met.
+
+Review after half the impedance level
+-------------------------------------
+
+The findings F1 to F8 were held on the version after half the impedance
+level. F8 was closed with the drawing of the capacitor pair (E8 above, the
+tie of a switched-out bit's bottom plate). F1 to F7 are worked here, on the
+version with every leaf drawn; each figure names its run. The psrr, start-up,
+supply-current and offset figures are from ``signoff run signoff/aaf.toml -j
+5`` on commit 505ac71 (every leaf extracted), worst of -20 and 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - F1
+     - Supply rejection no longer comes from R2: 22.7 dB at 1 MHz and
+       16.5 dB at 9.9 MHz (slow, 105 C) after half the impedance level,
+       20.9 and 15.7 dB with every leaf drawn.
+     - Serious
+     - The three paths, each read first (``benches/psrr.sp`` prints
+       ``vcm``, its distance from vdd/2, ``vls``, each ``ib`` line's
+       source-gate ripple and the reading from a ripple on ``vcm``
+       alone; ``python3 -m measure.node_caps`` each loop node's
+       capacitance to vdd and vss). A and B carried 353 and 307 fF more to
+       vss than to vdd (slow, code 3): three of C1's and of C2's fixed
+       units now return to vdd (failure notes 62, 68). The reference
+       conveyor on ``vcm_adc`` lifted 9.9 MHz by 8 to 10 dB but took the
+       18-22 MHz alias row to 29.6 dB at fast and the current to 455 uA,
+       and was taken out (failure note 64). The bias sinks' ripple, F6.
+       The ranking on the landed circuit (doc/psrr_ranking.md, "After the
+       kept changes") names the buffer's M6 for 9.9 MHz.
+     - ``psrr`` 25.1 dB at slow, 105 C (27.9 dB at tt, 31.1 dB at fast; 20.9 dB at slow before); ``psrr_near_nyquist`` 16.2 dB at slow, 105 C (18.0 dB at tt, 20.4 dB at fast; 15.7 dB before). Open
+       (``psrr_stretch``, ``psrr_near_nyquist_stretch``), with the
+       attempts of failure notes 58 to 64 and 68.
+   * - F2
+     - The model's records and sweeps were the previous version's.
+     - Moderate
+     - ``make sweeps`` reads the 27 C trim search only, steps 4 us apart
+       and a held record of four tone periods (it repeats within 6 uV a
+       period), with KLU (failure note 66); one ngspice thread a corner,
+       the three side by side.
+     - ``make sweeps`` on commit 505ac71 ran to its end in about 13 min
+       beside a whole sign-off; doc/records, model/params and the model
+       plots are from it; ``model_sweeps_records`` left the list. Closed.
+   * - F3
+     - The supply ranking page described a capacitor that was taken out.
+     - Minor
+     - ``make psrr-rank`` rerun on the landed circuit; "After the kept
+       changes" rewritten from it.
+     - ``make psrr-rank``: -40.2 / -17.9 dB at slow, 105 C and -37.2 /
+       -19.4 dB at tt, 105 C, on the schematic. Closed.
+   * - F4
+     - Start-up kept 2.4 % of its limit, from the gate charge on each
+       ``ib`` line.
+     - Moderate
+     - Assists on ib1, ib2, ib3 and ``vls`` that turn off once the bias is
+       up (E4); the sinks' filters have a window that shorts them while
+       the multiplier's copy is outside 0.9 to 1.1 of its final current.
+     - ``startup`` 3.69 us at slow, 105 C, 3.47 us at tt, 3.67 us at fast (limit 5 us, the project's aim 4 us); the crossings 2.73 to 3.68 us (doc/crossings.md); the planted ``no_startup`` fault still fails
+       the row. Met.
+   * - F5
+     - The fourth order does not fit 600 uA with a reference conveyor.
+     - Serious
+     - No reference conveyor is used (F1), so the second order draws
+       348.4 uA at tt against the 350 uA that the plan allows without one;
+       the fourth order's budget is its own cell's (aaf4, not built).
+     - ``idle`` 348.4 uA at tt. Open for aaf4.
+   * - F6
+     - Cutting the ``ib`` lines' gate area for start-up makes their
+       ripple worse; the sinks carried 0.2 to 0.6 of their current per
+       volt of supply at 1 MHz (drawn).
+     - Serious
+     - The lines keep their gate area. The sinks copy a separate
+       reference (MN1S, fed by MPQ) through a low-pass into 16 pF of lvt
+       gate, and are cascoded from a filtered gate (failure notes 58 to
+       60); ``benches/bias_sinks.sp`` prints each sink's ripple.
+     - ``signoff run signoff/bias.toml``: ib1 and ib2 0.049 per volt at
+       worst (limit 0.1), met; ib3 0.069 per volt at slow, -20 C (limit
+       0.05), open (``bias:spec:sink_ripple_ib3``; p's wiring, failure
+       note 61).
+   * - F7
+     - A reference conveyor's own errors reach the reading unfiltered.
+     - Moderate
+     - Measured with the reference conveyor in (bias from its
+       schematic): Monte Carlo offset -19.6 mV 3 sigma against -16.0 mV
+       without. Not used (F1), so its offset and noise are not in the
+       product.
+     - ``mc`` -14.24 mV 3 sigma (mean -3.4 mV, sigma 3.6 mV) without it. Closed by not using it.

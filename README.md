@@ -17,7 +17,8 @@ Everything is transistor-level SPICE on sky130 (nfet_01v8, nfet_01v8_lvt, pfet_0
                                          Z3 ──► vss
 
  each conveyor's d9 ── Rz ── Cc ── vss   (0.29 pF on CCII1, 0.09 pF on CCII2, 1.6 pF on CCII3)
- vdd ── bias (beta multiplier, start-up, filtered cascoded sinks, level-shift servo with a filtered reference) ──► ib1 ib2 ib3 ib4 ibuf vls
+ 3 of C1's and 3 of C2's 24 fixed units return to vdd, not vcm: A and B see vdd as much as vss
+ vdd ── bias (beta multiplier, start-up, filtered cascoded sinks, level-shift servo with a filtered reference) ──► ib1 ib2 ib3 ibuf vls
  vdd ── vcm_buf (vdd/2 divider, two-stage Miller follower) ──► vcm
 ```
 
@@ -30,43 +31,43 @@ Every figure below is from the last `signoff run signoff/aaf.toml` (run by `make
 | Row | Limit | tt | Worst over corners | Status |
 |---|---|---|---|---|
 | Gain at 10 kHz | -0.5 ... +0.2 dB | -0.16 / -0.18 dB (-20 / 105 C) | -0.19 dB (slow, 105 C) | met |
-| f0 error after one trim at 27 C | +/-3.5 % | +0.37 % (code 12) | +0.72 % (fast, code 27) | met |
-| f0 error with the 27 C code, over temperature | +/-15 % | +3.2 / -5.3 % (-20 / 105 C) | -6.2 % (slow, 105 C) | met |
-| f0 error at code 13 before trim (reported) | none | -1.36 % | -21.5 ... +28.1 % (slow ... fast) | reported |
+| f0 error after one trim at 27 C | +/-3.5 % | +0.46 % (code 12) | +0.77 % (fast, code 27) | met |
+| f0 error with the 27 C code, over temperature | +/-15 % | +3.3 / -5.3 % (-20 / 105 C) | -6.2 % (slow, 105 C) | met |
+| f0 error at code 13 before trim (reported) | none | -1.27 % | -21.4 ... +28.2 % (slow ... fast) | reported |
 | Passband peaking | 0.5 dB | 0 dB | 0 dB | met |
-| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -51.7 / -51.3 dBc (-20 / 105 C) | -46.4 dBc (slow, -20 C) | met |
-| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.21 dB (27 C) | -0.43 dB (slow, 105 C), -0.12 dB (fast, -20 C) | met |
+| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -51.5 / -51.3 dBc (-20 / 105 C) | -46.3 dBc (slow, -20 C) | met |
+| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.21 dB (27 C) | -0.44 dB (slow, 105 C), -0.11 dB (fast, -20 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
-| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -16.0 mV | met |
-| Phase margin, signal-ground buffer | 55 deg | 71.6 deg (105 C) | 66.4 deg (fast, 105 C) | met |
+| Input-referred offset, 3 sigma, same samples | +/-25 mV | | -14.2 mV (mean -3.4 mV, sigma 3.6 mV) | met |
+| Phase margin, signal-ground buffer | 55 deg | 70.2 deg (105 C) | 65.6 deg (fast, 105 C) | met |
 | Phase margin, worst conveyor loop | 45 deg | 53.1 deg (105 C) | 52.7 deg (slow, 105 C) | met |
-| Bias settled after a 0 to 1.62 V ramp | 5 us | 3.11 / 3.21 us (-20 / 105 C) | 3.71 us (slow, 105 C) | met |
-| Supply current at 1.8 V, 27 C | 600 uA | 326.6 uA | | met |
-| Model f0 against transistors, same corner and code | +/-3 % | +1.54 % | +1.54 % (tt) | met |
-| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 157.0 uV (105 C) | 162.8 uV (slow, 105 C) | open |
-| Supply rejection at 1 MHz (stretch) | 30 dB | 23.1 dB (105 C) | 20.9 dB (slow, 105 C) | open |
+| Bias settled after a 0 to 1.62 V ramp | 5 us | 3.15 / 3.47 us (-20 / 105 C) | 3.69 us (slow, 105 C) | met |
+| Supply current at 1.8 V, 27 C | 600 uA | 348.4 uA | | met |
+| Model f0 against transistors, same corner and code | +/-3 % | +1.41 % | +1.41 % (tt) | met |
+| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 157.5 uV (105 C) | 163.5 uV (slow, 105 C) | open |
+| Supply rejection at 1 MHz (stretch) | 30 dB | 29.9 / 27.9 dB (-20 / 105 C) | 25.1 dB (slow, 105 C); 31.1 dB at fast | open |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Fitted Q of the filter | 0.67 ... 0.75 | 0.733 (slow, -20 C); 0.701 at fast | met |
-| Least attenuation over 8 to 12 MHz at the chosen code | 23 dB | 25.3 dB (slow, -20 C) | met |
-| Least attenuation over 18 to 22 MHz at the chosen code | 30 dB | 30.9 dB (fast, -20 C) | met |
-| Held level of 400 mVpp at 8 MHz and 1.6 MHz against the small-signal response, slow, -20 C | +/-1 dB | +0.70 dB | met |
-| Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -85.9 mV (slow, -20 C) | open |
-| Drain of M9 inside its window | 0 mV | 58.6 mV (slow, 105 C) | met |
-| Y-current change of the input conveyor over the swing | 25 nA | 33.3 nA (slow, -20 C) | open |
+| Fitted Q of the filter | 0.67 ... 0.75 | 0.732 (slow, 105 C); 0.700 at fast | met |
+| Least attenuation over 8 to 12 MHz at the chosen code | 23 dB | 25.1 dB (slow, -20 C) | met |
+| Least attenuation over 18 to 22 MHz at the chosen code | 30 dB | 30.8 dB (fast, -20 C) | met |
+| Held level of 400 mVpp at 8 MHz and 1.6 MHz against the small-signal response, slow, -20 C | +/-1 dB | +0.68 dB | met |
+| Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -86.5 mV (slow, -20 C) | open |
+| Drain of M9 inside its window | 0 mV | 59.8 mV (slow, 105 C) | met |
+| Y-current change of the input conveyor over the swing | 25 nA | 34.2 nA (slow, -20 C) | open |
 | Held THD of the ADC sampler model alone, slow | -60 dBc | -92.6 dBc | met |
-| Phase margin of the level-shift servo | 55 deg | 66.3 deg (fast, -20 C) | met |
+| Phase margin of the level-shift servo | 55 deg | 64.9 deg (fast, -20 C) | met |
 | Fitted alpha of CCII1 and CCII2 at DC (model bench) | 0.99 ... 1.01 | 0.9971 (fast) | met |
-| Fitted alpha pole pair of CCII1 and CCII2 (model bench) | 60 MHz | 20.8 MHz (slow) | open |
-| Supply rejection at 9.9 MHz (stretch) | 30 dB | 15.7 dB (slow, 105 C) | open |
+| Fitted alpha pole pair of CCII1 and CCII2 (model bench) | 60 MHz | 21.0 MHz (slow) | open |
+| Supply rejection at 9.9 MHz (stretch) | 30 dB | 16.2 dB (slow, 105 C); 18.0 dB at tt, 20.4 dB at fast | open |
 | -90 degree crossing at the chosen code (reported) | none | 1.62 MHz at tt, 27 C, where the fitted pole frequency is 2.01 MHz | reported |
 | Held output settled within 4 mV after a trim change (code +1 and back, 15 -> 16 -> 15) under a 400 mVpp, 100 kHz tone | 2 us | 0.45 us (slow); 0.35 us at tt | met |
-| vcm back within 0.1 % after the sampler's 0.4 pC kick | 50 ns | 79.2 ns (slow, -20 C); 59.3 ns at tt, 46.6 ns at fast | open |
+| vcm back within 0.1 % after the sampler's 0.4 pC kick | 50 ns | 77.5 ns (slow, -20 C); 59.0 ns at tt, 46.4 ns at fast | open |
 
-These figures are from the `signoff run signoff/aaf.toml` of `make test` in the CI job on a fresh clone of commit eb62ee3, every leaf extracted; the transient, noise, supply-rejection and stopband benches each find their own trim code at 27 C before they run, as the ac and Monte Carlo benches do. Each drawn block alone is in the Layout section below.
+These figures are from `signoff run signoff/aaf.toml -j 5` on commit 505ac71, every leaf extracted (the run before the CI job of this version, which runs the same command through `make test`); the transient, noise, supply-rejection and stopband benches each find their own trim code at 27 C before they run, as the ac and Monte Carlo benches do. Supply rejection against its causes is in `doc/psrr_ranking.md`; the bias sinks' ripple per volt of supply is `signoff run signoff/bias.toml`'s rows (0.049 on ib1 and ib2, 0.069 on ib3 at slow, -20 C). Each drawn block alone is in the Layout section below.
 
 ## Layout
 
@@ -74,12 +75,12 @@ Every leaf is drawn in Magic by one short Tcl script (`layout/BLOCK.tcl`: a devi
 
 | Block | Size | Area | LVS | Its own row (worst over corners) | Matching |
 |---|---|---|---|---|---|
-| conveyor `ccii` (four instances) | 224.6 x 122.3 um | 27,439 um² | 49 devices, 8 ports | X offset from Y 4.61 mV (fast, 105 C), limit +/-10 mV | level-shift pairs MLSP/MLSD and MLSN/MLSM in common centroid with their source resistors; M10/M10Z in common centroid; M3/M3Z and M11/M11Z interdigitated with dummies |
-| bias `bias` | 212.5 x 227.7 um | 48,361 um² | 111 devices, 8 ports | CCII3's `ib3` sink 9.35 uA (slow, -20 C), window 8.7 ... 19.8 uA; sink ripple per volt of supply at 1 MHz 0.050 on ib1 and ib2 (fast, -20 C, limit 0.1) and 0.072 on ib3 and ib4 (slow, -20 C, limit 0.05, open) | one array of unit fingers with the multiplier's MN1 at its centre, MN2 (1:4), the sinks' reference MN1S and the five output sinks in mirrored pairs about it; MP1/MP2 A S B S A with their copies MPQ and MPC beside them; the replica level shifter ABBA as the conveyor's; the servo's pair and its loads A B B A; the divider in one array |
+| conveyor `ccii` (three instances) | 224.6 x 122.3 um | 27,439 um² | 49 devices, 8 ports | X offset from Y 4.61 mV (fast, 105 C), limit +/-10 mV | level-shift pairs MLSP/MLSD and MLSN/MLSM in common centroid with their source resistors; M10/M10Z in common centroid; M3/M3Z and M11/M11Z interdigitated with dummies |
+| bias `bias` | 205.2 x 218.1 um | 44,744 um² | 104 devices, 7 ports | CCII3's `ib3` sink 9.35 uA (slow, -20 C), window 8.7 ... 19.8 uA; sink ripple per volt of supply at 1 MHz 0.049 on ib1 and ib2 (fast, -20 C, limit 0.1) and 0.069 on ib3 (slow, -20 C, limit 0.05, open) | one array of unit fingers with CCII3's sink's odd unit at its centre between the multiplier's MN1 and a dummy, MN2 (1:4), the sinks' reference MN1S and the four output sinks in mirrored pairs about it; MP1/MP2 A S B S A with their copies MPQ and MPC beside them; the replica level shifter ABBA as the conveyor's; the servo's pair and its loads A B B A; the divider in one array |
 | signal-ground buffer `vcm_buf` | 140.5 x 168.7 um | 23,686 um² | 24 devices, 6 ports | `vcm` error from vdd/2 -0.18 mV (slow, -20 C), limit +/-10 mV | lvt input pair A B B A with end dummies; mirror A B A in M6's finger; the divider's halves A B B A A B B A in one array |
 | capacitor pair `cap_pair` | 199.1 x 221.2 um | 44,039 um² | 150 devices, 10 ports | C1/C2 - 1 at codes 0, 3, 13, 28 and 31 -0.26 % at worst (fast, code 13), limit +/-1 % | C1 and C2 as a checkerboard of point-symmetric unit pairs in a 10 x 11 array, each bit spread by error diffusion, a ring of 46 dummy units; bottom-plate tracks mirrored between C1 and C2 in every channel; three fixed units of each on vdd, which balance A's and B's capacitance to the rails |
 
-The bias row is from `signoff run signoff/bias.toml -j 2` on the redrawn bias (cascoded sinks on a filtered copy of the multiplier's current, a fifth sink `ib4`), and the capacitor pair's from `signoff run signoff/cap_pair.toml -j 2` on the pair with three fixed units of each capacitor on vdd, not from that CI job. The four blocks' cells add up to 4 x 27,439 + 48,361 + 23,686 + 44,039 = 225,842 um² (four conveyors) before the top cell's placement and wiring, which is not drawn. A switched-out trim bit's bottom plate is tied to its own top plate, not left floating (design review, finding E8): `doc/trim_plates.md` compares both from the drawn cell.
+The four blocks' cells add up to 3 x 27,439 + 44,744 + 23,686 + 44,039 = 194,786 um² before the top cell's placement and wiring, which is not drawn. A switched-out trim bit's bottom plate is tied to its own top plate, not left floating (design review, finding E8): `doc/trim_plates.md` compares both from the drawn cell.
 
 ![Conveyor](doc/ccii_layout.png) ![Bias](doc/bias_layout.png)
 
@@ -137,11 +138,11 @@ The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked fo
 
 | Corner | Code chosen at 27 C | f0 error at that code | f0 at code 13 |
 |---|---|---|---|
-| slow | 3 | -0.19 % | -21.5 % |
-| tt | 12 | +0.37 % | -1.36 % |
-| fast | 27 | +0.72 % | +28.1 % |
+| slow | 3 | -0.08 % | -21.4 % |
+| tt | 12 | +0.46 % | -1.27 % |
+| fast | 27 | +0.77 % | +28.2 % |
 
-The code is found once at 27 C and then held over temperature. The table is from the ac bench of the same `signoff run signoff/aaf.toml`, every leaf extracted. The codes stay three or more from either end. At fast the search sits between two codes: the transient, noise, supply-rejection and trim-change benches search with their own deck, which reads f0 about 0.24 % higher than the ac bench's at 27 C, and take code 28 (-0.62 %, against +0.96 % at 27), where the ac bench takes 27 (+0.72 %, against -0.85 % at 28); both are within the trim's half step (read with `measure.trim.choose_code` from the run folders `ac/fast_temp_27` and `transient/fast_temp_-20/trim`). A code change while the filter runs settles the held output within 4 mV in 0.45 us at worst (slow; the `trim_change` row), and moves ib3 by 1.13 mV at most (fast, 105 C) and ib1, ib2 and `vls` by under 0.16 mV (the bench's `ib3_mv` and the others; doc/trim_plates.md).
+The code is found once at 27 C and then held over temperature. The table is from the ac bench of the same `signoff run signoff/aaf.toml` (commit 505ac71), every leaf extracted. The codes stay three or more from either end. Every bench that trims (ac, transient, noise, supply rejection, trim change, Monte Carlo) searches with the same ac analysis (the ac deck's, which `measure/trim.py` writes for the others; a test keeps the two equal, failure note 67), and all take code 27 at fast, where the transient, noise and supply-rejection benches took 28 while their sweep ended at 20 MHz. A code change while the filter runs settles the held output within 4 mV in 0.45 us at worst (slow; the `trim_change` row), and moves ib3 by 1.13 mV at most (fast, 105 C) and ib1, ib2 and `vls` by under 0.16 mV (the bench's `ib3_mv` and the others; doc/trim_plates.md).
 
 ## Ports
 

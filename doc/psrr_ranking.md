@@ -75,7 +75,22 @@ Each figure is from `signoff sim signoff/aaf.toml psrr --corner CORNER -j 2` wit
 
 ## After the kept changes
 
-Schematic, `python3 -m measure.psrr_rank --corner slow --temp 105` with the buffer's split load and 6.1 pF on ib3: -23.98 dB at 1 MHz and -29.42 dB at 9.9 MHz (the psrr bench with the conveyor extracted: -21.14 and -24.63 dB). At 1 MHz the list still starts with vcm_buf's XM3 (-12.81 dB) and XCFU (-7.76 dB), which C8 rules out, then CCII1's XRS17 (-12.33 dB), the bias's XMPS (-5.36 dB) and CCII1's XMB3 (-3.76 dB). At 9.9 MHz the buffer made quiet now raises the ripple by 9.12 dB, since the capacitor on ib3 cancels against `vcm`'s ripple. CCII1's MLSP and MLSD (-7.47 and -5.22 dB) and the bias's XMPS and XMCA (-3.91 and -3.81 dB) lead there. None of these was tried.
+`make psrr-rank` on the landed circuit (the bias with its filtered, cascoded sinks; three fixed units of C1 and of C2 on vdd; `vcm` to `vcm_adc` through the matched 6.4 kΩ; every leaf from its schematic, output in `build/psrr_rank/`). The earlier version of this section described 6.1 pF on ib3, which was taken out for start-up (design review F3); it is replaced by this run.
+
+Slow, 1.62 V, 105 C (`python3 -m measure.psrr_rank --corner slow --temp 105`): -40.22 dB at 1 MHz and -17.94 dB at 9.9 MHz. `vcm` carries -6.0 / -2.9 dB of the ripple and is -29.1 / -13.2 dB away from vdd/2; a ripple on `vcm` alone reaches the held reading at -17.7 / -16.1 dB. Tt, 1.8 V, 105 C: -37.24 / -19.37 dB; `vcm` -31.4 / -14.4 dB from vdd/2; from `vcm` alone -19.2 / -16.4 dB.
+
+| Block quiet, slow 105 C | 1 MHz quiet | change | own part | 9.9 MHz quiet | change | own part |
+|---|---|---|---|---|---|---|
+| vcm_buf | -25.0 | +15.19 | -23.6 | -29.5 | -11.51 | -19.1 |
+| cap_pair | -22.0 | +18.21 | -23.1 | -15.9 | +2.08 | -24.8 |
+| ccii3 | -20.9 | +19.35 | -21.8 | -21.6 | -3.62 | -25.4 |
+| ccii2 | -12.6 | +27.63 | -12.3 | -15.3 | +2.66 | -26.7 |
+| bias | -5.3 | +34.88 | -5.5 | -20.0 | -2.02 | -31.0 |
+| ccii1 | -4.9 | +35.29 | -4.8 | -19.1 | -1.19 | -32.2 |
+
+At 1 MHz the schematic reads 40 dB, because the blocks' own parts (the bias and CCII1 each about -5 dB) cancel almost exactly; the largest falls with one device quiet are the bias's new copies of MP1's current, MPC (-13.2 dB), MPQ (-10.0 dB) and the start-up window's MPY and MPX (-8.1, -5.0 dB), then CCII2's RS17 (-6.1 dB) and MB5, CCII1's MB3 and CCII3's MB3 (about -4 dB each). With every leaf drawn the same circuit reads about 25 dB at slow, 105 C (the psrr rows), so the drawn wiring, not a single device, undoes most of that cancellation (the rankings run the schematic: `ranking_schematic_codes` on the pending list).
+
+At 9.9 MHz the cancellation is weak and the ripple is set by `vcm`. The buffer made quiet lowers it by 11.5 dB; of its devices, the output pfet M6 (-7.5 dB) and the bias diode MB0 (-5.0 dB) lead, then the first stage's M3 (-2.3 dB) and the tap filter's XCFU (-2.2 dB). Among the conveyors CCII3's M7 (-5.7 dB) and M3Z (-5.4 dB) and CCII2's RS11Z (-3.6 dB) lead. At tt the 9.9 MHz list starts the same way: the buffer's M6 (-7.3 dB), CCII2's RS11Z (-6.0 dB), CCII3's M3Z (-5.4 dB) and the buffer's MB0 (-4.9 dB). The buffer's output stage follows its supply above the loop's bandwidth: with M6's source ripple-free `vcm` stays nearer vdd/2, which a different split of its load does not give (1 or 3 pF of the 4 pF to vdd moved the 9.9 MHz figure by 0.2 dB, failure note 63). The buffer's M6 is the next lever for the 9.9 MHz row and was not changed here.
 
 ## Capacitance at the loop nodes, and the sampler's reference side
 

@@ -112,31 +112,31 @@ The device table and the rows follow `rows.tcl`'s rules. The array's size is `NC
 
 # Bias layout
 
-`bias.tcl` draws the bias block (`circuit/bias.spice`: beta multiplier, start-up branch, the sinks' reference and filters, cascoded sinks, replica level shifter, level-shift servo and start-up assists) with the same procs: its tables, then `set block bias; source layout/rows.tcl`. `make layout` writes `build/layout/bias.gds`, and `make layout-png` redraws `doc/bias_layout.png`. The cell is signed off by `signoff run signoff/bias.toml -j 2`: 212.5 x 227.7 um (48,361 um², its area figure), DRC clean in KLayout's deck and Magic's full rules, LVS matched (111 devices, 8 ports), and three rows from `benches/bias_sinks.sp` (the bias alone, each sink loaded as a conveyor loads it): `bias_ib3` (CCII3's sink current), `sink_ripple_ib12` and `sink_ripple_ib34` (each sink's current ripple per volt of supply at 1 MHz). The filter's benches simulate this extraction (`[[cell]] bias` in `signoff/aaf.toml`).
+`bias.tcl` draws the bias block (`circuit/bias.spice`: beta multiplier, start-up branch, the sinks' reference and filters, cascoded sinks, replica level shifter, level-shift servo and start-up assists) with the same procs: its tables, then `set block bias; source layout/rows.tcl`. `make layout` writes `build/layout/bias.gds`, and `make layout-png` redraws `doc/bias_layout.png`. The cell is signed off by `signoff run signoff/bias.toml -j 2`: 205.2 x 218.1 um (44,744 um², its area figure), DRC clean in KLayout's deck and Magic's full rules, LVS matched (104 devices, 7 ports), and three rows from `benches/bias_sinks.sp` (the bias alone, each sink loaded as a conveyor loads it): `bias_ib3` (CCII3's sink current), `sink_ripple_ib12` and `sink_ripple_ib3` (each sink's current ripple per volt of supply at 1 MHz). The filter's benches simulate this extraction (`[[cell]] bias` in `signoff/aaf.toml`).
 
 ## Structure
 
-- **Rows.** Seven rows stand right of the column, nfets in the lower five and pfets in the upper two. The bottom row is the sink array. The second holds the sinks' cascodes, MN1SC, MCD, the start-up window's nfets (MNX, MNY with their cascodes, the inverter's MIN), the filters' bypass switches (MBF, MBY, MBV, MBVY) and MCV. The third is MCF alone (twelve fingers of 20/8 lvt). The fourth holds the start-up branch's MS3 and MS2, the replica's sink pair MNS and MNK, M10R, the servo's tails MT1 and MT2 with its pair M1/M2 between them, and MCN and MON. The fifth holds the assists' nfets (the five sinks on n1, the inverters' nfets and the five pull-downs). The sixth holds MPX, MP1/MP2, MPQ, MPC, MPY, MPF, MPR/MPS, MS1B and MIP, and the top row the servo's loads MLA/MLB, MCA, MOP, MS1 and the assists' pfets.
+- **Rows.** Seven rows stand right of the column, nfets in the lower five and pfets in the upper two. The bottom row is the sink array. The second holds the sinks' cascodes, MN1SC, MCD, the start-up window's nfets (MNX, MNY with their cascodes, the inverter's MIN), the filters' bypass switches (MBF, MBY, MBV, MBVY) and MCV. The third is MCF alone (twelve fingers of 20/8 lvt). The fourth holds the start-up branch's MS3 and MS2, the replica's sink pair MNS and MNK, M10R, the servo's tails MT1 and MT2 with its pair M1/M2 between them, and MCN and MON. The fifth holds the assists' nfets (the four sinks on n1, the inverters' nfets and the four pull-downs). The sixth holds MPX, MP1/MP2, MPQ, MPC, MPY, MPF, MPR/MPS, MS1B and MIP, and the top row the servo's loads MLA/MLB, MCA, MOP, MS1 and the assists' pfets.
 - **Column.** Seven resistor arrays, left to right: RS (0.35 x 34.7 um); the replica's two chains, RLS1..4 and RSD1..4 alternating (0.35 x 88.6 um); RS10R (1.41 x 34.85 um); the reference divider RD1..13 with the servo's degeneration RDG1..3 and the cascode gate's filter RG and RG2 (eighteen of 0.35 x 100 um); RC (0.35 x 37.5 um); RF (0.35 x 75 um); RV (0.35 x 15 um). Each chain zigzags (top, bottom, top ...) so that an inner node stays in one channel.
 - **Capacitors.** XCF (37 x 37 um, vref over vss) lies over the column's foot and is wired down; XCV (34 x 34 um, cv over vdd) over its head, wired up. MCF and MCV, the filters' capacitors, are lvt and regular nfet gates in the rows.
-- **Labels.** The ports `ib1 ib2 ib3 ib4 ibuf vls vdd vss` and the nets that benches probe, `n1`, `p` (`benches/startup.sp`), `d_r` (`measure/stability.py`), `kq` and `x3` (`benches/bias_sinks.sp`), on metal2 in the top cell.
+- **Labels.** The ports `ib1 ib2 ib3 ibuf vls vdd vss` and the nets that benches probe, `n1`, `p` (`benches/startup.sp`), `d_r` (`measure/stability.py`), `kq` and `x3` (`benches/bias_sinks.sp`), on metal2 in the top cell.
 
 ## Matching
 
 | Devices | Arrangement |
 |---|---|
-| MN1, MN2, MN1S, MO1..MO5 | one array of one-finger units, W = 2, L = 4 um for the multiplier's MN1 and MN2 (1:4), W = 4, L = 4 um for the sinks' reference MN1S (four units) and the sinks: SD MO4 MN2 MO2 MO5 MO3 MN1S MO1 MN2 MO5 MO3 MN1S MO3 **MN1** MO5 MN1S MO3 MO5 MN2 MO1 MN1S MO3 MO5 MO2 MN2 MO4 SD. MN1 at the centre, MO3's and MO5's odd units either side of it, every other device in mirrored pairs about it. SD are shorted dummies |
+| MN1, MN2, MN1S, MO1..MO4 | one array of one-finger units, W = 2, L = 4 um for the multiplier's MN1 and MN2 (1:4), W = 4, L = 4 um for the sinks' reference MN1S (four units) and the sinks: SD MO4 MN2 MO2 MO3 MN1S MO1 MN2 MO3 MN1S MN1 **MO3** SD MN1S MO3 MN2 MO1 MN1S MO3 MO2 MN2 MO4 SD. MO3's odd unit at the centre, between MN1 and a dummy of a sink unit's size, every other device in mirrored pairs about it; the sinks copy MN1S, so MN1 is one place off the centre. SD are shorted dummies |
 | MP1, MP2 | A S B S A in one diffusion, dummies at the ends; MPQ and MPC, which copy them, beside them in the same row |
 | MPR, MPS | drains ABBA between shared sources, 16 fingers in one diffusion, as the conveyor's MLSP/MLSD; their chains RLS and RSD alternate in one array |
 | M1, M2 | one-finger units A B B A (W = 0.5, L = 4 um; the schematic draws each as W = 1, nf = 2), each in its own diffusion, common centroid |
 | MLA, MLB | one-finger units A B B A |
 | RD1..RD13 | one array, one size and orientation, so the 10/13 tap's ratio holds |
 
-The sinks copy MN1S, not MN1: MPQ feeds MN1S four times MP1's current, and MN1S's cascode holds its drain where the sinks' cascodes hold theirs (about 0.15 V at slow, -20 C), so the copy holds with the sinks in triode. The sink units are drawn as separate one-finger devices, which LVS merges back into the schematic's MN1S, MN2 and MO1..MO5; at slow, -20 C the drawn ib3 reads 9.35 uA against 9.63 uA on the schematic (`signoff sim signoff/bias.toml sinks --corner slow`, with and without `--schematic`).
+The sinks copy MN1S, not MN1: MPQ feeds MN1S four times MP1's current, and MN1S's cascode holds its drain where the sinks' cascodes hold theirs (about 0.15 V at slow, -20 C), so the copy holds with the sinks in triode. The sink units are drawn as separate one-finger devices, which LVS merges back into the schematic's MN1S, MN2 and MO1..MO4; at slow, -20 C the drawn ib3 reads 9.35 uA against 9.63 uA on the schematic (`signoff sim signoff/bias.toml sinks --corner slow`, with and without `--schematic`).
 
-The wiring sets the sinks' supply ripple. Drawn, MP2's VSG follows 1 V of supply ripple by about 38 mV at 1 MHz (slow, -20 C) against 10 mV with every wiring capacitor removed from the extraction, because p's wire (MN2's four drains in the bottom row, a trunk to the pfets in the sixth) carries about 100 fF to nets that do not follow vdd, 143 fF in all (failure note 44). What MPQ and MPC copy of it reaches the sinks through RF into MCF and RG into MCV, and what the wiring couples into n1f is divided by MCF's 16 pF; the drawn ib3 ripple is 0.072 per volt at slow, -20 C (failure notes 58 and 61).
+The wiring sets the sinks' supply ripple. Drawn, MP2's VSG follows 1 V of supply ripple by about 38 mV at 1 MHz (slow, -20 C) against 10 mV with every wiring capacitor removed from the extraction, because p's wire (MN2's four drains in the bottom row, a trunk to the pfets in the sixth) carries about 100 fF to nets that do not follow vdd, 143 fF in all (failure note 44). What MPQ and MPC copy of it reaches the sinks through RF into MCF and RG into MCV, and what the wiring couples into n1f is divided by MCF's 16 pF; the drawn ib3 ripple is 0.069 per volt at slow, -20 C (failure notes 58 and 61).
 
-In the filter with every leaf drawn, this bias starts within 3.72 us at slow, 3.50 us at tt and 3.66 us at fast (the worst of -20 and 105 C, `signoff sim signoff/aaf.toml startup --corner X -j 2`), draws 55.5 uA of the filter's 348.5 uA at tt (`signoff sim signoff/aaf.toml idle --corner tt -j 2`), and leaves the supply-rejection rows where they were: 21.9 and 20.8 dB at 1 MHz, 17.9 and 15.5 dB at 9.9 MHz (slow, -20 and 105 C, `signoff sim signoff/aaf.toml psrr --corner slow -j 2`), against 21.9, 20.9, 18.1 and 15.7 dB with the previous bias. CCII1's d9 carries 3 dB less of the ripple (-23.8 and -24.6 dB), so the rows are now set by the other paths (vcm, the sampler's reference side).
+In the filter with every leaf drawn, this bias starts within 3.69 us at slow, 3.47 us at tt and 3.67 us at fast (the worst of -20 and 105 C), draws 55.3 uA of the filter's 348.4 uA at tt, and with the pair's balance of A and B the supply-rejection rows read 26.8 and 25.1 dB at 1 MHz and 18.8 and 16.2 dB at 9.9 MHz at slow, -20 and 105 C (`signoff run signoff/aaf.toml -j 5` on commit 505ac71). With the previous bias and no balance they read 21.9, 20.9, 18.1 and 15.7 dB; the bias alone moved them by under 0.2 dB (`signoff sim signoff/aaf.toml psrr --corner slow -j 2` on its branch), though CCII1's d9 carries 3 dB less of the ripple, so the rows are set by the other paths (doc/psrr_ranking.md).
 
 # Signal-ground buffer layout
 

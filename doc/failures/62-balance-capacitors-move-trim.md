@@ -4,4 +4,4 @@
 
 **Cause.** The balance capacitors are new capacitance on A and B, 0.40 and 0.35 pF at slow, about three units of 136 fF each, on top of C1 and C2. The pair's fixed part, 24 units, was sized for the drawn wiring before them (failure note 55).
 
-**Fix.** Not made here, since it redraws the pair. Take the balance out of C1 and C2 instead of adding it: three of each capacitor's fixed units with their bottom plates on vdd instead of `bot` (a vdd track in the bottom-plate channel), or one fixed pair of each made dummies (24 to 22 units) beside the top-level balance. Either returns slow to code 2 or 3 and leaves room for a balance matched to tt's and fast's smaller excess to vss as well (`python3 -m measure.node_caps` reads 268 and 155 fF on A there).
+**Fix.** The balance is now taken out of C1 and C2 instead of added: three of each capacitor's 24 fixed units have their bottom plates on vdd instead of `bot`, and XCba and XCbb are gone (failure note 68, doc/psrr_ranking.md, "Capacitance at the loop nodes"). For the signal vdd is ground as `vcm` is, so C1 and C2 keep their values and the trim search picks 3 / 12 / 28 at slow / tt / fast again (`signoff sim signoff/aaf.toml psrr --corner CORNER -j 2 --out build/psrr_cap_CORNER`).

@@ -1,12 +1,12 @@
 # Plot captions
 
-Every plot is drawn by `make plots` (or `make plots-transistor` for the transistor plots alone) from the run folders of the last whole sign-off run, `signoff run signoff/aaf.toml` (verdict OPEN, signoff 1.6c).
+Every plot is drawn by `make plots` (or `make plots-transistor` for the transistor plots alone) from the run folders of the last whole sign-off run, `signoff run signoff/aaf.toml` (verdict FAIL, signoff 1.6c).
 
 ## filter_response.png
 
 `doc/plots/filter_response.png`
 
-Magnitude and phase of the filter from its input pin (in - vcm, behind the 1 kOhm source) to the ADC's sampling capacitors (hp - hn) at 27 C. Each corner is at the trim code chosen at 27 C: tt (1.8 V) at code 12, f0 +0.37 %; slow (ss, 1.62 V, res and cap high) at code 3, f0 -0.19 %; fast (ff, 1.98 V, res and cap low) at code 27, f0 +0.72 %. The dotted line is 2 MHz. Transistor level, with the bias, signal-ground buffer, conveyor and capacitor pair from their extracted layout. From `signoff run signoff/aaf.toml`, bench ac, run folders `ac/tt_temp_27`, `ac/slow_temp_27`, `ac/fast_temp_27` under `build/signoff/aaf/spec/`.
+Magnitude and phase of the filter from its input pin (in - vcm, behind the 1 kOhm source) to the ADC's sampling capacitors (hp - hn) at 27 C. Each corner is at the trim code chosen at 27 C: tt (1.8 V) at code 12, f0 +0.46 %; slow (ss, 1.62 V, res and cap high) at code 3, f0 -0.08 %; fast (ff, 1.98 V, res and cap low) at code 27, f0 +0.77 %. The dotted line is 2 MHz. Transistor level, with the bias, signal-ground buffer, conveyor and capacitor pair from their extracted layout. From `signoff run signoff/aaf.toml`, bench ac, run folders `ac/tt_temp_27`, `ac/slow_temp_27`, `ac/fast_temp_27` under `build/signoff/aaf/spec/`.
 
 ## f0_trim.png
 
@@ -18,7 +18,7 @@ Pole frequency f0 of the biquad fitted from 1 kHz to 5 MHz, against trim code at
 
 `doc/plots/mc_offset_f0.png`
 
-Monte Carlo at slow (ss, 1.62 V, res and cap high), 100 samples with fixed seeds, at -20 C. Left: output offset (out - vcm, the input at vcm), mean -2.09 mV, mean +/-3 sigma -15.96 ... +11.79 mV (dashed), against the specification's +/-25 mV (dotted). Right: f0 error after each sample's own trim at 27 C (-1.45 ... +1.36 %, limit +/-3.5 % dotted) and with that code at -20 C (+1.48 ... +5.16 %). The codes chosen span 2 to 4. 100 of 100 samples keep gain and f0 within the specification's limits. Transistor level, with the bias, signal-ground buffer, conveyor and capacitor pair from their extracted layout. From `signoff run signoff/aaf.toml`, bench mc, run folders `mc/slow_sample_1` to `mc/slow_sample_100` under `build/signoff/aaf/spec/`.
+Monte Carlo at slow (ss, 1.62 V, res and cap high), 100 samples with fixed seeds, at -20 C. Left: output offset (out - vcm, the input at vcm), mean -3.43 mV, mean +/-3 sigma -14.24 ... +7.38 mV (dashed), against the specification's +/-25 mV (dotted). Right: f0 error after each sample's own trim at 27 C (-1.18 ... +1.33 %, limit +/-3.5 % dotted) and with that code at -20 C (+1.61 ... +4.85 %). The codes chosen span 2 to 4. 100 of 100 samples keep gain and f0 within the specification's limits. Transistor level, with the bias, signal-ground buffer, conveyor and capacitor pair from their extracted layout. From `signoff run signoff/aaf.toml`, bench mc, run folders `mc/slow_sample_1` to `mc/slow_sample_100` under `build/signoff/aaf/spec/`.
 
 ## ccii_layout.png
 
@@ -30,7 +30,7 @@ Layout of the conveyor cell ccii, drawn in Magic from the kit's device generator
 
 `doc/bias_layout.png`
 
-Layout of the bias cell bias, drawn in Magic from the kit's device generators (800 x 771 px). Drawn by `make layout-png` from `build/layout/bias.gds`, which `make layout` writes; not redrawn here.
+Layout of the bias cell bias, drawn in Magic from the kit's device generators (800 x 850 px). Drawn by `make layout-png` from `build/layout/bias.gds`, which `make layout` writes; not redrawn here.
 
 ## vcm_buf_layout.png
 
@@ -42,13 +42,13 @@ Layout of the signal-ground buffer cell vcm_buf, drawn in Magic from the kit's d
 
 `doc/cap_pair_layout.png`
 
-Layout of the capacitor pair cell cap_pair, drawn in Magic from the kit's device generators (800 x 884 px). Drawn by `make layout-png` from `build/layout/cap_pair.gds`, which `make layout` writes; not redrawn here.
+Layout of the capacitor pair cell cap_pair, drawn in Magic from the kit's device generators (800 x 888 px). Drawn by `make layout-png` from `build/layout/cap_pair.gds`, which `make layout` writes; not redrawn here.
 
 ## held_spectrum.png
 
 `doc/plots/held_spectrum.png`
 
-Spectrum of 400 held samples (hp - hn) of a 400 mVpp, 100 kHz tone into the ADC sampler, where the THD row reads its worst: slow (ss, 1.62 V, res and cap high), -20 C, at the code chosen at 27 C. THD -46.4 dBc, spurious-free range 46.6 dB. Transistor level, the same netlist as the ac bench. From `signoff run signoff/aaf.toml`, bench transient, file `build/signoff/aaf/spec/transient/slow_temp_-20/transient/tran.dat`.
+Spectrum of 400 held samples (hp - hn) of a 400 mVpp, 100 kHz tone into the ADC sampler, where the THD row reads its worst: slow (ss, 1.62 V, res and cap high), -20 C, at the code chosen at 27 C. THD -46.3 dBc, spurious-free range 46.6 dB. Transistor level, the same netlist as the ac bench. From `signoff run signoff/aaf.toml`, bench transient, file `build/signoff/aaf/spec/transient/slow_temp_-20/transient/tran.dat`.
 
 ## model_held_spectrum.png
 
