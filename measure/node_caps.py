@@ -3,8 +3,9 @@
 The top cell is laid out flat on the psrr bench's fixture at the run's
 corner and trim code. Every top-level node of the filter is held at its
 operating point by a 0 V source in series with 1 F to ground, which is open
-at DC and a short at 1 MHz; the blocks' inner nodes stay free, and with
-every X and Y held no conveyor follows. Two ac runs at 1 MHz:
+at DC and a short at the read frequency; the blocks' inner nodes stay free,
+and with every X and Y held no conveyor follows. Two ac runs at FREQ, 1 GHz,
+where the capacitive current outweighs the conveyors' active paths:
 
 - vdd: vdd and the lines that follow it (ib1..ib3, ibuf, vls) carry 1 V;
 - vss: vss alone carries 1 V (the nfets' bodies, the substrate under
