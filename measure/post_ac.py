@@ -5,6 +5,8 @@ from measure import io, response, trim
 
 # bands that fold onto 0-2 MHz at 10 MS/s
 ALIAS_BANDS = {"atten_8_12_db": (8e6, 12e6), "atten_18_22_db": (18e6, 22e6)}
+# upper edges of the fit bands (from 1 kHz) over which the pole frequency should barely move
+BAND_EDGES = (2e6, 3e6, 5e6, 10e6, 20e6)
 
 
 def main():
@@ -22,6 +24,8 @@ def main():
     io.figure("q", q)
     io.figure("f3db_mhz", response.f3db(freq, h) / 1e6)
     io.figure("f90_mhz", response.phase_crossing(freq, h, -90.0) / 1e6)
+    spread = [trim.pole_frequency(freq, h, (trim.FIT_BAND[0], edge))[0] for edge in BAND_EDGES]
+    io.figure("f0_band_spread_pct", 100.0 * (max(spread) - min(spread)) / trim.F_TARGET)
     for name, band in ALIAS_BANDS.items():
         io.figure(name, response.attenuation_db(freq, h, band))
 

@@ -40,32 +40,38 @@ def phase_crossing(freq, h, deg=-90.0):
     return float(np.exp(x))
 
 
-def fit_biquad(freq, h, iterations=8):
-    """Fit H(s) = (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2).
+def fit_poles(freq, h, poles=3, zeros=2, iterations=12):
+    """Fit H(s) = (b0 + ... + bm s^m) / (1 + a1 s + ... + an s^n), m = zeros, n = poles.
 
-    Returns the pole frequency f0, Q and the DC gain b0. The numerator takes
-    the zeros that parasitic capacitance at the X ports adds, so f0 stays the
-    pole frequency. Sanathanan-Koerner iterations weight out the bias of a
-    plain linear fit.
+    Returns the frequency f0 and Q of the lowest complex pole pair, and the DC
+    gain b0. The numerator takes the zeros that parasitic capacitance at the X
+    ports adds; a pole beyond the pair (the output resistor into the sampler)
+    needs a third pole in the form, since without one the fit trades it against
+    the pair and reads f0 low by an amount that depends on the band.
+    Sanathanan-Koerner iterations weight out the bias of a plain linear fit.
     """
-    f, h = _response(freq, h, 5)
+    f, h = _response(freq, h, zeros + poles + 2)
+    if poles < 2 or zeros < 0:
+        raise ValueError("the fitted form needs two poles or more and no negative count of zeros")
     scale = 2 * np.pi * np.sqrt(f[0] * f[-1])
     s = 1j * f * 2 * np.pi / scale
     weight = np.ones_like(f)
     for _ in range(iterations):
-        rows = np.column_stack([np.ones_like(s), s, s ** 2, -h * s, -h * s ** 2])
+        rows = np.column_stack([s ** k for k in range(zeros + 1)] + [-h * s ** k for k in range(1, poles + 1)])
         rows = rows / weight[:, None]
         rhs = h / weight
-        a = np.vstack([rows.real, rows.imag])
-        b = np.concatenate([rhs.real, rhs.imag])
-        coef, *_ = np.linalg.lstsq(a, b, rcond=None)
-        b0, b1, b2, a1, a2 = coef
-        weight = np.abs(1 + a1 * s + a2 * s ** 2)
-    if a2 <= 0 or a1 <= 0:
+        coef, *_ = np.linalg.lstsq(np.vstack([rows.real, rows.imag]), np.concatenate([rhs.real, rhs.imag]),
+                                   rcond=None)
+        denominator = np.concatenate([[1.0], coef[zeros + 1:]])
+        weight = np.abs(np.polyval(denominator[::-1], s))
+    roots = np.roots(denominator[::-1])
+    pairs = roots[(roots.imag > 0) & (roots.real < 0)]
+    if pairs.size == 0:
         raise ValueError("fit found no stable complex pole pair")
-    f0 = scale / (2 * np.pi * np.sqrt(a2))
-    q = np.sqrt(a2) / a1
-    return float(f0), float(q), float(b0)
+    p = pairs[np.argmin(np.abs(pairs))]
+    f0 = scale * abs(p) / (2 * np.pi)
+    q = abs(p) / (-2 * p.real)
+    return float(f0), float(q), float(coef[0])
 
 
 def peaking_db(freq, h):

@@ -7,6 +7,9 @@ F_TARGET = 2.0e6
 CODES = range(32)
 NOMINAL_CODE = 13
 FIT_BAND = (1e3, 5e6)
+# the fitted form: two zeros (the X ports) over the pole pair and one real pole
+# more (Riso into the sampler's 2 pF, near 10 MHz), the pair kept
+FIT_POLES, FIT_ZEROS = 3, 2
 # the filter's small-signal sweep, as the ac bench (benches/ac.sp) runs it, for the trim
 # search of the other benches and the model filter: ngspice spreads the points so
 # that the sweep ends on its stop frequency, and the biquad fit's f0 moves by about
@@ -37,15 +40,18 @@ def sweep(folder, tag, codes=CODES):
     return out
 
 
-def pole_frequency(freq, h):
-    band = (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
-    return response.fit_biquad(freq[band], h[band])
+def pole_frequency(freq, h, band=FIT_BAND):
+    """f0, Q and DC gain of the response's lowest complex pole pair, fitted over band."""
+    inside = (freq >= band[0]) & (freq <= band[1])
+    return response.fit_poles(freq[inside], h[inside], FIT_POLES, FIT_ZEROS)
 
 
 def choose_code(responses):
     """Code whose pole frequency lies nearest the target, with every code's f0."""
+    inside = lambda freq: (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
+    search = {code: response.fit_poles(f[inside(f)], h[inside(f)], 2, 2)[0] for code, (f, h) in responses.items()}
+    best = min(search, key=lambda code: abs(search[code] - F_TARGET))
     f0 = {code: pole_frequency(*responses[code])[0] for code in responses}
-    best = min(f0, key=lambda code: abs(f0[code] - F_TARGET))
     return best, f0
 
 

@@ -52,11 +52,41 @@ def test_sample_at_interpolates_and_refuses_outside():
 
 def test_fit_finds_pole_frequency_despite_zeros():
     f, h = complex_response("biquad_zeros.txt")
-    band = f <= 5e6
-    f0, q, dc = response.fit_biquad(f[band], h[band])
+    f0, q, dc = trim.pole_frequency(f, h)
     assert f0 == pytest.approx(ANSWERS["biquad_zeros"]["f0"], rel=1e-3)
     assert q == pytest.approx(ANSWERS["biquad_zeros"]["q"], rel=1e-3)
     assert dc == pytest.approx(1.0, rel=1e-3)
+
+
+def test_biquad_form_reads_pole_pair_low_behind_real_pole():
+    """The form that the trim used before, two poles over two zeros, trades the real pole against the pair."""
+    f, h = complex_response("biquad_real_pole.txt")
+    band = (f >= trim.FIT_BAND[0]) & (f <= trim.FIT_BAND[1])
+    f0, _, _ = response.fit_poles(f[band], h[band], poles=2, zeros=2)
+    assert f0 < 0.97 * ANSWERS["biquad_real_pole"]["f0"]
+
+
+def test_pole_pair_behind_real_pole():
+    f, h = complex_response("biquad_real_pole.txt")
+    f0, q, dc = trim.pole_frequency(f, h)
+    assert f0 == pytest.approx(ANSWERS["biquad_real_pole"]["f0"], rel=5e-3)
+    assert q == pytest.approx(ANSWERS["biquad_real_pole"]["q"], rel=5e-3)
+    assert dc == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("edge", [2e6, 3e6, 5e6, 10e6, 20e6])
+def test_pole_pair_barely_moves_with_fit_band(edge):
+    f, h = complex_response("biquad_real_pole.txt")
+    f0, _, _ = trim.pole_frequency(f, h, (trim.FIT_BAND[0], edge))
+    assert f0 == pytest.approx(ANSWERS["biquad_real_pole"]["f0"], rel=5e-3)
+
+
+def test_fit_refuses_response_without_complex_pair():
+    f = np.logspace(3, 7, 81)
+    s = 2j * np.pi * f
+    h = 1 / ((1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 3e6)))
+    with pytest.raises(ValueError):
+        trim.pole_frequency(f, h)
 
 
 def test_phase_crossing_is_not_pole_frequency_with_zeros():
@@ -75,7 +105,7 @@ def test_peaking_q_and_f3db_of_high_q_biquad():
     answer = ANSWERS["biquad_q141"]
     assert response.peaking_db(f, h) == pytest.approx(answer["peaking_db"], abs=0.05)
     assert response.f3db(f, h) == pytest.approx(answer["f3db"], rel=5e-3)
-    f0, q, _ = response.fit_biquad(f[f <= 5e6], h[f <= 5e6])
+    f0, q, _ = trim.pole_frequency(f, h)
     assert q == pytest.approx(answer["q"], rel=1e-3)
     assert f0 == pytest.approx(answer["f0"], rel=1e-3)
 
@@ -90,7 +120,7 @@ def test_gain_at_low_frequency_and_outside_sweep():
 def test_response_refuses_falling_frequency():
     f, h = complex_response("biquad_q141.txt")
     with pytest.raises(ValueError):
-        response.fit_biquad(f[::-1], h[::-1])
+        response.fit_poles(f[::-1], h[::-1])
 
 
 def test_loop_phase_margin_from_probe_runs():
