@@ -12,8 +12,7 @@ FIT_BAND = (1e3, 5e6)
 FIT_POLES, FIT_ZEROS = 3, 2
 # the filter's small-signal sweep, as the ac bench (benches/ac.sp) runs it, for the trim
 # search of the other benches and the model filter: ngspice spreads the points so
-# that the sweep ends on its stop frequency, and the biquad fit's f0 moves by about
-# 0.3 % between the grids that end on 20 and on 25 MHz (tt, code 12)
+# that the sweep ends on its stop frequency, so every search fits on the same grid
 AC = "ac dec 20 1k 25meg"
 
 
@@ -48,10 +47,8 @@ def pole_frequency(freq, h, band=FIT_BAND):
 
 def choose_code(responses):
     """Code whose pole frequency lies nearest the target, with every code's f0."""
-    inside = lambda freq: (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
-    search = {code: response.fit_poles(f[inside(f)], h[inside(f)], 2, 2)[0] for code, (f, h) in responses.items()}
-    best = min(search, key=lambda code: abs(search[code] - F_TARGET))
     f0 = {code: pole_frequency(*responses[code])[0] for code in responses}
+    best = min(f0, key=lambda code: abs(f0[code] - F_TARGET))
     return best, f0
 
 
