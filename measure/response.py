@@ -40,14 +40,14 @@ def phase_crossing(freq, h, deg=-90.0):
     return float(np.exp(x))
 
 
-def fit_poles(freq, h, poles=3, zeros=2, iterations=12):
+def fit_poles(freq, h, poles, zeros, iterations=12):
     """Fit H(s) = (b0 + ... + bm s^m) / (1 + a1 s + ... + an s^n), m = zeros, n = poles.
 
     Returns the frequency f0 and Q of the lowest complex pole pair, and the DC
     gain b0. The numerator takes the zeros that parasitic capacitance at the X
     ports adds; a pole beyond the pair (the output resistor into the sampler)
-    needs a third pole in the form, since without one the fit trades it against
-    the pair and reads f0 low by an amount that depends on the band.
+    needs a pole of its own in the form, since without one the fit trades it
+    against the pair and reads f0 low by an amount that depends on the band.
     Sanathanan-Koerner iterations weight out the bias of a plain linear fit.
     """
     f, h = _response(freq, h, zeros + poles + 2)

@@ -7,9 +7,10 @@ F_TARGET = 2.0e6
 CODES = range(32)
 NOMINAL_CODE = 13
 FIT_BAND = (1e3, 5e6)
-# the fitted form: two zeros (the X ports) over the pole pair and one real pole
-# more (Riso into the sampler's 2 pF, near 10 MHz), the pair kept
-FIT_POLES, FIT_ZEROS = 3, 2
+# the fitted form: the pole pair, the real pole that Riso and the sampler's 2 pF add
+# after X3 (near 10 MHz), and one pole more over three zeros for the X ports and the
+# conveyors' lag; the pair is kept (row f0_fit_band: it moves little with the band)
+FIT_POLES, FIT_ZEROS = 4, 3
 # the filter's small-signal sweep, as the ac bench (benches/ac.sp) runs it, for the trim
 # search of the other benches and the model filter: ngspice spreads the points so
 # that the sweep ends on its stop frequency, so every search fits on the same grid

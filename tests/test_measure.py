@@ -120,7 +120,7 @@ def test_gain_at_low_frequency_and_outside_sweep():
 def test_response_refuses_falling_frequency():
     f, h = complex_response("biquad_q141.txt")
     with pytest.raises(ValueError):
-        response.fit_poles(f[::-1], h[::-1])
+        response.fit_poles(f[::-1], h[::-1], trim.FIT_POLES, trim.FIT_ZEROS)
 
 
 def test_loop_phase_margin_from_probe_runs():
