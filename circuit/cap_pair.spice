@@ -12,9 +12,10 @@
 * fixed part: 24 units = 3.27 pF (four 22.53 um plates before, 4.115 pF):
 * the drawn pair adds about 0.8 pF of wiring to each top plate (extracted:
 * the top-plate tracks, the bot shields between them, the switched-out
-* bits' bottom-plate wiring), six units' worth, so the codes stay centred
-* with the layout (slow 3, tt 12, fast 27 at 27 C); separate instances so
-* each unit mismatches on its own
+* bits' bottom-plate wiring), six units' worth, taken out of the fixed
+* part so that the codes stay inside the array with the layout (slow 5,
+* tt 15, fast 30 at 27 C; 31 at the crossing of ss with low passives);
+* separate instances so each unit mismatches on its own
 * three fixed units of each capacitor return to vdd, not bot: A and B
 * carry more capacitance to vss than to vdd (the Z port's nfet cascode,
 * the Y port's wiring, the switched-out bits' bottom plates, Cw_a and

@@ -6,7 +6,7 @@ reading the requirement and the plan and working concrete cases through them,
 and once more on the landed first cut. The first review found D1 to D9, the
 second R1 to R3, the review of the first cut C1 to C11, the review of the
 brief as built E1 to E12, and the review after half the impedance level F1
-to F8. Each finding is shown
+to F8; G1 was found on the signed-off filter. Each finding is shown
 closed by the run named beside it, or stays on the pending list
 (``signoff/pending``) with its figure. In the first two tables the figures are
 the first cut's, from ``signoff run signoff/aaf.toml`` on the schematic with
@@ -56,8 +56,8 @@ First review
    * - D5
      - f0 as the -3 dB point, and lags counted per conveyor.
      - Serious
-     - f0 is the pole frequency of a fitted biquad (see R2); ``f3db_mhz`` and
-       ``q`` are printed.
+     - f0 is the natural frequency of the fitted pole pair (see R2);
+       ``f3db_mhz`` and ``q`` are printed.
      - ``ac`` peaking 0.20 dB at worst (slow, -20 C, Q 0.77). Closed.
    * - D6
      - The trim had no range left at slow.
@@ -113,8 +113,8 @@ Second review
    * - R2
      - X-port capacitance adds zeros, so the -90 degree crossing is not f0.
      - Serious
-     - f0 is the pole frequency of H(s) = (b0 + b1 s + b2 s^2) / (1 + a1 s +
-       a2 s^2) fitted from 1 kHz to 5 MHz; the trim search and every f0
+     - f0 is the lowest complex pole pair of three zeros over four poles
+       fitted from 1 kHz to 5 MHz (G1); the trim search and every f0
        figure use it. The crossing is printed beside it as ``f90_mhz``.
      - At tt the crossing is 1.52 MHz where the fitted pole frequency is
        2.00 MHz: the case held, with the conveyors' lag, not the zeros,
@@ -499,3 +499,22 @@ supply-current and offset figures are from ``signoff run signoff/aaf.toml -j
        without. Not used (F1), so its offset and noise are not in the
        product.
      - ``mc`` -14.24 mV 3 sigma (mean -3.4 mV, sigma 3.6 mV) without it. Closed by not using it.
+
+Found on the signed-off filter
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - G1
+     - The biquad fit read f0 4 to 5 % low past Riso's pole.
+     - Serious
+     - Pole pair of three zeros over four poles (failure note 70).
+     - ``signoff run signoff/aaf.toml``: f0 after trim -0.65 % at worst (tt, code 15).
+       Closed.

@@ -538,7 +538,8 @@ def captions_transistor(data, samples, layout_sizes, bounds):
          f"at {TRIM_TEMP} C: {corners}. The dotted line is 2 MHz. {netlist} "
          f"From {caption_trim_runs(data)}."),
         ("f0_trim.png",
-         f"Pole frequency f0 of the biquad fitted from {fit}, against trim code at {TRIM_TEMP} C at tt, "
+         f"f0, the lowest complex pole pair of {trim.FIT_ZEROS} zeros over {trim.FIT_POLES} poles fitted from "
+         f"{fit}, against trim code at {TRIM_TEMP} C at tt, "
          f"slow and fast. The code that the trim search chooses is circled, and the 2 MHz target is shaded "
          f"with its {_band(bounds['f0_trimmed'], '%')} band. Codes chosen: "
          + ", ".join(f"{name} {data[name]['code']}" for name in CORNERS) + f". {netlist} "

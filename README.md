@@ -31,30 +31,30 @@ Every figure below is from the last `signoff run signoff/aaf.toml` (run by `make
 | Row | Limit | tt | Worst over corners | Status |
 |---|---|---|---|---|
 | Gain at 10 kHz | -0.5 ... +0.2 dB | -0.16 / -0.18 dB (-20 / 105 C) | -0.19 dB (slow, 105 C) | met |
-| f0 error after one trim at 27 C | +/-3.5 % | +0.46 % (code 12) | +0.77 % (fast, code 27) | met |
-| f0 error with the 27 C code, over temperature | +/-15 % | +3.3 / -5.3 % (-20 / 105 C) | -6.2 % (slow, 105 C) | met |
-| f0 error at code 13 before trim (reported) | none | -1.27 % | -21.4 ... +28.2 % (slow ... fast) | reported |
+| f0 error after one trim at 27 C | +/-3.5 % | -0.65 % (code 15) | -0.65 % (tt); -0.49 % at slow (code 5), -0.57 % at fast (code 30) | met |
+| f0 error with the 27 C code, over temperature | +/-15 % | +2.0 / -6.1 % (-20 / 105 C) | -6.4 % (slow, 105 C) | met |
+| f0 error at code 13 before trim (reported) | none | +2.91 % | -18.1 ... +33.3 % (slow ... fast) | reported |
 | Passband peaking | 0.5 dB | 0 dB | 0 dB | met |
-| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -51.5 / -51.3 dBc (-20 / 105 C) | -46.3 dBc (slow, -20 C) | met |
-| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.21 dB (27 C) | -0.44 dB (slow, 105 C), -0.11 dB (fast, -20 C) | met |
+| THD, 400 mVpp at 100 kHz, held samples | -40 dBc | -51.8 / -51.4 dBc (-20 / 105 C) | -46.4 dBc (slow, -20 C) | met |
+| Sampled passband gain at 100 kHz | -0.5 ... +0.2 dB | -0.21 dB (27 C) | -0.44 dB (slow, 105 C), -0.12 dB (fast, -20 C) | met |
 | Monte Carlo yield, 100 samples, slow, -20 C | 0.99 | | 1.00 | met |
 | Input-referred offset, 3 sigma, same samples | +/-25 mV | | -14.2 mV (mean -3.4 mV, sigma 3.6 mV) | met |
-| Phase margin, signal-ground buffer | 55 deg | 70.2 deg (105 C) | 65.6 deg (fast, 105 C) | met |
-| Phase margin, worst conveyor loop | 45 deg | 53.1 deg (105 C) | 52.7 deg (slow, 105 C) | met |
+| Phase margin, signal-ground buffer | 55 deg | 70.1 / 70.2 deg (-20 / 105 C) | 65.6 deg (fast, 105 C) | met |
+| Phase margin, worst conveyor loop | 45 deg | 53.4 / 53.1 deg (-20 / 105 C) | 52.7 deg (slow, 105 C) | met |
 | Bias settled after a 0 to 1.62 V ramp | 5 us | 3.15 / 3.47 us (-20 / 105 C) | 3.69 us (slow, 105 C) | met |
 | Supply current at 1.8 V, 27 C | 600 uA | 348.4 uA | | met |
-| Model f0 against transistors, same corner and code | +/-3 % | +1.41 % | +1.41 % (tt) | met |
-| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 157.5 uV (105 C) | 163.5 uV (slow, 105 C) | open |
-| Supply rejection at 1 MHz (stretch) | 30 dB | 29.9 / 27.9 dB (-20 / 105 C) | 25.1 dB (slow, 105 C); 31.1 dB at fast | open |
+| Model f0 against transistors, same corner and code | +/-3 % | -1.28 % | -2.14 % (slow) | met |
+| Output noise, 1 kHz to 2 MHz (stretch) | 120 uV | 125.5 / 156.1 uV (-20 / 105 C) | 162.0 uV (slow, 105 C) | open |
+| Supply rejection at 1 MHz (stretch) | 30 dB | 30.4 / 28.2 dB (-20 / 105 C) | 25.4 dB (slow, 105 C); 31.6 dB at fast | open |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Fitted Q of the filter | 0.67 ... 0.75 | 0.732 (slow, 105 C); 0.700 at fast | met |
-| Least attenuation over 8 to 12 MHz at the chosen code | 23 dB | 25.1 dB (slow, -20 C) | met |
-| Least attenuation over 18 to 22 MHz at the chosen code | 30 dB | 30.8 dB (fast, -20 C) | met |
-| Held level of 400 mVpp at 8 MHz and 1.6 MHz against the small-signal response, slow, -20 C | +/-1 dB | +0.68 dB | met |
+| Q of the fitted pole pair | 0.67 ... 0.75 | 0.719 (slow, 105 C); 0.697 at fast | met |
+| Least attenuation over 8 to 12 MHz at the chosen code | 23 dB | 25.9 dB (slow, -20 C) | met |
+| Least attenuation over 18 to 22 MHz at the chosen code | 30 dB | 30.9 dB (fast, -20 C) | met |
+| Held level of 400 mVpp at 8 MHz and 1.6 MHz against the small-signal response, slow, -20 C | +/-1 dB | +0.70 dB | met |
 | Gate of M9 below vdd - 0.18 V (swing plus 3 sigma offset) | 0 mV | -86.5 mV (slow, -20 C) | open |
 | Drain of M9 inside its window | 0 mV | 59.8 mV (slow, 105 C) | met |
 | Y-current change of the input conveyor over the swing | 25 nA | 34.2 nA (slow, -20 C) | open |
@@ -62,12 +62,13 @@ The project's own rows, from the same run:
 | Phase margin of the level-shift servo | 55 deg | 64.9 deg (fast, -20 C) | met |
 | Fitted alpha of CCII1 and CCII2 at DC (model bench) | 0.99 ... 1.01 | 0.9971 (fast) | met |
 | Fitted alpha pole pair of CCII1 and CCII2 (model bench) | 60 MHz | 21.0 MHz (slow) | open |
-| Supply rejection at 9.9 MHz (stretch) | 30 dB | 16.2 dB (slow, 105 C); 18.0 dB at tt, 20.4 dB at fast | open |
-| -90 degree crossing at the chosen code (reported) | none | 1.62 MHz at tt, 27 C, where the fitted pole frequency is 2.01 MHz | reported |
+| Supply rejection at 9.9 MHz (stretch) | 30 dB | 16.4 dB (slow, 105 C); 18.2 dB at tt, 20.6 dB at fast | open |
+| -90 degree crossing at the chosen code (reported) | none | 1.55 MHz at tt, 27 C, where f0 is 1.99 MHz | reported |
+| Spread of f0 over fit bands from 1 kHz to 2, 3, 5, 10 and 20 MHz, chosen code, -20, 27 and 105 C | 1 % | 0.32 % (slow, -20 C) | met |
 | Held output settled within 4 mV after a trim change (code +1 and back, 15 -> 16 -> 15) under a 400 mVpp, 100 kHz tone | 2 us | 0.45 us (slow); 0.35 us at tt | met |
 | vcm back within 0.1 % after the sampler's 0.4 pC kick | 50 ns | 77.5 ns (slow, -20 C); 59.0 ns at tt, 46.4 ns at fast | open |
 
-These figures are from `signoff run signoff/aaf.toml -j 5` on commit 505ac71, every leaf extracted (the run before the CI job of this version, which runs the same command through `make test`); the transient, noise, supply-rejection and stopband benches each find their own trim code at 27 C before they run, as the ac and Monte Carlo benches do. Supply rejection against its causes is in `doc/psrr_ranking.md`; the bias sinks' ripple per volt of supply is `signoff run signoff/bias.toml`'s rows (0.049 on ib1 and ib2, 0.069 on ib3 at slow, -20 C). Each drawn block alone is in the Layout section below.
+These figures are from `signoff run signoff/aaf.toml -j 5` on commit 5940124, every leaf extracted (the run before the CI job of this version, which runs the same command through `make test`); the transient, noise, supply-rejection and stopband benches each find their own trim code at 27 C before they run, as the ac and Monte Carlo benches do. Supply rejection against its causes is in `doc/psrr_ranking.md`; the bias sinks' ripple per volt of supply is `signoff run signoff/bias.toml`'s rows on commit 505ac71, whose bias is this version's (0.049 on ib1 and ib2, 0.069 on ib3 at slow, -20 C). Each drawn block alone is in the Layout section below.
 
 ## Layout
 
@@ -94,15 +95,15 @@ The four blocks' cells add up to 3 x 27,439 + 44,744 + 23,686 + 44,039 = 194,786
 
 | Corner | Code | f0 transistors / model (MHz) | Q transistors / model | -3 dB transistors / model (MHz) | f0 error |
 |---|---|---|---|---|---|
-| tt, 27 C | 13 | 2.001 / 2.033 | 0.706 / 0.692 | 1.946 / 1.931 | +1.61 % |
-| slow, -20 C | 3 | 2.077 / 2.107 | 0.719 / 0.705 | 2.060 / 2.046 | +1.45 % |
-| fast, 105 C | 28 | 1.890 / 1.919 | 0.699 / 0.685 | 1.806 / 1.803 | +1.53 % |
+| tt, 27 C | 15 | 1.987 / 1.962 | 0.705 / 0.695 | 1.865 / 1.853 | -1.28 % |
+| slow, -20 C | 5 | 2.051 / 2.007 | 0.717 / 0.708 | 1.951 / 1.934 | -2.14 % |
+| fast, 105 C | 30 | 1.884 / 1.877 | 0.699 / 0.686 | 1.753 / 1.748 | -0.37 % |
 
-At half the impedance level the X port weighs twice as much against R1 and R2, and the one-pole model read +3.5 % (failure note 42): the X port's real part near f0 (CCII2 at tt: 182 Ohm at 2 MHz against 103 Ohm at DC), alpha's peaking (a pole pair near 24 MHz with Q about 1.2 to 1.4) and beta's doublet near 2 MHz are what it needs to land within 2 %. The Y port's capacitance (about 0.2 pF) adds to C1 and C2. The model carries no offset, slew, swing limit, noise or mismatch. `make sweeps` runs every trim code, steps of 200 mV and a held record of 400 samples on the model filter at each corner, side by side, in about 11 minutes, with records in `doc/records/` and the parameter files in `model/params/`. The planted slip `tests/faults/m10z_copy_short.patch` (M10Z's source resistor drawn 5 % long) takes the fitted alpha to 0.980 at every corner in the fault check of the same run, which the alpha row catches, while the model and the transistors still agree on f0 (design review, finding C11).
+At half the impedance level the X port weighs twice as much against R1 and R2, and the one-pole model read +3.5 % (failure note 42): the X port's real part near f0 (CCII2 at tt: 182 Ohm at 2 MHz against 103 Ohm at DC), alpha's peaking (a pole pair near 24 MHz with Q about 1.2 to 1.4) and beta's doublet near 2 MHz are what it needs to land within the 3 % of its row (-2.14 % at worst, slow; the -3 dB frequencies agree within 0.9 %). The Y port's capacitance (about 0.2 pF) adds to C1 and C2. The model carries no offset, slew, swing limit, noise or mismatch. `make sweeps` runs every trim code, steps of 200 mV and a held record of 400 samples on the model filter at each corner, side by side, in about 17 minutes beside a whole sign-off, with records in `doc/records/` and the parameter files in `model/params/`. The planted slip `tests/faults/m10z_copy_short.patch` (M10Z's source resistor drawn 5 % long) takes the fitted alpha to 0.978 at every corner in the fault check of the same run, which the alpha row catches, while the model and the transistors still agree on f0 (design review, finding C11).
 
-Per block at tt, 27 C (`idle` bench, split from the top cell's own wiring): bias 34.7 uA, signal-ground buffer 87.4 uA, CCII1 49.2 uA, CCII2 49.3 uA, CCII3 105.4 uA.
+Per block at tt, 27 C (`idle` bench of the same run, split from the top cell's own wiring): bias 55.3 uA, signal-ground buffer 87.9 uA, CCII1 49.5 uA, CCII2 49.5 uA, CCII3 106.2 uA.
 
-f0 is the pole frequency of a biquad fitted to the response from 1 kHz to 5 MHz, so zeros from the X ports and the conveyors' lag do not move it; the -90 degree crossing falls about 22 % lower (design review, finding R2). The crossings of the ranges (slow transistors with low passives and the reverse, fast transistors at low supply) are recorded in `doc/crossings.md`; start-up missed its 5 us there at fast transistors with high passives, -20 C (5.31 us with the filtered servo reference, before half the impedance level; not run again).
+f0 is the natural frequency of the filter's pole pair (the specification's 1/sqrt(R1 R2 C1 C2)), read from the response to the ADC's reading: three zeros over four poles fitted from 1 kHz to 5 MHz, of which the lowest complex pair is kept. The form gives the real pole that Riso and the sampler's 2 pF add after X3 (near 10 MHz), the X ports' zeros and the conveyors' lag terms of their own, so the pair moves by 0.32 % at most between fit bands that end on 2 and on 20 MHz (row f0_fit_band), where a biquad read it 4 to 5 % low (failure note 70). The same pole puts the -3 dB frequency 5 to 7 % below f0, and the -90 degree crossing falls about 22 % below it (design review, findings R2 and G1). The crossings of the ranges (slow transistors with low passives and the reverse, fast transistors at low supply) are recorded in `doc/crossings.md`, where every locked row holds.
 
 Rows marked open stand in `signoff/pending` with their reason and best figure. The signoff verdict of this version is therefore not PASS.
 
@@ -134,15 +135,15 @@ The project needs the `signoff` command, the project's sign-off tool, which judg
 
 ## Trim
 
-The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked for three. Three pins of about 5.5 % cannot hold f0 within 3.5 % at the slow and fast corners, because resistor and capacitor spread and the conveyors' lag together move f0 by -21 % to +34 % at the nominal code (design review, finding D6). The same code drives C1 and C2, so Q does not move with it. Each step adds one 136 fF unit to 24 fixed units (3.27 pF) and about 0.8 pF of the drawn pair's wiring on each plate; a pin at vdd switches its weight in, and a switched-out weight's bottom plate is tied to its own top plate (`doc/trim_plates.md`).
+The trim has five pins, `t4..t0` (t4 is the MSB), where the requirement asked for three. Three pins of about 5.5 % cannot hold f0 within 3.5 % at the slow and fast corners, because resistor and capacitor spread and the conveyors' lag together move f0 by -18 % to +33 % at the nominal code (design review, finding D6). The same code drives C1 and C2, so Q does not move with it. Each step adds one 136 fF unit to 24 fixed units (3.27 pF) and about 0.8 pF of the drawn pair's wiring on each plate; a pin at vdd switches its weight in, and a switched-out weight's bottom plate is tied to its own top plate (`doc/trim_plates.md`).
 
 | Corner | Code chosen at 27 C | f0 error at that code | f0 at code 13 |
 |---|---|---|---|
-| slow | 3 | -0.08 % | -21.4 % |
-| tt | 12 | +0.46 % | -1.27 % |
-| fast | 27 | +0.77 % | +28.2 % |
+| slow | 5 | -0.49 % | -18.1 % |
+| tt | 15 | -0.65 % | +2.91 % |
+| fast | 30 | -0.57 % | +33.3 % |
 
-The code is found once at 27 C and then held over temperature. The table is from the ac bench of the same `signoff run signoff/aaf.toml` (commit 505ac71), every leaf extracted. The codes stay three or more from either end. Every bench that trims (ac, transient, noise, supply rejection, trim change, Monte Carlo) searches with the same ac analysis (the ac deck's, which `measure/trim.py` writes for the others; a test keeps the two equal, failure note 67), and all take code 27 at fast, where the transient, noise and supply-rejection benches took 28 while their sweep ended at 20 MHz. A code change while the filter runs settles the held output within 4 mV in 0.45 us at worst (slow; the `trim_change` row), and moves ib3 by 1.13 mV at most (fast, 105 C) and ib1, ib2 and `vls` by under 0.16 mV (the bench's `ib3_mv` and the others; doc/trim_plates.md).
+The code is found once at 27 C and then held over temperature; f0 is the natural frequency of the filter's pole pair (Results, above). The table is from the ac bench of the same `signoff run signoff/aaf.toml` (commit 5940124), every leaf extracted. At those codes the -3 dB frequency is 1.865 MHz at tt, 1.883 MHz at slow and 1.854 MHz at fast, 27 C, 5.4 to 6.8 % below f0, because of the real pole that Riso and the sampler add after X3. The codes sit one to five from the array's ends, and the crossings of the ranges reach 4 and 31 (doc/crossings.md). Every bench that trims (ac, transient, noise, supply rejection, stopband, trim change, Monte Carlo, model) searches with the same ac analysis (the ac deck's, which `measure/trim.py` writes for the others; a test keeps the two equal, failure note 67) and the same fit, so all take the same code at a corner. A code change while the filter runs settles the held output within 4 mV in 0.45 us at worst (slow; the `trim_change` row), and moves ib3 by 1.13 mV at most (fast, 105 C) and ib1, ib2 and `vls` by under 0.16 mV (the bench's `ib3_mv` and the others; doc/trim_plates.md).
 
 ## Ports
 

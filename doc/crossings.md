@@ -17,18 +17,18 @@ which runs `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 2` for
 
 ## Results
 
-From `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 2` on commit 505ac71 (the bias with its filtered, cascoded sinks, three fixed units of C1 and C2 on vdd), each log in `build/crossings/`; the loop of `make crossings` without its `make layout` step, as the drawn cells were already built.
+The `ac` rows (trim code to the 18 to 22 MHz attenuation) are from `signoff sim benches/crossings.toml ac --corner CROSSING -j 3` on commit 5940124, which takes f0 as the filter's pole pair (Trim, below); the other rows are from `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 2` on commit 505ac71 (the bias with its filtered, cascoded sinks, three fixed units of C1 and C2 on vdd), whose circuit and layout are this version's and whose benches do not trim. Each log is in `build/crossings/`; the runs are the loop of `make crossings` without its `make layout` step, as the drawn cells were already built.
 
 | Row | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| Trim code at 27 C | 13 | 27 | 29 | 2 |
-| f0 after trim, 27 C | -0.05 % | -0.04 % | +0.46 % | -0.88 % |
-| f0 with that code, worst of -20 / 105 C | -6.43 % | -6.62 % | -6.32 % | -6.21 % |
+| Trim code at 27 C | 15 | 30 | 31 | 4 |
+| f0 after trim, 27 C | +0.58 % | -0.70 % | +0.91 % | -0.81 % |
+| f0 with that code, worst of -20 / 105 C | -5.64 % | -6.71 % | -5.64 % | -5.98 % |
 | Gain at 10 kHz, worst | -0.19 dB | -0.19 dB | -0.20 dB | -0.17 dB |
-| Q, worst | 0.715 | 0.709 | 0.696 | 0.744 |
+| Q, worst | 0.704 | 0.704 | 0.691 | 0.731 |
 | Peaking | 0 dB | 0 dB | 0 dB | 0 dB |
-| Least attenuation over 8 to 12 MHz | 25.7 dB | 26.0 dB | 26.1 dB | 25.4 dB |
-| Least attenuation over 18 to 22 MHz | 30.9 dB | 30.5 dB | 30.5 dB | 31.7 dB |
+| Least attenuation over 8 to 12 MHz | 26.2 dB | 26.6 dB | 26.4 dB | 26.1 dB |
+| Least attenuation over 18 to 22 MHz | 31.0 dB | 30.6 dB | 30.6 dB | 31.8 dB |
 | Buffer phase margin, worst | 70.0 deg | 66.7 deg | 65.1 deg | 73.9 deg |
 | Conveyor phase margin, worst | 51.9 deg | 54.8 deg | 51.4 deg | 55.6 deg |
 | Servo phase margin, worst | 73.0 deg | 71.9 deg | 68.7 deg | 65.8 deg |
@@ -41,4 +41,6 @@ Misses are in bold. Every locked row holds at every crossing, start-up included:
 
 The g window and the Y-current change are open at the sign-off corners too and stay on the pending list. Both grow where the bias current is high against the transistors' speed (ss with low resistors), since the gate of M9 then sits higher above X.
 
-The trim reaches codes 2 and 29 at the crossings against 3 and 27 at the sign-off corners, so the array's range covers them with two codes to spare at each end.
+## Trim
+
+The trim reaches codes 4 and 31 at the crossings against 5 and 30 at the sign-off corners (`signoff run signoff/aaf.toml -j 5` on commit 5940124), with f0 the natural frequency of the filter's pole pair. At ss_rc_low, slow transistors with low resistors and capacitors, it takes code 31, the last, with f0 +0.91 % after trim: the array's range covers every crossing, with no code to spare at that end and four at the other. A fit of a biquad, which has no term for the real pole that Riso and the sampler add after X3, read f0 4 to 5 % low and put these codes about three lower (failure note 70).

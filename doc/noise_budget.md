@@ -12,7 +12,7 @@ The three add to 92 uV in power, under the 100 uV that the plan holds against th
 
 ## Method
 
-`measure/noise_budget.py` first finds the trim code at 27 C, as the ac bench does: every code's response from 1 kHz to 20 MHz, the biquad fit of each, and the code whose pole frequency lies nearest 2 MHz. It then runs the noise ranking's `.noise` deck at that code and the requested corner and temperature, and sums each device's contribution into its part. A second `.noise` run replaces the three conveyors with ideal ones (X follows Y, Z copies the X current), the bias with conductances and the signal-ground buffer with an ideal vdd/2, and keeps the kit's resistors, the trim arrays with their switches, the 1 kOhm source and the sampler. That run is the passive floor (c). Its controlled sources exist only in this design-aid deck. Note that Q with ideal conveyors is 0.64 with today's R1, since R1 carries the conveyors' lag correction.
+`measure/noise_budget.py` first finds the trim code at 27 C, as the ac bench does (`measure/trim.py`): every code's response on the ac bench's grid, the pole pair of each, and the code whose f0 lies nearest 2 MHz. The figures on this page were read while that search still fitted a biquad, which reads f0 4 to 5 % low (failure note 70), so each names its code; they were not read again. It then runs the noise ranking's `.noise` deck at that code and the requested corner and temperature, and sums each device's contribution into its part. A second `.noise` run replaces the three conveyors with ideal ones (X follows Y, Z copies the X current), the bias with conductances and the signal-ground buffer with an ideal vdd/2, and keeps the kit's resistors, the trim arrays with their switches, the 1 kOhm source and the sampler. That run is the passive floor (c). Its controlled sources exist only in this design-aid deck. Note that Q with ideal conveyors is 0.64 with today's R1, since R1 carries the conveyors' lag correction.
 
 Run it with:
 

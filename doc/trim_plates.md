@@ -56,7 +56,7 @@ From the trim search that the trim-change bench runs first (`measure.trimmed`, `
 | floating, drawn | 2.820 / 1.473 MHz | 1.32 ... 3.43 % | 3.43 % | 2.78 % | 2.01, 2.03 % (12, 13, 14) |
 | tied, drawn | 2.711 / 1.463 MHz | 1.12 ... 3.82 % | 3.82 % | 3.26 % | 2.21, 1.76 % (11, 12, 13) |
 
-Every step is positive in each version. Drawn, a switched-out bit's bottom-net wiring adds to C: wholly when the plate is tied to A, in series with the unit when it floats. That wiring is larger, relative to the bit, for the small bits, so where a large bit comes in and the small ones go out (7 -> 8, 15 -> 16) the step grows: 3.82 % at most for the tied plates (7 -> 8) against 3.43 % for floating ones at tt. For the tied plates the largest step is 7 -> 8 at every corner: 3.70 % at slow, 3.82 % at tt, 3.95 % at fast (the trim searches of `signoff sim signoff/aaf.toml trim_change --corner slow`, `tt`, `fast`); half of it, 2.0 %, is what the trim could leave there, inside the +/-3.5 % of the f0-after-trim row. The codes that the corners pick sit on smaller steps, each at its own corner: slow code 3 between 2.45 and 3.25 % (f0 -0.01 % at 27 C), tt code 12 between 2.21 and 1.76 % (+0.66 %), fast code 28 between 1.59 and 1.22 % (-0.58 %).
+Every step is positive in each version. Drawn, a switched-out bit's bottom-net wiring adds to C: wholly when the plate is tied to A, in series with the unit when it floats. That wiring is larger, relative to the bit, for the small bits, so where a large bit comes in and the small ones go out (7 -> 8, 15 -> 16) the step grows: 3.82 % at most for the tied plates (7 -> 8) against 3.43 % for floating ones at tt. For the tied plates the largest step is 7 -> 8 at every corner: 3.70 % at slow, 3.82 % at tt, 3.95 % at fast (the trim searches of `signoff sim signoff/aaf.toml trim_change --corner slow`, `tt`, `fast`); half of it, 2.0 %, is what the trim could leave there, inside the +/-3.5 % of the f0-after-trim row. The codes that the corners picked while the trim search fitted a biquad (failure note 70; they now pick 5, 15 and 30) sat on smaller steps, each at its own corner: slow code 3 between 2.45 and 3.25 % (f0 -0.01 % at 27 C), tt code 12 between 2.21 and 1.76 % (+0.66 %), fast code 28 between 1.59 and 1.22 % (-0.58 %).
 
 ## The choice
 

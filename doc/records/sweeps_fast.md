@@ -2,7 +2,7 @@
 
 *Written by model/records.py (`make sweeps`) from the run folder below.*
 
-Run ended 2026-12-25 22:27 (UTC) at commit 505ac71 with local changes by `make sweeps`, which ran
+Run ended 2026-12-26 08:25 (UTC) at commit 5940124 with local changes by `make sweeps`, which ran
 
     signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run
 
@@ -28,42 +28,42 @@ Fitted by model/fit.py from the block bench (benches/ccii_ac.sp, conveyor extrac
 .model ccii_c3 ccii_va beta0=0.98399 fbeta=2.07884e+09 fbz=7.06259e+06 fbp=6.76147e+06 rx=202.258 lx=1.8219e-05 alpha0=0.938818 falpha=1.64536e+09 qalpha=0.01 rz=1.45007e+07 cz=5.89366e-14 cy=2.28158e-13 gy=1.06732e-07
 ```
 
-## Every trim code (chosen by the transistor trim at 27 C: 27)
+## Every trim code (chosen by the transistor trim at 27 C: 30)
 
 | code | f0 (MHz) | Q | -3 dB (MHz) |
 |---|---|---|---|
-| 0 | 3.340 | 0.732 | 3.384 |
-| 1 | 3.255 | 0.729 | 3.279 |
-| 2 | 3.162 | 0.726 | 3.173 |
-| 3 | 3.095 | 0.724 | 3.099 |
-| 4 | 2.998 | 0.722 | 2.984 |
-| 5 | 2.930 | 0.720 | 2.904 |
-| 6 | 2.873 | 0.718 | 2.841 |
-| 7 | 2.818 | 0.716 | 2.782 |
-| 8 | 2.711 | 0.715 | 2.666 |
-| 9 | 2.662 | 0.713 | 2.609 |
-| 10 | 2.595 | 0.711 | 2.535 |
-| 11 | 2.556 | 0.709 | 2.493 |
-| 12 | 2.502 | 0.709 | 2.442 |
-| 13 | 2.461 | 0.707 | 2.393 |
-| 14 | 2.416 | 0.706 | 2.340 |
-| 15 | 2.383 | 0.704 | 2.303 |
-| 16 | 2.304 | 0.704 | 2.225 |
-| 17 | 2.265 | 0.702 | 2.186 |
-| 18 | 2.221 | 0.701 | 2.137 |
-| 19 | 2.189 | 0.699 | 2.099 |
-| 20 | 2.142 | 0.698 | 2.047 |
-| 21 | 2.108 | 0.697 | 2.012 |
-| 22 | 2.079 | 0.696 | 1.983 |
-| 23 | 2.051 | 0.695 | 1.955 |
-| 24 | 2.015 | 0.694 | 1.920 |
-| 25 | 1.989 | 0.693 | 1.890 |
-| 26 | 1.952 | 0.692 | 1.848 |
-| 27 (chosen) | 1.930 | 0.691 | 1.825 |
-| 28 | 1.900 | 0.691 | 1.796 |
-| 29 | 1.877 | 0.690 | 1.773 |
-| 30 | 1.851 | 0.689 | 1.748 |
-| 31 | 1.832 | 0.688 | 1.729 |
+| 0 | 3.436 | 0.726 | 3.384 |
+| 1 | 3.345 | 0.724 | 3.279 |
+| 2 | 3.246 | 0.722 | 3.173 |
+| 3 | 3.175 | 0.720 | 3.099 |
+| 4 | 3.072 | 0.718 | 2.984 |
+| 5 | 3.001 | 0.716 | 2.904 |
+| 6 | 2.941 | 0.714 | 2.841 |
+| 7 | 2.884 | 0.713 | 2.782 |
+| 8 | 2.772 | 0.712 | 2.666 |
+| 9 | 2.721 | 0.710 | 2.609 |
+| 10 | 2.652 | 0.708 | 2.535 |
+| 11 | 2.612 | 0.706 | 2.493 |
+| 12 | 2.555 | 0.706 | 2.442 |
+| 13 | 2.513 | 0.704 | 2.393 |
+| 14 | 2.466 | 0.703 | 2.340 |
+| 15 | 2.432 | 0.701 | 2.303 |
+| 16 | 2.349 | 0.701 | 2.225 |
+| 17 | 2.308 | 0.699 | 2.186 |
+| 18 | 2.262 | 0.698 | 2.137 |
+| 19 | 2.228 | 0.696 | 2.099 |
+| 20 | 2.179 | 0.695 | 2.047 |
+| 21 | 2.144 | 0.694 | 2.012 |
+| 22 | 2.113 | 0.693 | 1.983 |
+| 23 | 2.084 | 0.692 | 1.955 |
+| 24 | 2.046 | 0.691 | 1.920 |
+| 25 | 2.019 | 0.690 | 1.890 |
+| 26 | 1.981 | 0.689 | 1.848 |
+| 27 | 1.959 | 0.688 | 1.825 |
+| 28 | 1.927 | 0.688 | 1.796 |
+| 29 | 1.903 | 0.687 | 1.773 |
+| 30 (chosen) | 1.877 | 0.686 | 1.748 |
+| 31 | 1.857 | 0.685 | 1.729 |
 
 ## Steps of 200 mV at the input, 4 us apart
 
@@ -76,5 +76,5 @@ Held samples (hp - hn) after each step, settled to 0.1 % of the step (0.2 mV):
 
 ## Held record, 400 mVpp at 100 kHz
 
-400 held samples at 10 MS/s after 10 us: gain -0.134 dB, THD -94.9 dBc, spurious-free range 95.7 dB. Each period of the tone (100 samples) repeats the one before within 2.7 uV, so a longer record would add no content.
+400 held samples at 10 MS/s after 10 us: gain -0.137 dB, THD -94.4 dBc, spurious-free range 95.0 dB. Each period of the tone (100 samples) repeats the one before within 3.1 uV, so a longer record would add no content.
 

@@ -2,7 +2,7 @@
 
 *Written by model/records.py (`make sweeps`) from the run folder below.*
 
-Run ended 2026-12-25 22:26 (UTC) at commit 505ac71 with local changes by `make sweeps`, which ran
+Run ended 2026-12-26 08:23 (UTC) at commit 5940124 with local changes by `make sweeps`, which ran
 
     signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run
 
@@ -28,53 +28,53 @@ Fitted by model/fit.py from the block bench (benches/ccii_ac.sp, conveyor extrac
 .model ccii_c3 ccii_va beta0=0.982707 fbeta=8.62647e+08 fbz=3.99278e+06 fbp=3.84949e+06 rx=230.614 lx=3.1094e-05 alpha0=0.990058 falpha=1.44376e+09 qalpha=0.01 rz=3.01205e+07 cz=5.14737e-14 cy=2.34527e-13 gy=1.43285e-07
 ```
 
-## Every trim code (chosen by the transistor trim at 27 C: 3)
+## Every trim code (chosen by the transistor trim at 27 C: 5)
 
 | code | f0 (MHz) | Q | -3 dB (MHz) |
 |---|---|---|---|
-| 0 | 2.266 | 0.728 | 2.270 |
-| 1 | 2.202 | 0.725 | 2.200 |
-| 2 | 2.136 | 0.721 | 2.121 |
-| 3 (chosen) | 2.084 | 0.719 | 2.058 |
-| 4 | 2.017 | 0.716 | 1.986 |
-| 5 | 1.967 | 0.714 | 1.934 |
-| 6 | 1.924 | 0.712 | 1.881 |
-| 7 | 1.882 | 0.710 | 1.833 |
-| 8 | 1.814 | 0.708 | 1.761 |
-| 9 | 1.777 | 0.706 | 1.724 |
-| 10 | 1.731 | 0.704 | 1.670 |
-| 11 | 1.700 | 0.703 | 1.635 |
-| 12 | 1.662 | 0.702 | 1.597 |
-| 13 | 1.631 | 0.700 | 1.565 |
-| 14 | 1.599 | 0.699 | 1.534 |
-| 15 | 1.573 | 0.698 | 1.504 |
-| 16 | 1.524 | 0.696 | 1.450 |
-| 17 | 1.496 | 0.695 | 1.421 |
-| 18 | 1.466 | 0.693 | 1.391 |
-| 19 | 1.442 | 0.692 | 1.367 |
-| 20 | 1.410 | 0.691 | 1.333 |
-| 21 | 1.386 | 0.690 | 1.306 |
-| 22 | 1.365 | 0.689 | 1.284 |
-| 23 | 1.344 | 0.688 | 1.263 |
-| 24 | 1.320 | 0.687 | 1.240 |
-| 25 | 1.301 | 0.686 | 1.222 |
-| 26 | 1.276 | 0.685 | 1.196 |
-| 27 | 1.260 | 0.684 | 1.178 |
-| 28 | 1.239 | 0.684 | 1.157 |
-| 29 | 1.223 | 0.683 | 1.140 |
-| 30 | 1.205 | 0.682 | 1.122 |
-| 31 | 1.190 | 0.681 | 1.108 |
+| 0 | 2.329 | 0.720 | 2.270 |
+| 1 | 2.259 | 0.717 | 2.200 |
+| 2 | 2.187 | 0.714 | 2.121 |
+| 3 | 2.132 | 0.712 | 2.058 |
+| 4 | 2.061 | 0.710 | 1.986 |
+| 5 (chosen) | 2.007 | 0.708 | 1.934 |
+| 6 | 1.961 | 0.706 | 1.881 |
+| 7 | 1.917 | 0.704 | 1.833 |
+| 8 | 1.843 | 0.703 | 1.761 |
+| 9 | 1.805 | 0.701 | 1.724 |
+| 10 | 1.756 | 0.699 | 1.670 |
+| 11 | 1.724 | 0.698 | 1.635 |
+| 12 | 1.684 | 0.697 | 1.597 |
+| 13 | 1.652 | 0.696 | 1.565 |
+| 14 | 1.619 | 0.695 | 1.534 |
+| 15 | 1.592 | 0.694 | 1.504 |
+| 16 | 1.539 | 0.693 | 1.450 |
+| 17 | 1.510 | 0.691 | 1.421 |
+| 18 | 1.478 | 0.690 | 1.391 |
+| 19 | 1.454 | 0.689 | 1.367 |
+| 20 | 1.421 | 0.688 | 1.333 |
+| 21 | 1.396 | 0.687 | 1.306 |
+| 22 | 1.374 | 0.686 | 1.284 |
+| 23 | 1.353 | 0.685 | 1.263 |
+| 24 | 1.327 | 0.685 | 1.240 |
+| 25 | 1.308 | 0.684 | 1.222 |
+| 26 | 1.282 | 0.683 | 1.196 |
+| 27 | 1.265 | 0.682 | 1.178 |
+| 28 | 1.244 | 0.682 | 1.157 |
+| 29 | 1.227 | 0.681 | 1.140 |
+| 30 | 1.208 | 0.681 | 1.122 |
+| 31 | 1.194 | 0.680 | 1.108 |
 
 ## Steps of 200 mV at the input, 4 us apart
 
 Held samples (hp - hn) after each step, settled to 0.1 % of the step (0.2 mV):
 
-- 0 to +200 mV: 840 ns
-- +200 mV to 0: 840 ns
-- 0 to -200 mV: 840 ns
-- -200 mV to 0: 840 ns
+- 0 to +200 mV: 940 ns
+- +200 mV to 0: 940 ns
+- 0 to -200 mV: 940 ns
+- -200 mV to 0: 940 ns
 
 ## Held record, 400 mVpp at 100 kHz
 
-400 held samples at 10 MS/s after 10 us: gain -0.054 dB, THD -82.5 dBc, spurious-free range 84.6 dB. Each period of the tone (100 samples) repeats the one before within 3.6 uV, so a longer record would add no content.
+400 held samples at 10 MS/s after 10 us: gain -0.064 dB, THD -82.2 dBc, spurious-free range 84.1 dB. Each period of the tone (100 samples) repeats the one before within 3.6 uV, so a longer record would add no content.
 

@@ -2,7 +2,7 @@
 
 *Written by model/records.py (`make sweeps`) from the run folder below.*
 
-Run ended 2026-12-25 22:27 (UTC) at commit 505ac71 with local changes by `make sweeps`, which ran
+Run ended 2026-12-26 08:23 (UTC) at commit 5940124 with local changes by `make sweeps`, which ran
 
     signoff sim signoff/aaf.toml model_sweeps -j 3 --out build/sweeps/run
 
@@ -28,53 +28,53 @@ Fitted by model/fit.py from the block bench (benches/ccii_ac.sp, conveyor extrac
 .model ccii_c3 ccii_va beta0=0.983794 fbeta=1.29778e+09 fbz=5.23005e+06 fbp=5.0295e+06 rx=177.824 lx=2.39008e-05 alpha0=0.984483 falpha=1.57958e+09 qalpha=0.01 rz=2.9564e+07 cz=5.02407e-14 cy=2.26745e-13 gy=1.05428e-07
 ```
 
-## Every trim code (chosen by the transistor trim at 27 C: 12)
+## Every trim code (chosen by the transistor trim at 27 C: 15)
 
 | code | f0 (MHz) | Q | -3 dB (MHz) |
 |---|---|---|---|
-| 0 | 2.751 | 0.726 | 2.767 |
-| 1 | 2.677 | 0.723 | 2.678 |
-| 2 | 2.598 | 0.721 | 2.583 |
-| 3 | 2.538 | 0.718 | 2.516 |
-| 4 | 2.458 | 0.716 | 2.433 |
-| 5 | 2.400 | 0.714 | 2.360 |
-| 6 | 2.350 | 0.712 | 2.302 |
-| 7 | 2.301 | 0.710 | 2.249 |
-| 8 | 2.216 | 0.709 | 2.165 |
-| 9 | 2.173 | 0.707 | 2.113 |
-| 10 | 2.118 | 0.705 | 2.049 |
-| 11 | 2.083 | 0.703 | 2.012 |
-| 12 (chosen) | 2.037 | 0.703 | 1.968 |
-| 13 | 2.002 | 0.701 | 1.933 |
-| 14 | 1.964 | 0.700 | 1.887 |
-| 15 | 1.934 | 0.699 | 1.853 |
-| 16 | 1.872 | 0.698 | 1.790 |
-| 17 | 1.839 | 0.696 | 1.757 |
-| 18 | 1.802 | 0.695 | 1.721 |
-| 19 | 1.774 | 0.694 | 1.688 |
-| 20 | 1.736 | 0.692 | 1.646 |
-| 21 | 1.707 | 0.691 | 1.616 |
-| 22 | 1.682 | 0.690 | 1.590 |
-| 23 | 1.658 | 0.689 | 1.566 |
-| 24 | 1.628 | 0.689 | 1.539 |
-| 25 | 1.606 | 0.688 | 1.515 |
-| 26 | 1.576 | 0.686 | 1.481 |
-| 27 | 1.557 | 0.685 | 1.461 |
-| 28 | 1.532 | 0.685 | 1.436 |
-| 29 | 1.512 | 0.684 | 1.416 |
-| 30 | 1.491 | 0.683 | 1.395 |
-| 31 | 1.474 | 0.683 | 1.379 |
+| 0 | 2.820 | 0.719 | 2.767 |
+| 1 | 2.741 | 0.716 | 2.678 |
+| 2 | 2.657 | 0.714 | 2.583 |
+| 3 | 2.594 | 0.712 | 2.516 |
+| 4 | 2.508 | 0.710 | 2.433 |
+| 5 | 2.447 | 0.708 | 2.360 |
+| 6 | 2.395 | 0.707 | 2.302 |
+| 7 | 2.344 | 0.705 | 2.249 |
+| 8 | 2.254 | 0.704 | 2.165 |
+| 9 | 2.210 | 0.702 | 2.113 |
+| 10 | 2.152 | 0.701 | 2.049 |
+| 11 | 2.116 | 0.699 | 2.012 |
+| 12 | 2.069 | 0.699 | 1.968 |
+| 13 | 2.032 | 0.697 | 1.933 |
+| 14 | 1.992 | 0.696 | 1.887 |
+| 15 (chosen) | 1.962 | 0.695 | 1.853 |
+| 16 | 1.896 | 0.694 | 1.790 |
+| 17 | 1.862 | 0.693 | 1.757 |
+| 18 | 1.824 | 0.691 | 1.721 |
+| 19 | 1.795 | 0.690 | 1.688 |
+| 20 | 1.755 | 0.689 | 1.646 |
+| 21 | 1.725 | 0.688 | 1.616 |
+| 22 | 1.700 | 0.687 | 1.590 |
+| 23 | 1.675 | 0.686 | 1.566 |
+| 24 | 1.643 | 0.686 | 1.539 |
+| 25 | 1.620 | 0.685 | 1.515 |
+| 26 | 1.589 | 0.684 | 1.481 |
+| 27 | 1.570 | 0.683 | 1.461 |
+| 28 | 1.544 | 0.683 | 1.436 |
+| 29 | 1.523 | 0.682 | 1.416 |
+| 30 | 1.501 | 0.681 | 1.395 |
+| 31 | 1.484 | 0.681 | 1.379 |
 
 ## Steps of 200 mV at the input, 4 us apart
 
 Held samples (hp - hn) after each step, settled to 0.1 % of the step (0.2 mV):
 
-- 0 to +200 mV: 840 ns
-- +200 mV to 0: 840 ns
-- 0 to -200 mV: 840 ns
-- -200 mV to 0: 840 ns
+- 0 to +200 mV: 940 ns
+- +200 mV to 0: 940 ns
+- 0 to -200 mV: 940 ns
+- -200 mV to 0: 940 ns
 
 ## Held record, 400 mVpp at 100 kHz
 
-400 held samples at 10 MS/s after 10 us: gain -0.077 dB, THD -84.9 dBc, spurious-free range 85.1 dB. Each period of the tone (100 samples) repeats the one before within 5.9 uV, so a longer record would add no content.
+400 held samples at 10 MS/s after 10 us: gain -0.083 dB, THD -85.1 dBc, spurious-free range 85.3 dB. Each period of the tone (100 samples) repeats the one before within 4.8 uV, so a longer record would add no content.
 
