@@ -164,7 +164,7 @@ The code is found once at 27 C and then held over temperature; f0 is the natural
 | `layout/` | one Magic Tcl script a block (`ccii.tcl`, `bias.tcl`, `vcm_buf.tcl`, `cap_pair.tcl`), the row-and-channel procs they share (`rows.tcl`), and the layout notes with each block's matching (`layout/README.md`) |
 | `benches/` | ngspice decks, one a bench, and the ADC sampler model in `benches/lib/` |
 | `model/` | the conveyor's Verilog-A model (`ccii.va`), its fit (`fit.py`), the model bench and the sweeps on the model filter, their records writer, and the fitted parameter files in `model/params/` (written by `make sweeps`) |
-| `measure/` | Python measurement code: THD from held samples, the biquad fit and trim search, loop gain from two probe runs, settling time, and the scripts that print each bench's figures |
+| `measure/` | Python measurement code: THD from held samples, the pole-pair fit and trim search, loop gain from two probe runs, settling time, and the scripts that print each bench's figures |
 | `tests/` | pytest tests on known-answer cases in `tests/cases/` (written by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | `aaf.toml`, the locked `aaf.limits.toml` it includes, one configuration for each drawn block (`ccii.toml`, `bias.toml`, `vcm_buf.toml`, `cap_pair.toml`), and the open list `pending` |
 | `doc/` | the datasheet (`datasheet.md`, its tables written by `make datasheet`), its plots (`doc/plots/`, by `make plots`), the model's sweep records (`doc/records/`), the design review, the offset, noise and supply-rejection rankings, the crossings, the trim-plate choice (`trim_plates.md`), each block's layout picture, and one note for each design failure met |
