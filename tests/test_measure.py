@@ -50,11 +50,13 @@ def test_sample_at_interpolates_and_refuses_outside():
         spectrum.sample_at(t, v, [2.5])
 
 
-def test_fit_finds_pole_frequency_despite_zeros():
-    f, h = complex_response("biquad_zeros.txt")
+@pytest.mark.parametrize("case, rel", [("biquad_zeros", 1e-3), ("biquad_real_pole", 5e-3)])
+def test_fit_finds_pole_pair(case, rel):
+    """The pair despite the X ports' zeros, and behind the real pole after X3."""
+    f, h = complex_response(f"{case}.txt")
     f0, q, dc = trim.pole_frequency(f, h)
-    assert f0 == pytest.approx(ANSWERS["biquad_zeros"]["f0"], rel=1e-3)
-    assert q == pytest.approx(ANSWERS["biquad_zeros"]["q"], rel=1e-3)
+    assert f0 == pytest.approx(ANSWERS[case]["f0"], rel=rel)
+    assert q == pytest.approx(ANSWERS[case]["q"], rel=rel)
     assert dc == pytest.approx(1.0, rel=1e-3)
 
 
@@ -64,14 +66,6 @@ def test_biquad_form_reads_pole_pair_low_behind_real_pole():
     band = (f >= trim.FIT_BAND[0]) & (f <= trim.FIT_BAND[1])
     f0, _, _ = response.fit_poles(f[band], h[band], poles=2, zeros=2)
     assert f0 < 0.97 * ANSWERS["biquad_real_pole"]["f0"]
-
-
-def test_pole_pair_behind_real_pole():
-    f, h = complex_response("biquad_real_pole.txt")
-    f0, q, dc = trim.pole_frequency(f, h)
-    assert f0 == pytest.approx(ANSWERS["biquad_real_pole"]["f0"], rel=5e-3)
-    assert q == pytest.approx(ANSWERS["biquad_real_pole"]["q"], rel=5e-3)
-    assert dc == pytest.approx(1.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("edge", [2e6, 3e6, 5e6, 10e6, 20e6])

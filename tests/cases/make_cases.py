@@ -34,16 +34,15 @@ answers["biquad_zeros"] = {"f0": 1.9e6, "q": 0.75}
 # the pole pair behind the real pole that Riso and the sampler's 2 pF add after X3, on the ac
 # bench's grid (ac dec 20 1k 25meg); its zeros are the right-half-plane pair that a fit of
 # two zeros over three poles finds in the filter's response at tt, code 12
-f = np.logspace(3, np.log10(25e6), 88)
-s = 2j * np.pi * f
-w0, q, fp = 2 * np.pi * 2.1e6, 0.71, 10e6
+f_ac = np.logspace(3, np.log10(25e6), 88)
+s_ac = 2j * np.pi * f_ac
+w_pair, q_pair, fp = 2 * np.pi * 2.1e6, 0.71, 10e6
 z = 2 * np.pi * (3.5e6 + 7.0e6j)
-h = (1 - s / z) * (1 - s / np.conj(z)) / ((s ** 2 / w0 ** 2 + s / (q * w0) + 1) * (1 + s / (2 * np.pi * fp)))
-save("biquad_real_pole.txt", np.column_stack([f, h.real, h.imag]),
+h = (1 - s_ac / z) * (1 - s_ac / np.conj(z)) / (
+    (s_ac ** 2 / w_pair ** 2 + s_ac / (q_pair * w_pair) + 1) * (1 + s_ac / (2 * np.pi * fp)))
+save("biquad_real_pole.txt", np.column_stack([f_ac, h.real, h.imag]),
      "freq, re, im; f0 2.1 MHz, Q 0.71, zeros 3.5 +/- 7.0j MHz, real pole 10 MHz")
-answers["biquad_real_pole"] = {"f0": 2.1e6, "q": q}
-f = np.logspace(4, 7, 121)
-s = 2j * np.pi * f
+answers["biquad_real_pole"] = {"f0": 2.1e6, "q": q_pair}
 
 # plain biquad with Q = 1.414 (R1 and R2 swapped)
 q2 = np.sqrt(2)
