@@ -1,6 +1,9 @@
 aaf transient, 100 kHz tone into the ADC sampler
 .include circuit/aaf.spice
 .include benches/lib/adc_sampler.spice
+* KLU solves the long transient in about 3/4 of Sparse 1.3's time, with the
+* same iterations (doc/failures/71-ci-time.md); it takes no .nodeset
+.options klu
 
 * supply, 400 mVpp tone 1 kOhm from vcm
 Vdd vdd 0 {vdd}

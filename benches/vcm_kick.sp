@@ -2,6 +2,9 @@ aaf signal-ground buffer: recovery of vcm from a 0.4 pC kick
 * the row vcm_buf_kick (design review, E7); make kick runs it at every corner
 .include circuit/aaf.spice
 .include benches/lib/adc_sampler.spice
+* KLU solves the long transient in about 3/4 of Sparse 1.3's time, with the
+* same iterations (doc/failures/71-ci-time.md); it takes no .nodeset
+.options klu
 
 * The kick is the charge of the ADC's 2 pF moved 0.2 V (design review, D3):
 * 0.4 pC as a current pulse into vcm, 200 uA for 2 ns (0.5 ns edges,

@@ -275,9 +275,10 @@ def gather_trim(root, rows, values_path, corners):
         if where not in trimmed or where not in untrimmed:
             raise InputError(f"{values_path}: f0_trimmed or f0_untrimmed has no value at {where}")
         folder_name = run_folder(where)
+        # the run folder holds the cells; the deck's own folder (ac/) its sweeps (measure/deck.py)
         folder = _path(root, f"{SIGNOFF_DIR}/spec/ac/{folder_name}")
-        print(f"make_plots: reading the ac code sweep in {folder_name}", flush=True)
-        responses = read_sweep(folder, str(TRIM_TEMP))
+        print(f"make_plots: reading the ac code sweep in {folder_name}/ac", flush=True)
+        responses = read_sweep(os.path.join(folder, "ac"), str(TRIM_TEMP))
         code, f0 = trim.choose_code(responses)
         error = trim.error_pct(f0[code])
         nominal = trim.error_pct(f0[trim.NOMINAL_CODE])
@@ -285,7 +286,7 @@ def gather_trim(root, rows, values_path, corners):
             raise InputError(f"{folder}: f0 error {error:.6g} % at code {code} and {nominal:.6g} % at code "
                              f"{trim.NOMINAL_CODE} disagree with values.csv ({trimmed[where][0]:.6g}, "
                              f"{untrimmed[where][0]:.6g}); the folder is not that run's")
-        data[name] = {"folder": f"ac/{folder_name}", "code": code, "f0": f0, "error": error,
+        data[name] = {"folder": f"ac/{folder_name}/ac", "code": code, "f0": f0, "error": error,
                       "response": responses[code], "netlist": netlist_kind(folder),
                       "corner": corner_label(name, corners[name])}
     return data
@@ -308,16 +309,16 @@ def gather_mc(root, rows, values_path, corners):
     print(f"make_plots: reading {count} Monte Carlo samples in mc/{MC_CORNER}_sample_*", flush=True)
     samples = {"offset": [], "trimmed": [], "span": [], "code": [], "passed": []}
     for index in range(1, count + 1):
-        folder = os.path.join(base, f"{MC_CORNER}_sample_{index}")
-        run_log, post_log = os.path.join(folder, "run.log"), os.path.join(folder, "post.log")
-        run, post = read_figures(run_log), read_figures(post_log)
-        samples["offset"].append(figure(run, "offset_mv", run_log))
-        samples["trimmed"].append(figure(post, "mc_f0_trim_error_pct", post_log))
-        samples["span"].append(figure(post, "mc_f0_error_pct", post_log))
-        samples["passed"].append(figure(post, "pass", post_log))
-        code = re.search(r"^post_mc: code (\d+),", _open_text(post_log), re.M)
+        # a command bench (measure/deck.py): the deck's figures and post_mc's, in the one log
+        log = os.path.join(base, f"{MC_CORNER}_sample_{index}", "command.log")
+        printed = read_figures(log)
+        samples["offset"].append(figure(printed, "offset_mv", log))
+        samples["trimmed"].append(figure(printed, "mc_f0_trim_error_pct", log))
+        samples["span"].append(figure(printed, "mc_f0_error_pct", log))
+        samples["passed"].append(figure(printed, "pass", log))
+        code = re.search(r"^post_mc: code (\d+),", _open_text(log), re.M)
         if not code:
-            raise InputError(f"{post_log}: no chosen code")
+            raise InputError(f"{log}: no chosen code")
         samples["code"].append(int(code.group(1)))
     extracted = netlist_kind(os.path.join(base, f"{MC_CORNER}_sample_1"))
     samples = {key: np.array(value) for key, value in samples.items()}
@@ -331,7 +332,7 @@ def gather_mc(root, rows, values_path, corners):
         raise InputError(f"{base}: yield {samples['passed'].mean():.6g} disagrees with values.csv ({yield_value:.6g})")
     samples.update(count=count, three_sigma=(low, high), netlist=extracted,
                    corner=corner_label(MC_CORNER, corners[MC_CORNER]),
-                   temp=_run_temp(os.path.join(base, f"{MC_CORNER}_sample_1", "run.sp")))
+                   temp=_run_temp(os.path.join(base, f"{MC_CORNER}_sample_1", "header.spice")))
     return samples
 
 

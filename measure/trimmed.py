@@ -1,9 +1,8 @@
 """Benches of the trimmed filter: trim search at 27 C, then the bench's deck at that code."""
-import argparse
-import importlib
 import os
 
 from measure import io, netlist, spice, trim
+from measure.deck import command_line, report
 
 TRIM_TEMP = 27
 
@@ -25,7 +24,7 @@ def sweep_deck(header, cells, codes=trim.CODES, temp=TRIM_TEMP):
 def choose(folder, header, cells):
     """The code whose pole frequency at 27 C lies nearest 2 MHz."""
     print("trimmed: every code at 27 C", flush=True)
-    work = spice.run(folder, "trim", sweep_deck(header, cells))
+    work = spice.run(folder, "trim", sweep_deck(header, cells), settle_at=TRIM_TEMP)
     code, f0 = trim.choose_code(trim.sweep(work, f"{TRIM_TEMP:g}"))
     print(f"trimmed: code {code}, f0 {trim.error_pct(f0[code]):+.2f} % at 27 C", flush=True)
     return code
@@ -53,24 +52,11 @@ def run_bench(deck_path, post, folder, header, cells):
     name = os.path.splitext(os.path.basename(deck_path))[0]
     text = spice.with_header(at_code(open(deck_path).read(), code), header, cells)
     print(f"trimmed: {deck_path} at code {code}", flush=True)
-    work = spice.run(folder, name, text)
-    printed = io.printed_figures(open(os.path.join(work, f"{name}.log")).read())
-    for figure, value in printed.items():
-        io.figure(figure, value)
-    if post:
-        os.environ["SIGNOFF_DIR"] = work
-        importlib.import_module(post).main()
-    elif not printed:
-        raise RuntimeError(f"{deck_path} printed no figure")
+    report(spice.run(folder, name, text), name, post, deck_path)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck")
-    parser.add_argument("--post", help="module whose main() reads the run folder")
-    args = parser.parse_args(argv)
-    folder, header, cells = io.command_bench("trimmed")
-    run_bench(args.deck, args.post, folder, header, cells)
+    command_line("trimmed", run_bench, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import (io, loop, netlist, noise_budget, noise_rank, offset_rank, post_stopband, response, settle,
-                     spectrum, trim, trimmed)
+                     spectrum, spice, trim, trimmed)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ANSWERS = json.load(open(os.path.join(CASES, "answers.json")))
@@ -355,6 +355,28 @@ def test_trimmed_deck_sets_the_code_and_refuses_a_missing_pin():
     assert [line.split()[-1] for line in lines[1:6]] == ["0", "1", "1", "0", "1"]
     with pytest.raises(ValueError):
         trimmed.at_code("title\nEt0 t0 0 vdd 0 0\n.end\n", 3)
+
+
+def test_operating_point_deck_keeps_the_circuit_and_drops_the_control():
+    deck = "title\nV1 a 0 1\n.control\nac dec 20 1k 25meg\n.endc\nR1 a 0 1k\n.end\n"
+    assert spice.without_control(deck) == "title\nV1 a 0 1\nR1 a 0 1k\n.end\n"
+    lines = spice.before_control(deck, [".nodeset v(a)=1"]).splitlines()
+    assert lines[:4] == ["title", "V1 a 0 1", ".nodeset v(a)=1", ".control"]
+    assert spice.before_control("title\nR1 a 0 1k\n.end\n", ["*x"]).splitlines() == ["title", "R1 a 0 1k", "*x", ".end"]
+
+
+def test_nodesets_read_wrnodev_and_refuse_other_lines(tmp_path):
+    # wrnodev's form, as ngspice 45 wrote it for the ac bench
+    path = tmp_path / "op.ic"
+    path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
+                    ".ic v(vdd) = 1.62\n.ic v(xdut.xbias.n1) = 0.806874\n")
+    assert spice.nodesets(path) == [".nodeset v(vdd)=1.62", ".nodeset v(xdut.xbias.n1)=0.806874"]
+    path.write_text("* header only\n")
+    with pytest.raises(ValueError, match="no node voltages"):
+        spice.nodesets(path)
+    path.write_text(".ic v(vdd) = 1.62\n.ic i(vdd) = 3\n")
+    with pytest.raises(ValueError, match="not a node voltage"):
+        spice.nodesets(path)
 
 
 def test_stopband_alias_and_worst_error():

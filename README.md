@@ -129,7 +129,7 @@ make plots         # the datasheet's plots from the last signoff run and the swe
 make datasheet     # the datasheet's tables from the last signoff run and signoff/pending
 ```
 
-`make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests`, draws every block (`make layout`: one script a block under `layout/`), then runs `signoff run` on each block's own configuration (`signoff/ccii.toml`, `signoff/bias.toml`, `signoff/vcm_buf.toml`, `signoff/cap_pair.toml`: DRC, LVS, capacitance extraction, one row on the block alone and a planted layout fault each) and on `signoff/aaf.toml` (the filter with every leaf extracted), and prints `signoff/pending`. `make kick` runs the signal-ground buffer's kick bench at every corner. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI. `make layout-png` redraws each block's picture, `doc/BLOCK_layout.png`.
+`make tt` runs the ac, transient and idle benches at the typical corner with `signoff sim`. `make test` runs `python3 -m pytest -q tests`, draws every block (`make layout`: one script a block under `layout/`), then runs `signoff run` on each block's own configuration (`signoff/ccii.toml`, `signoff/bias.toml`, `signoff/vcm_buf.toml`, `signoff/cap_pair.toml`: DRC, LVS, capacitance extraction, one row on the block alone and a planted layout fault each) and on `signoff/aaf.toml` (the filter with every leaf extracted), and prints `signoff/pending`. The filter's sign-off is most of that time: the ac and Monte Carlo benches run `benches/ac.sp`, and the trim searches their sweeps, from the circuit's operating point solved once (`measure/deck.py`, `measure/spice.py`), and the long transient decks use ngspice's KLU solver (failure note 71). `make kick` runs the signal-ground buffer's kick bench at every corner. `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI. `make layout-png` redraws each block's picture, `doc/BLOCK_layout.png`.
 
 The project needs the `signoff` command, the project's sign-off tool, which judges every row of the specification over corners and mismatch and plants the faults. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, OpenVAF (for the conveyor model), Magic, Netgen, KLayout, Python 3 with NumPy, pytest and matplotlib (the plot tests and `make plots` draw with it; `.ci/run` installs all three), and the sky130A kit under `PDK_ROOT`.
 
